@@ -1,0 +1,98 @@
+// ----------------------------------------------------------------------------
+// layers.cpp     the kit's layer table from sg13g2.lyp and sg13g2.map
+// ----------------------------------------------------------------------------
+#include "ombre/geom.hpp"
+
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+namespace ombre {
+
+namespace {
+
+std::string slurp(const std::string& path, const std::string& what) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error("cannot read the " + what + " " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::string tag(const std::string& block, const std::string& name) {
+    std::smatch found;
+    std::regex pattern("<" + name + ">([^<]*)</" + name + ">");
+    return std::regex_search(block, found, pattern) ? found[1].str() : std::string();
+}
+
+}  // namespace
+
+bool Layer::operator<(const Layer& other) const {
+    return std::tie(number, datatype) < std::tie(other.number, other.datatype);
+}
+
+bool Layer::operator==(const Layer& other) const {
+    return number == other.number && datatype == other.datatype;
+}
+
+LayerMap LayerMap::read(const std::string& kit_root) {
+    std::string tech = kit_root + "/libs.tech/klayout/tech/";
+    return from_files(tech + "sg13g2.lyp", tech + "sg13g2.map");
+}
+
+LayerMap LayerMap::from_files(const std::string& properties_path, const std::string& stream_map_path) {
+    LayerMap map;
+
+    // Layer properties
+    std::string text = slurp(properties_path, "layer properties file");
+    if (text.find("<layer-properties>") == std::string::npos)
+        throw Error(properties_path + " is not a KLayout layer properties file");
+    std::regex block("<properties>([\\s\\S]*?)</properties>");
+    std::regex source("^\\s*(\\d+)/(\\d+)\\s*$");
+    for (std::sregex_iterator it(text.begin(), text.end(), block), end; it != end; ++it) {
+        std::string body = (*it)[1].str();
+        std::string name = tag(body, "name"), where = tag(body, "source");
+        if (name.empty() || where.empty()) continue;
+        std::smatch numbers;
+        if (!std::regex_match(where, numbers, source))
+            throw Error(properties_path + ": layer " + name + " has an unreadable source '" + where + "'");
+        map.layers_[name] = Layer{std::stoi(numbers[1]), std::stoi(numbers[2]), name};
+    }
+    if (map.layers_.empty()) throw Error(properties_path + " names no layer");
+
+    // Stream map: each metal and via must agree with the properties file.
+    std::istringstream lines(slurp(stream_map_path, "stream layer map"));
+    std::string line;
+    std::size_t checked = 0;
+    while (std::getline(lines, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream words(line);
+        std::string name, purposes;
+        int number = -1, datatype = -1;
+        if (!(words >> name >> purposes >> number >> datatype)) {
+            if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+            throw Error(stream_map_path + ": cannot read the line '" + line + "'");
+        }
+        std::string purpose = purposes.find("LEFOBS") != std::string::npos ? "" :
+                              datatype == 0 ? "drawing" : datatype == 2 ? "pin" : "";
+        if (purpose.empty() || name == "NAME") continue;
+        auto known = map.layers_.find(name + "." + purpose);
+        if (known == map.layers_.end()) continue;
+        if (known->second.number != number || known->second.datatype != datatype)
+            throw Error(stream_map_path + " puts " + known->first + " on " + std::to_string(number) + "/" +
+                        std::to_string(datatype) + ", the properties file elsewhere");
+        ++checked;
+    }
+    if (checked == 0) throw Error(stream_map_path + " agrees with no layer of the properties file");
+    return map;
+}
+
+const Layer& LayerMap::at(const std::string& name) const {
+    auto found = layers_.find(name);
+    if (found == layers_.end()) throw Error("the kit has no layer " + name);
+    return found->second;
+}
+
+bool LayerMap::has(const std::string& name) const { return layers_.count(name) != 0; }
+
+}  // namespace ombre
