@@ -17,6 +17,15 @@ bool on_grid(Coord value) { return value % grid_nm == 0; }
 Box::Box(Coord left, Coord bottom, Coord right, Coord top)
     : x0(std::min(left, right)), y0(std::min(bottom, top)), x1(std::max(left, right)), y1(std::max(bottom, top)) {}
 
+Box Box::grown(Coord dx, Coord dy) const {
+    Box out;
+    out.x0 = x0 - dx;
+    out.y0 = y0 - dy;
+    out.x1 = x1 + dx;
+    out.y1 = y1 + dy;
+    return out;
+}
+
 bool Box::overlaps(const Box& other) const {
     return x0 < other.x1 && other.x0 < x1 && y0 < other.y1 && other.y0 < y1;
 }

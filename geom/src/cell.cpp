@@ -54,4 +54,26 @@ void write_file(const std::string& path, const std::string& text) {
     }
 }
 
+void write_files(const std::vector<std::pair<std::string, std::string>>& files) {
+    std::vector<std::string> written;
+    auto discard = [&] {
+        for (const auto& temporary : written) std::remove(temporary.c_str());
+    };
+    for (const auto& [path, text] : files) {
+        std::string temporary = path + ".part";
+        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+        if (out) written.push_back(temporary);
+        if (!out || !(out << text) || !out.flush()) {
+            discard();
+            throw Error("cannot write " + path);
+        }
+    }
+    for (const auto& [path, text] : files) {
+        if (std::rename((path + ".part").c_str(), path.c_str()) != 0) {
+            discard();
+            throw Error("cannot move the new file to " + path);
+        }
+    }
+}
+
 }  // namespace ombre

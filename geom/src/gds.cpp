@@ -38,6 +38,7 @@ public:
     static std::string int2(std::initializer_list<int> values) {
         std::string out;
         for (int value : values) {
+            if (value < -32768 || value > 65535) throw Error("a number is beyond a GDS 16-bit word");
             out += static_cast<char>((value >> 8) & 0xFF);
             out += static_cast<char>(value & 0xFF);
         }
@@ -106,6 +107,10 @@ void check_box(const Cell& cell, const std::string& layer_name, const Box& box) 
 // ============================================================================
 
 void write_gds(const Library& library, const LayerMap& layers, const std::string& path) {
+    write_file(path, gds_bytes(library, layers));
+}
+
+std::string gds_bytes(const Library& library, const LayerMap& layers) {
     check_name(library.name, "library name");
     std::set<std::string> names;
     for (const auto& cell : library.cells) {
@@ -139,6 +144,8 @@ void write_gds(const Library& library, const LayerMap& layers, const std::string
         for (const auto& label : cell.labels) {
             const Layer& where = layers.at(label.layer);
             if (label.text.empty()) throw Error(cell.name + ": an empty label on " + label.layer);
+            if (!on_grid(label.x) || !on_grid(label.y))
+                throw Error(cell.name + ": the label " + label.text + " is off the 5 nm grid");
             out.record(text);
             out.record(layer, Stream::int2({where.number}));
             out.record(texttype, Stream::int2({where.datatype}));
@@ -153,6 +160,8 @@ void write_gds(const Library& library, const LayerMap& layers, const std::string
         for (const auto& placement : cell.placements) {
             if (!names.count(placement.cell))
                 throw Error(cell.name + " places " + placement.cell + ", which the library does not hold");
+            if (!on_grid(placement.x) || !on_grid(placement.y))
+                throw Error(cell.name + ": the placement of " + placement.cell + " is off the 5 nm grid");
             out.record(sref);
             out.record(sname, Stream::text(placement.cell));
             // GDS reflects about the x axis before it turns: a mirror in x is a reflection and a half turn.
@@ -168,7 +177,7 @@ void write_gds(const Library& library, const LayerMap& layers, const std::string
         out.record(endstr);
     }
     out.record(endlib);
-    write_file(path, out.bytes());
+    return out.bytes();
 }
 
 }  // namespace ombre

@@ -57,10 +57,11 @@ int generate(int argc, char** argv, Cell (*make)(const Template&)) {
         Template plan(rules);
         Library library{"ombre_pulse", {make(plan)}};
         std::string name = program.substr(program.find_last_of('/') + 1);
-        std::string abstract = lef_text(library.cells.front(), name);
-        write_gds(library, layers, gds);
-        write_file(lef, abstract);
-        if (!site_lef.empty()) write_site_lef({"OmbreSite", plan.site_width, plan.height}, site_lef, name);
+        std::vector<std::pair<std::string, std::string>> files = {
+            {gds, gds_bytes(library, layers)},
+            {lef, lef_text(library.cells.front(), name)}};
+        if (!site_lef.empty()) files.push_back({site_lef, site_lef_text({"OmbreSite", plan.site_width, plan.height}, name)});
+        write_files(files);
     } catch (const Error& error) {
         std::cerr << program << ": error: " << error.what() << "\n";
         return 1;

@@ -19,6 +19,13 @@ std::string slurp(const std::string& path, const std::string& what) {
     return text.str();
 }
 
+// GDS keeps layer and datatype in a signed 16-bit word.
+int layer_number(const std::string& text, const std::string& where, const std::string& name) {
+    if (text.size() > 5 || std::stol(text) > 32767)
+        throw Error(where + ": layer " + name + " has a number beyond the GDS range");
+    return std::stoi(text);
+}
+
 std::string tag(const std::string& block, const std::string& name) {
     std::smatch found;
     std::regex pattern("<" + name + ">([^<]*)</" + name + ">");
@@ -56,7 +63,7 @@ LayerMap LayerMap::from_files(const std::string& properties_path, const std::str
         std::smatch numbers;
         if (!std::regex_match(where, numbers, source))
             throw Error(properties_path + ": layer " + name + " has an unreadable source '" + where + "'");
-        map.layers_[name] = Layer{std::stoi(numbers[1]), std::stoi(numbers[2]), name};
+        map.layers_[name] = Layer{layer_number(numbers[1], properties_path, name), layer_number(numbers[2], properties_path, name), name};
     }
     if (map.layers_.empty()) throw Error(properties_path + " names no layer");
 
@@ -75,6 +82,8 @@ LayerMap LayerMap::from_files(const std::string& properties_path, const std::str
         }
         std::string purpose = purposes.find("LEFOBS") != std::string::npos ? "" :
                               datatype == 0 ? "drawing" : datatype == 2 ? "pin" : "";
+        if (number < 0 || number > 32767 || datatype < 0 || datatype > 32767)
+            throw Error(stream_map_path + ": layer " + name + " has a number beyond the GDS range");
         if (purpose.empty() || name == "NAME") continue;
         auto known = map.layers_.find(name + "." + purpose);
         if (known == map.layers_.end()) continue;

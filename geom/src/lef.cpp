@@ -101,12 +101,16 @@ void write_lef(const Cell& cell, const std::string& path, const std::string& gen
 }
 
 void write_site_lef(const SiteView& site, const std::string& path, const std::string& generator) {
+    write_file(path, site_lef_text(site, generator));
+}
+
+std::string site_lef_text(const SiteView& site, const std::string& generator) {
     if (site.name.empty() || site.width <= 0 || site.height <= 0) throw Error("the site has no name or no size");
     std::string out = banner(generator);
     out += "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
     out += "SITE " + site.name + "\n  CLASS CORE ;\n  SYMMETRY X Y ;\n";
     out += "  SIZE " + number(site.width) + " BY " + number(site.height) + " ;\nEND " + site.name + "\n\nEND LIBRARY\n";
-    write_file(path, out);
+    return out;
 }
 
 }  // namespace ombre

@@ -200,6 +200,17 @@ private:
             }
         }
 
+        // Jogs against the columns they cross
+        for (const auto& link : spec_.links) {
+            Span reach{link.y - 80, link.y + 80};
+            for (const auto& column : columns_) {
+                if (column.island != link.island || column.index <= link.from || column.index >= link.to) continue;
+                for (const auto& [net, span] : column.metal)
+                    if (net != link.net && near(span, reach, rules_["M1_b"]))
+                        throw Error(spec_.name + ": the jog of " + link.net + " crosses the Metal1 of " + net);
+            }
+        }
+
         // Metal of two nets in one column
         for (const auto& column : columns_)
             for (std::size_t a = 0; a < column.metal.size(); ++a)
@@ -353,6 +364,10 @@ private:
                 hi += grow;
             }
             Box track{lo, y - 100, hi, y + 100};
+            for (const auto& [other, placed] : laid_)
+                if (placed.cy() == y && placed.grown(rules_["Mn_b"] - 1, 0).overlaps(track))
+                    throw Error(spec_.name + ": the Metal2 of " + route.net + " and " + other + " meet on track " + std::to_string(route.track));
+            laid_.push_back({route.net, track});
             cell.add("Metal2.drawing", track);
             for (std::size_t at = 0; at < named.size(); ++at) {
                 cell.add("Metal2.pin", access[at]);
@@ -372,6 +387,7 @@ private:
     std::set<std::tuple<int, int, std::string>> quiet_;
     std::vector<Column> columns_;
     std::map<std::string, std::vector<Coord>> vias_;
+    std::vector<std::pair<std::string, Box>> laid_;
 };
 
 }  // namespace

@@ -137,7 +137,7 @@ RuleSet RuleSet::from_file(const std::string& path) {
     RuleSet rules;
     rules.values_ = Reader(text.str(), path).rules();
     if (rules.values_.empty()) throw Error(path + " holds no rule");
-    if (!rules.has("grid") || nm(rules.value("grid")) != grid_nm)
+    if (!rules.has("grid") || std::fabs(rules.value("grid") * 1000.0 - static_cast<double>(grid_nm)) > 1e-6)
         throw Error(path + " does not give the 5 nm grid that the core draws on");
     return rules;
 }

@@ -43,8 +43,8 @@ struct Box {
     Coord cy() const { return (y0 + y1) / 2; }
     bool empty() const { return x1 <= x0 || y1 <= y0; }
 
-    Box grown(Coord by) const { return {x0 - by, y0 - by, x1 + by, y1 + by}; }
-    Box grown(Coord dx, Coord dy) const { return {x0 - dx, y0 - dy, x1 + dx, y1 + dy}; }
+    Box grown(Coord by) const { return grown(by, by); }
+    Box grown(Coord dx, Coord dy) const;  // a box shrunk past nothing stays empty
     Box moved(Coord dx, Coord dy) const { return {x0 + dx, y0 + dy, x1 + dx, y1 + dy}; }
     Box mirrored_x(Coord axis) const { return {2 * axis - x1, y0, 2 * axis - x0, y1}; }
     Box mirrored_y(Coord axis) const { return {x0, 2 * axis - y1, x1, 2 * axis - y0}; }
@@ -166,6 +166,7 @@ struct Library {
 
 // Both writers check every name and coordinate first and throw without touching the file.
 void write_gds(const Library& library, const LayerMap& layers, const std::string& path);
+std::string gds_bytes(const Library& library, const LayerMap& layers);
 
 struct SiteView {
     std::string name;
@@ -174,9 +175,13 @@ struct SiteView {
 
 void write_lef(const Cell& cell, const std::string& path, const std::string& generator);
 void write_site_lef(const SiteView& site, const std::string& path, const std::string& generator);
+std::string site_lef_text(const SiteView& site, const std::string& generator);
 std::string lef_text(const Cell& cell, const std::string& generator);
 
 // Writes text to path through a temporary file, so a failed run leaves no half file.
 void write_file(const std::string& path, const std::string& text);
+
+// Writes every file or none: all go to temporary files first, then each is moved.
+void write_files(const std::vector<std::pair<std::string, std::string>>& files);
 
 }  // namespace ombre

@@ -1,0 +1,207 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst     review findings and what covers each
+.. ----------------------------------------------------------------------------
+
+==============================
+ombre-pulse review of the plan
+==============================
+
+1 Scope
+=======
+
+This document is the project's own review table of the plan. It takes the
+twelve findings of the design review of the architecture, Section 1, and names
+for each the check, test or run that covers it. Where the part a finding
+concerns is not built yet, the row names the key in the pending list that holds
+it, and CI prints that list on every run.
+
+The geometry core, the row-cell compiler and the four leaf cells below are
+built. Each is drawn by its own generator on the slice template of the
+architecture, Section 3.
+
+============  =====  ==========  ================================================
+Cell          Sites  Width (um)  Contents
+============  =====  ==========  ================================================
+plsdff_1         22       10.56  Fig. 2 bit, G1 to G6, 20 transistors
+slice_tap         4        1.92  ntap1, ptap1, one NMOS and one PMOS decap finger
+slice_fill_1      1        0.48  rails, NWell and pSD
+slice_fill_2      2        0.96  rails, NWell and pSD
+============  =====  ==========  ================================================
+
+The table below gives the state of the sign-off checks for those cells. The
+routed block and the Liberty come with later issues.
+
+===========================  =====  ========================================
+Check of ``signoff run``     State  Held by
+===========================  =====  ========================================
+lock, drc, abutment, lvs     pass   the four drawn cells
+pex, lef, original, rebuilt  pass   the four drawn cells and their LEF
+logic                        pass   plsdff_1 against its Verilog latch model
+faults                       pass   the two D and SI swaps of plsdff_1
+routed                       open   ``ombre:routed``
+liberty, arcs                open   ``ombre:liberty``, ``ombre:arcs``
+===========================  =====  ========================================
+
+2 Findings of the design review
+===============================
+
+The table below lists each finding with its failing case, its fix and what
+covers it. Keys in code type are rows of the pending list. A row that names
+both a test and a key is covered by the test for the built part and held by the
+key for the rest.
+
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| No. | Severity | Failing case                     | Fix                          | Covered by                                 |
++=====+==========+==================================+==============================+============================================+
+| 1   | serious  | Bit 7 and bit 8 of a 16-bit      | Leaf cells carry only P and  | The pytest of pin centres, and signoff's   |
+|     |          | stage with two pgen_1 abut, and  | Pb pins on fixed tracks. The | abutment check on plsdff_1.                |
+|     |          | spines drawn edge to edge in     | tiler draws each group's     | ``plan:template:spine``,                   |
+|     |          | each cell join the two           | spine and ends it at least   | ``plan:block:ombre_reg16x2_pl``            |
+|     |          | generators. LVS fails against    | 0.21 um (Mn.b) short of the  |                                            |
+|     |          | two pulse nets, and a joined     | next.                        |                                            |
+|     |          | schematic has two skewed drivers |                              |                                            |
+|     |          | fighting on one spine.           |                              |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 2   | serious  | The build wrote LEF, Liberty and | Views are written under      | Signoff's rebuilt check, and the pytest    |
+|     |          | Verilog into the committed       | build/. ``make views``       | that compares lef/ with build/lef.         |
+|     |          | folders, so ``[[rebuilt]]``      | copies them, and             | ``plan:view:liberty``,                     |
+|     |          | compared each file with itself   | ``[[rebuilt]]`` compares the | ``plan:view:verilog``                      |
+|     |          | and a stale LEF passed.          | copy with its twin.          |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 3   | serious  | Release 1 took 54 of the 60 CI   | Each line is runs times      | The one-transient run on plsdff_1 at tt    |
+|     |          | minutes, while a count of runs   | measured seconds a run over  | and ss, kept in the README.                |
+|     |          | gave about 42 minutes of         | two cores, in every release. | ``plan:budget:characterisation``,          |
+|     |          | characterisation on two cores    | Decks measure several loads  | ``plan:budget:own_benches``,               |
+|     |          | against 15 planned. Release 2's  | or bits at once, constraints | ``plan:budget:routed``,                    |
+|     |          | macros (about 850 and 1,100      | are searched only as far as  | ``plan:budget:signoff``                    |
+|     |          | transistors, 17 to 89 s a run)   | the arcs check needs, and an |                                            |
+|     |          | had no line.                     | overrun changes the design   |                                            |
+|     |          |                                  | before the next release.     |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 4   | serious  | pgen_1 (16 transistors,          | The column pitch is the      | Signoff's drc and abutment checks on the   |
+|     |          | inv_4-class drivers for about 20 | wider of bit and generator   | drawn widths.                              |
+|     |          | fF a phase) needs about 10 to 12 | in whole sites, and a        | ``plan:cell:pgen_1``,                      |
+|     |          | um, not the 7.68 um column.      | narrower bit row is padded   | ``plan:cell:msdff_1``,                     |
+|     |          | plsdff_1 needs about 9 um and    | with decap fill. Every leaf  | ``plan:template:column_pitch``             |
+|     |          | msdff_1 about 14.4 um at 0.8 um  | cell stays single-height.    |                                            |
+|     |          | a transistor pair, and a 3.84 um |                              |                                            |
+|     |          | row has no more Metal1 tracks    |                              |                                            |
+|     |          | than the kit's.                  |                              |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 5   | serious  | With the keeper's contact        | The keeper row holds CK high | ``plan:row:pgen_1/keeper``,                |
+|     |          | removed and CK high for          | for a time set by leakage    | ``plan:fault:pgen_keeper_contact``         |
+|     |          | microseconds, the precharge node | and reads the labelled       |                                            |
+|     |          | moved less than 0.05 V at tt and | precharge node and the       |                                            |
+|     |          | ss. A short keeper bench reads   | supply current at the end.   |                                            |
+|     |          | the same with and without the    |                              |                                            |
+|     |          | fault, so only LVS catches the   |                              |                                            |
+|     |          | patch.                           |                              |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 6   | moderate | Two leaf cells two sites apart   | The library has its own fill | Signoff's drc and abutment checks on       |
+|     |          | in the routed block leave a 0.48 | on OmbreSite, the leaf NWell | slice_fill_1 and slice_fill_2.             |
+|     |          | um NWell notch against NW.b      | stops flush with the cell    | ``plan:cell:slice_cap_4``,                 |
+|     |          | (0.62 um), and kit fill cannot   | sides, and the block fills   | ``ombre:routed``                           |
+|     |          | enter OmbreSite rows.            | every OmbreSite gap.         |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 7   | moderate | plreg8 and msreg8 were           | Tiling runs right after      | make writes each cell's GDS and LEF in one |
+|     |          | characterised three steps before | layout, and abstracts are    | generator run.                             |
+|     |          | the tiler wrote their GDS.       | written for cells and blocks | ``plan:block:plreg8``,                     |
+|     |          |                                  | together.                    | ``plan:block:msreg8``                      |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 8   | moderate | With the pulse width set by G8   | The race margin is a         | ``plan:row:plreg8/race_margin``,           |
+|     |          | driving 20 to 40 fF, a link with | fraction of the pulse width  | ``plan:row:ombre_reg16x2_pl/race_margin``, |
+|     |          | 5 ps of race margin at ff has -9 | and must hold at tt, ss and  | ``plan:test:ff_race``                      |
+|     |          | ps at ss, since a loaded stage   | ff.                          |                                            |
+|     |          | slows by 2.23 times and a light  |                              |                                            |
+|     |          | one by 1.87.                     |                              |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 9   | moderate | With the delay chain cut after   | The pulse width is P's high  | ``plan:row:pgen_1/pulse_width``,           |
+|     |          | its second inverter, N1 stays on | time integrated over the     | ``plan:fault:pgen_chain_cut_1``,           |
+|     |          | and P never rises. A trig and    | CK-high window, and each     | ``plan:fault:pgen_chain_cut_2``            |
+|     |          | targ measure then prints no      | trig or targ measure is in   |                                            |
+|     |          | figure, which voids the run      | may_fail. Two faults cut the |                                            |
+|     |          | instead of failing it.           | chain, after the first and   |                                            |
+|     |          |                                  | after the second inverter.   |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 10  | moderate | A ``[[spec]]`` row runs only at  | The ff race bench is a       | ``plan:test:ff_race``,                     |
+|     |          | the configured corners, and ff   | binding own test in CI with  | ``plan:budget:own_benches``,               |
+|     |          | as a corner needs a third        | its own budget line. A fast  | ``plan:view:liberty_fast``                 |
+|     |          | Liberty for every cell, so the   | Liberty is later growth.     |                                            |
+|     |          | race at ff could be neither      |                              |                                            |
+|     |          | signed off nor budgeted.         |                              |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 11  | moderate | Pins at x = 0.24 + 0.48 k sat    | Pins sit at x = 0.48 k from  | The pytest of pin centres, and signoff's   |
+|     |          | between the tech LEF's Metal2    | the cell origin, and the     | lef check.                                 |
+|     |          | tracks (pitch 0.48, offset 0),   | block script makes Metal2    | ``ombre:routed``                           |
+|     |          | so each 0.20 um pin blocked two  | tracks at the tech LEF's     |                                            |
+|     |          | tracks, and the flow's own track | pitch and offset.            |                                            |
+|     |          | script used a Metal2 pitch of    |                              |                                            |
+|     |          | 0.42.                            |                              |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+| 12  | minor    | A kit cell's ptap pSD reaches    | N+ Activ keeps at least 0.36 | The pytest of N+ Activ distance, and       |
+|     |          | 0.18 um across the shared VSS    | um from the VSS edge. N      | signoff's abutment check.                  |
+|     |          | edge, so an N+ Activ closer than | Activ under a gate starts    |                                            |
+|     |          | 0.36 um to that edge breaks      | 0.48 um above it, because    |                                            |
+|     |          | pSD.d.                           | pSD.j keeps an NFET gate     |                                            |
+|     |          |                                  | 0.30 um from that pSD.       |                                            |
++-----+----------+----------------------------------+------------------------------+--------------------------------------------+
+
+3 Cases of the second review
+============================
+
+The second review of the plan adds three cases, which the table below lists
+with what the project does about each.
+
++------+----------------------------------------------+----------------------------------------------+
+| Case | Failing case                                 | What the project does                        |
++======+==============================================+==============================================+
+| 1    | The setup of plreg8 admits late data while   | Setup is defined by a small stated growth of |
+|      | its CK-to-Q assumes early data. With P high  | CK-to-Q, and a bench measures Q with D       |
+|      | from 80 to 280 ps after CK, an 80 ps write   | exactly at the setup limit. Both wait for    |
+|      | and 120 ps from D to Q, a search that        | plreg8 in ``plan:model:plreg8/setup`` and    |
+|      | accepts any capture gives a setup of about   | ``plan:row:plreg8/setup_q``. A ``tool:`` row |
+|      | -200 ps. Early D moves Q at 200 ps, the      | follows only if signoff's arcs check rejects |
+|      | figure that Liberty keeps, while D at +190   | that setup, which its first run on plreg8    |
+|      | ps moves Q at 310 ps. A register clocked by  | will show.                                   |
+|      | CK has no D-to-Q arc, so the next path may   |                                              |
+|      | be 110 ps late with no violation.            |                                              |
++------+----------------------------------------------+----------------------------------------------+
+| 2    | The pulse-width row integrates P only while  | The integral row stays. A second row counts  |
+|      | CK is high. On a slow falling CK edge the    | the rises of P over the whole CK period and  |
+|      | precharge node can recharge while the NAND   | requires exactly one, at the slowest CK edge |
+|      | still reads CK high, so P pulses again       | that Liberty allows and at every corner. It  |
+|      | unseen. On a slow rising edge two short      | waits in ``plan:row:pgen_1/single_pulse``    |
+|      | pulses can add up to one good width. No row  | and ``plan:row:pgen_2/single_pulse``.        |
+|      | asks for a single pulse or sets the CK slew. |                                              |
++------+----------------------------------------------+----------------------------------------------+
+| 3    | The CI budget reaches 60 minutes with no     | The budget gains an installation line and a  |
+|      | line for installation. Release 3 sums to     | line for all own benches, characterisation   |
+|      | exactly 60 minutes and Release 2 leaves 2,   | is cut, and every release stays at or under  |
+|      | and the own benches other than the ff race   | 55 minutes. No check is dropped. The new     |
+|      | bench have no line.                          | lines are in the table below.                |
++------+----------------------------------------------+----------------------------------------------+
+
+The README keeps the budget table, Section 5, with the new lines. Each line
+there is a budget, and the runs named by the ``plan:budget`` keys of the
+pending list replace each line with its measured time. With 14 minutes of
+characterisation in Releases 2 and 3 the totals would be 59 and 61 minutes, so
+that line is 8 minutes in every release. It holds only if the registers and
+macros are characterised bit-parallel, as the architecture, Section 11,
+requires.
+
+4 Not covered
+=============
+
+This table does not cover what the design review of the architecture, Section 2,
+leaves unshown. The race of two pulsed stages at tt is left to the race-margin
+benches, and how OpenROAD treats a CLASS BLOCK that carries a SITE inside
+hybrid rows is left to ``plan:block:routed_macros``. The run time of signoff's
+own re-simulation is left to ``plan:budget:signoff``. LVS holds plsdff_1 to
+its hand-written schematic, but no run compares that schematic with Fig. 2, and
+the Fig. 3 topology waits for plpsdff_1.
+
+No figure of pulse width, race margin, setup, hold, keeper drift or supply noise
+is given here. Each comes from the bench that its pending row names, after
+extraction. The paper's 130 nm figures are context and are not compared. A
+fault of the signoff command itself is not covered here and would stand as a
+``tool:`` row of the pending list.

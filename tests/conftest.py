@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# conftest.py     fixtures shared by the view and generator tests
+# ----------------------------------------------------------------------------
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from view_checks import CASES, ROOT, ViewError, read_gds, read_lef
+
+
+class Built:
+    def __init__(self, folder: Path):
+        self.folder = folder
+        self.views = {}
+        self.macros = {}
+
+    def gds_path(self, cell: str) -> Path:
+        return self.folder / "gds" / f"{cell}.gds"
+
+    def lef_path(self, cell: str) -> Path:
+        return self.folder / "lef" / f"{cell}.lef"
+
+    def gds(self, cell: str):
+        if cell not in self.views:
+            path = self.gds_path(cell)
+            if not path.is_file():
+                pytest.fail(f"no {path}: run make first")
+            self.views[cell] = read_gds(path)
+        return self.views[cell]
+
+    def macro(self, cell: str):
+        if cell not in self.macros:
+            path = self.lef_path(cell)
+            if not path.is_file():
+                pytest.fail(f"no {path}: run make first")
+            lef = read_lef(path)
+            if list(lef.macros) != [cell]:
+                raise ViewError(f"{path} holds the macros {list(lef.macros)}, not {cell} alone")
+            self.macros[cell] = lef.macros[cell]
+        return self.macros[cell]
+
+    def generator(self, cell: str) -> Path:
+        path = self.folder / "cmake" / cell
+        if not os.access(path, os.X_OK):
+            pytest.fail(f"no generator {path}: run make first")
+        return path
+
+
+@pytest.fixture(scope="session")
+def built():
+    return Built(ROOT / "build")
+
+
+@pytest.fixture(scope="session")
+def expected():
+    return json.loads((CASES / "views" / "expected.json").read_text())
+
+
+# A test that needs the kit fails when it is missing; it never skips.
+@pytest.fixture(scope="session")
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2"
+    if not folder.is_dir():
+        pytest.fail(f"no kit folder {folder}")
+    return folder
