@@ -37,22 +37,7 @@ const Cell& Library::find(const std::string& cell) const {
     throw Error("the library " + name + " has no cell " + cell);
 }
 
-void write_file(const std::string& path, const std::string& text) {
-    std::string temporary = path + ".part";
-    {
-        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-        if (!out) throw Error("cannot write " + path);
-        out << text;
-        if (!out.flush()) {
-            std::remove(temporary.c_str());
-            throw Error("cannot write " + path);
-        }
-    }
-    if (std::rename(temporary.c_str(), path.c_str()) != 0) {
-        std::remove(temporary.c_str());
-        throw Error("cannot move the new file to " + path);
-    }
-}
+void write_file(const std::string& path, const std::string& text) { write_files({{path, text}}); }
 
 void write_files(const std::vector<std::pair<std::string, std::string>>& files) {
     std::vector<std::string> written;

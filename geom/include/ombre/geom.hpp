@@ -181,7 +181,8 @@ std::string lef_text(const Cell& cell, const std::string& generator);
 // Writes text to path through a temporary file, so a failed run leaves no half file.
 void write_file(const std::string& path, const std::string& text);
 
-// Writes every file or none: all go to temporary files first, then each is moved.
+// All go to temporary files first and are moved only when every one is written,
+// so a file that cannot be written leaves none of the set behind.
 void write_files(const std::vector<std::pair<std::string, std::string>>& files);
 
 }  // namespace ombre
