@@ -20,10 +20,13 @@ std::string slurp(const std::string& path, const std::string& what) {
 }
 
 // GDS keeps layer and datatype in a signed 16-bit word.
+int layer_number(long value, const std::string& where, const std::string& name) {
+    if (value < 0 || value > 32767) throw Error(where + ": layer " + name + " has a number beyond the GDS range");
+    return static_cast<int>(value);
+}
+
 int layer_number(const std::string& text, const std::string& where, const std::string& name) {
-    if (text.size() > 5 || std::stol(text) > 32767)
-        throw Error(where + ": layer " + name + " has a number beyond the GDS range");
-    return std::stoi(text);
+    return layer_number(text.size() > 5 ? 32768L : std::stol(text), where, name);
 }
 
 std::string tag(const std::string& block, const std::string& name) {
@@ -82,8 +85,8 @@ LayerMap LayerMap::from_files(const std::string& properties_path, const std::str
         }
         std::string purpose = purposes.find("LEFOBS") != std::string::npos ? "" :
                               datatype == 0 ? "drawing" : datatype == 2 ? "pin" : "";
-        if (number < 0 || number > 32767 || datatype < 0 || datatype > 32767)
-            throw Error(stream_map_path + ": layer " + name + " has a number beyond the GDS range");
+        layer_number(number, stream_map_path, name);
+        layer_number(datatype, stream_map_path, name);
         if (purpose.empty() || name == "NAME") continue;
         auto known = map.layers_.find(name + "." + purpose);
         if (known == map.layers_.end()) continue;

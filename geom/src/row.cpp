@@ -344,6 +344,7 @@ private:
     void draw_tracks(Cell& cell) {
         std::map<std::string, std::vector<const PinSpec*>> pins;
         for (const auto& pin : spec_.pins) pins[pin.net].push_back(&pin);
+        std::vector<std::pair<std::string, Box>> laid;
         for (const auto& route : spec_.routes) {
             if (route.track < 0) continue;
             Coord y = track_y(route.track);
@@ -364,10 +365,10 @@ private:
                 hi += grow;
             }
             Box track{lo, y - 100, hi, y + 100};
-            for (const auto& [other, placed] : laid_)
+            for (const auto& [other, placed] : laid)
                 if (placed.cy() == y && placed.grown(rules_["Mn_b"] - 1, 0).overlaps(track))
                     throw Error(spec_.name + ": the Metal2 of " + route.net + " and " + other + " meet on track " + std::to_string(route.track));
-            laid_.push_back({route.net, track});
+            laid.push_back({route.net, track});
             cell.add("Metal2.drawing", track);
             for (std::size_t at = 0; at < named.size(); ++at) {
                 cell.add("Metal2.pin", access[at]);
@@ -387,7 +388,6 @@ private:
     std::set<std::tuple<int, int, std::string>> quiet_;
     std::vector<Column> columns_;
     std::map<std::string, std::vector<Coord>> vias_;
-    std::vector<std::pair<std::string, Box>> laid_;
 };
 
 }  // namespace
