@@ -4,53 +4,58 @@
 PDK_ROOT  ?= /opt/pdk
 KIT       ?= $(PDK_ROOT)/ihp-sg13g2
 PYTHON    ?= python3
-JOBS      ?= $(shell nproc)
 
-CELLS     := plsdff_1 slice_tap slice_fill_1 slice_fill_2
+# GNU nproc honours OMP_NUM_THREADS, which CI sets to 1 for ngspice.
+JOBS      ?= $(shell env -u OMP_NUM_THREADS nproc)
+
+# Each folder cells/NAME that holds NAME.cpp is one leaf cell.
+CELLS     := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cpp))))
+EXTRACTED := plsdff_1
+
 BUILD     := build
 CMAKE_DIR := $(BUILD)/cmake
+PROGRAMS  := $(CELLS:%=$(CMAKE_DIR)/%) $(CMAKE_DIR)/ombre_site
 GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF       := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ombre_site.lef
-SOURCES   := $(wildcard geom/include/ombre/*.hpp geom/src/*.cpp cells/*/*.cpp tests/unit/*.cpp) CMakeLists.txt
+NETLISTS  := $(EXTRACTED:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all views generators unit pytest tests signoff check pending clean
+.PHONY: all views unit pytest tests signoff check pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
 
 # ============================================================================
-# Generators
+# Programs
 # ============================================================================
 
+# CMake knows what each program is built from, so it runs every time and
+# relinks only what changed; make then remakes the views of those programs alone.
+# One build for all programs keeps two CMake runs off one tree under make -j.
 # A copy of the project, as signoff makes for a fault, carries a cache that
 # names the original folder; such a cache is dropped so the copy builds itself.
-generators: $(CMAKE_DIR)/.built
-
-$(CMAKE_DIR)/.built: $(SOURCES)
+$(PROGRAMS) $(CMAKE_DIR)/geom_tests &: FORCE
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
 	    ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	    rm -rf $(CMAKE_DIR); fi
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	@[ -f $(CMAKE_DIR)/CMakeCache.txt ] || cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	MAKEFLAGS= cmake --build $(CMAKE_DIR) -j $(JOBS)
-	@touch $@
 
 # ============================================================================
 # Layout and abstracts
 # ============================================================================
 
-$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $(CMAKE_DIR)/.built
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $(CMAKE_DIR)/%
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
 	$(CMAKE_DIR)/$* --kit $(KIT) --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef
 
-# slice_fill_1 writes the site LEF as well.
-$(BUILD)/gds/slice_fill_1.gds $(BUILD)/lef/slice_fill_1.lef $(BUILD)/lef/ombre_site.lef &: $(CMAKE_DIR)/.built
-	@mkdir -p $(BUILD)/gds $(BUILD)/lef
-	$(CMAKE_DIR)/slice_fill_1 --kit $(KIT) --gds $(BUILD)/gds/slice_fill_1.gds \
-	    --lef $(BUILD)/lef/slice_fill_1.lef --site-lef $(BUILD)/lef/ombre_site.lef
+$(BUILD)/lef/ombre_site.lef: $(CMAKE_DIR)/ombre_site
+	@mkdir -p $(BUILD)/lef
+	$(CMAKE_DIR)/ombre_site --kit $(KIT) --lef $@
 
-# The extracted netlist that signoff simulates, which the budget bench reads too.
-$(BUILD)/extracted/plsdff_1.spice: $(BUILD)/gds/plsdff_1.gds cells/plsdff_1/plsdff_1.cdl
-	signoff extract signoff/ombre.toml plsdff_1
+# The extracted netlists that signoff simulates, which the own benches read too.
+.SECONDEXPANSION:
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/ombre.toml $*
 
 # Committed views are copies of the built ones; signoff's rebuilt check compares them.
 views: all
@@ -61,10 +66,10 @@ views: all
 # Tests and sign-off
 # ============================================================================
 
-unit: $(CMAKE_DIR)/.built
+unit: $(CMAKE_DIR)/geom_tests
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
-pytest: all $(BUILD)/extracted/plsdff_1.spice
+pytest: all $(NETLISTS)
 	$(PYTHON) -m pytest -q tests
 
 tests: unit pytest

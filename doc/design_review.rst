@@ -189,7 +189,66 @@ that line is 8 minutes in every release. It holds only if the registers and
 macros are characterised bit-parallel, as the architecture, Section 11,
 requires.
 
-4 Not covered
+4 Faults of the first landing
+============================
+
+A run of the first landing on a clean clone, and mutants of its checks, showed
+the faults below. Each is mended at its cause, and the table names the case
+that now fails when the fault comes back. Cases in quotes are ctest cases of
+tests/unit/geom_tests.cpp or ctest tests of CMakeLists.txt, and the others are
+pytest cases.
+
++-----+----------------------------------------+----------------------------------------------------------+
+| No. | Fault                                  | Case that covers it                                      |
++=====+========================================+==========================================================+
+| 1   | .ci/run stopped at ``pip install`` on  | .ci/run makes build/venv and passes its python to make,  |
+|     | a Debian python (PEP 668).             | run with the machine's PATH and with PATH cut to         |
+|     |                                        | /usr/local/bin, /usr/bin and /bin.                       |
++-----+----------------------------------------+----------------------------------------------------------+
+| 2   | The own N+ check held 0.36 um while N  | ``test_nplus_below_the_template_least_fails`` with       |
+|     | Activ must start 0.48 um above the VSS | N Activ at 0.475 um, and tests/cases/views/expected.json |
+|     | edge for pSD.j.                        | holding 480 nm.                                          |
++-----+----------------------------------------+----------------------------------------------------------+
+| 3   | A layer properties file that put       | "two layers on one number and datatype throw", "layer    |
+|     | Cont.drawing on 8/0 was taken, and     | given twice with two pairs throws", "kit copy with       |
+|     | every contact went to Metal1.          | Cont.drawing on 8/0 is refused" and                      |
+|     |                                        | ``test_layer_pair_named_twice_is_refused``.              |
++-----+----------------------------------------+----------------------------------------------------------+
+| 4   | A failed write left part of the        | "one file given twice is refused before anything is      |
+|     | output, and equal output paths were    | written", the three folder-target cases of write_files,  |
+|     | taken.                                 | the ``*_one_path_twice`` ctest tests and                 |
+|     |                                        | ``test_lef_onto_a_folder_*`` and                         |
+|     |                                        | ``test_site_onto_a_folder_writes_nothing``.              |
++-----+----------------------------------------+----------------------------------------------------------+
+| 5   | The header of the D and SI fault that  | The header now says only that LVS still matches and the  |
+|     | changes layout and schematic together  | logic check must catch Q following SI. The faults check  |
+|     | claimed that only logic could see it.  | of ``signoff run`` applies both patches.                 |
++-----+----------------------------------------+----------------------------------------------------------+
+| 6   | Mutants of the pin pitch check, the    | ``test_pin_access_past_the_limits_fails[half_site]``,    |
+|     | Metal2 spacing check and the budget    | "two nets on one track Mn.b apart compile, 5 nm closer   |
+|     | bench's three limits passed every      | throw", the jog and track cases with their messages, and |
+|     | test.                                  | the four limit cases of tests/test_budget.py.            |
++-----+----------------------------------------+----------------------------------------------------------+
+| 7   | The CI build ran on one core, because  | The Makefile takes the core count with OMP_NUM_THREADS   |
+|     | nproc honours OMP_NUM_THREADS.         | unset.                                                   |
++-----+----------------------------------------+----------------------------------------------------------+
+| 8   | Every view hung on one build stamp.    | Each view depends on its own program, which CMake        |
+|     |                                        | relinks only when its sources change.                    |
++-----+----------------------------------------+----------------------------------------------------------+
+| 9   | Stale comments, and ``--help`` failed. | The ``*_help`` ctest tests of every program.             |
++-----+----------------------------------------+----------------------------------------------------------+
+| 10  | Metal2 of SEb and Q in plsdff_1 came   | "Metal2 of other nets starts one site, half a spine and  |
+|     | 5 nm inside the keepout of the spine   | Mn.b in", "cell grows until Metal2 clears the right      |
+|     | tracks, 0.205 um from a spine's edge   | spine" and ``test_metal2_clears_the_spine_tracks``.      |
+|     | against Mn.b of 0.21 um.               |                                                          |
++-----+----------------------------------------+----------------------------------------------------------+
+
+Faults 7 and 8 are properties of the build, and no test case holds them. Fault
+10 was found while mending the others. The compiler now moves a cell's columns
+right and widens the cell until every other net's Metal2 keeps the keepout,
+which shifted the devices of plsdff_1 by 10 nm and left its width at 22 sites.
+
+5 Not covered
 =============
 
 This table does not cover what the design review of the architecture, Section 2,

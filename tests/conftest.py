@@ -7,7 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from view_checks import CASES, ROOT, ViewError, read_gds, read_lef
+from layout_reader import read_gds
+from lef_reader import read_lef
+from project import BUILD, CASES
+from shapes import ViewError
 
 
 class Built:
@@ -41,16 +44,16 @@ class Built:
             self.macros[cell] = lef.macros[cell]
         return self.macros[cell]
 
-    def generator(self, cell: str) -> Path:
-        path = self.folder / "cmake" / cell
+    def program(self, name: str) -> Path:
+        path = self.folder / "cmake" / name
         if not os.access(path, os.X_OK):
-            pytest.fail(f"no generator {path}: run make first")
+            pytest.fail(f"no program {path}: run make first")
         return path
 
 
 @pytest.fixture(scope="session")
 def built():
-    return Built(ROOT / "build")
+    return Built(BUILD)
 
 
 @pytest.fixture(scope="session")

@@ -148,6 +148,50 @@ def test_low_final_q_is_caught():
 
 
 # ============================================================================
+# Limits of a run, just inside and just past
+# ============================================================================
+def with_rise_delay(ratio):
+    measures = bench.parse_log(saved_log("tt"))["measures"]
+    second   = bench.crossing_delay(measures, "rise")
+    return replace_measure(saved_log("tt"), "q_rise_delay", f"{second / ratio:.6e}")
+
+
+# A delay 16 % off its crossings fails, above or below them; 14 % passes.
+@pytest.mark.parametrize("ratio", [0.84, 1.16])
+def test_delay_disagreement_past_the_limit_fails(ratio):
+    with pytest.raises(bench.BenchError, match="disagrees"):
+        bench.check_run(bench.parse_log(with_rise_delay(ratio)), "tt")
+
+
+@pytest.mark.parametrize("ratio", [0.86, 1.14])
+def test_delay_disagreement_inside_the_limit_passes(ratio):
+    bench.check_run(bench.parse_log(with_rise_delay(ratio)), "tt")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_final_q_just_under_the_limit_fails(corner):
+    vdd  = bench.CORNERS[corner]["vdd"]
+    text = replace_measure(saved_log(corner), "q_final", f"{0.9 * vdd - 0.001:.6f}")
+    with pytest.raises(bench.BenchError, match="Q ends"):
+        bench.check_run(bench.parse_log(text), corner)
+    bench.check_run(bench.parse_log(replace_measure(text, "q_final", f"{0.9 * vdd + 0.001:.6f}")), corner)
+
+
+def at_temperature(value):
+    return re.sub(r"TEMP = \S+", f"TEMP = {value}", saved_log("tt"), count=1)
+
+
+@pytest.mark.parametrize("temperature", ["25.5", "25.02", "24.98"])
+def test_temperature_off_the_corner_fails(temperature):
+    with pytest.raises(bench.BenchError, match="wants 25"):
+        bench.check_run(bench.parse_log(at_temperature(temperature)), "tt")
+
+
+def test_temperature_within_the_tolerance_passes():
+    bench.check_run(bench.parse_log(at_temperature("25.005")), "tt")
+
+
+# ============================================================================
 # Logs that must not parse
 # ============================================================================
 def test_garbled_log_fails():

@@ -5,9 +5,12 @@ import xml.etree.ElementTree as ElementTree
 
 import pytest
 
-from view_checks import (CASES, LAYERS, Box, LefError, View, ViewError, bounding_box, histogram, label_histogram,
-                         metal_problems, nplus_clearance, outline, pin_access_problems, pin_shape_problems, read_gds,
-                         read_lef, read_shape_list, to_nm, uncovered)
+from layout_reader import View, histogram, label_histogram, outline, read_gds, read_shape_list
+from lef_reader import LefError, read_lef
+from project import CASES, CELLS, ROOT, leaf_cells
+from shapes import LAYERS, Box, ViewError, bounding_box, to_nm
+from view_checks import (metal_problems, nplus_clearance, nplus_problems, pin_access_problems, pin_shape_problems,
+                         spine_keepout_problems, uncovered)
 
 LEF = CASES / "lef"
 VIEWS = CASES / "views"
@@ -178,6 +181,17 @@ def test_nplus_clearance_takes_the_least_in_either_order(cell):
     assert nplus_clearance(NPLUS[cell]) == 400
 
 
+# The least of the slice template, where a neighbour's ptap implant keeps pSD.j
+@pytest.mark.parametrize("cell, problems", [
+    ("template_limit",      0),
+    ("inside_the_limit",    1),
+    ("clear_at_limit",      1),
+    ("fill_only",           0),
+])
+def test_nplus_below_the_template_least_fails(cell, problems):
+    assert len(nplus_problems(NPLUS[cell], 480)) == problems
+
+
 def test_nplus_clearance_wants_an_outline():
     with pytest.raises(ViewError, match="no_outline has 0 prBoundary shapes"):
         nplus_clearance(NPLUS["no_outline"])
@@ -198,11 +212,33 @@ def test_pin_access_on_the_pitch_passes(cell):
 @pytest.mark.parametrize("cell, message", [
     ("origin",    "not 480 k with k >= 1"),
     ("off_pitch", "x 485.0 nm"),
+    ("half_site", "x 720.0 nm"),
     ("narrow",    "198 nm wide"),
     ("wide",      "202 nm wide"),
 ])
 def test_pin_access_past_the_limits_fails(cell, message):
     problems = pin_access_problems(ACCESS[cell])
+    assert len(problems) == 1 and message in problems[0]
+
+
+# ============================================================================
+# Spine keepouts
+# ============================================================================
+
+SPINE = read_lef(LEF / "spine.lef").macros
+
+
+def test_metal2_at_the_keepouts_passes():
+    assert spine_keepout_problems(SPINE["at_limit"], 820) == []
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("left_past",           "A: Metal2 Box(x0=815, y0=2060, x1=2060, y1=2260) starts 815 nm from the left side"),
+    ("right_past",          "OBS: Metal2 Box(x0=820, y0=260, x1=2065, y1=460) ends 815 nm from the right side"),
+    ("spine_on_wrong_side", "Pb: Metal2 Box(x0=380, y0=1240, x1=2500, y1=1440) ends 380 nm from the right side"),
+])
+def test_metal2_past_a_keepout_fails(cell, message):
+    problems = spine_keepout_problems(SPINE[cell], 820)
     assert len(problems) == 1 and message in problems[0]
 
 

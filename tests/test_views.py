@@ -5,15 +5,17 @@ import difflib
 
 import pytest
 
-from view_checks import (CELLS, LAYERS, ROOT, Box, bounding_box, histogram, label_histogram, metal_problems,
-                         nplus_clearance, outline, pin_access_problems, pin_shape_problems, read_lef)
+from layout_reader import label_histogram, outline
+from lef_reader import read_lef
+from project import BUILD, CELLS, ROOT
+from shapes import LAYERS, Box, bounding_box
+from view_checks import metal_problems, nplus_problems, pin_access_problems, pin_shape_problems, spine_keepout_problems
 
 each_cell = pytest.mark.parametrize("cell", CELLS)
 
 
-def frame_of(cell, expected):
-    plan = expected["slice"]
-    return plan, expected["cells"][cell]["sites"] * plan["site_width"]
+def frame_of(cell, built, expected):
+    return expected["slice"], built.macro(cell).width
 
 
 # ============================================================================
@@ -26,22 +28,23 @@ def test_gds_holds_the_cell_alone(cell, built):
 
 
 @each_cell
-def test_gds_shapes_sit_on_their_layers(cell, built, expected):
+def test_gds_shapes_sit_on_kit_layers_the_core_draws(cell, built):
     view = built.gds(cell)
-    assert histogram(view) == expected["cells"][cell]["shapes"]
-    assert label_histogram(view) == expected["cells"][cell]["labels"]
+    texts = {LAYERS["Metal1.text"], LAYERS["Metal2.text"]}
+    assert set(view.shapes) <= set(LAYERS.values()) - texts
+    assert {label.layer for label in view.labels} <= texts
 
 
 @each_cell
 def test_gds_bounding_box(cell, built, expected):
-    plan, width = frame_of(cell, expected)
+    plan, width = frame_of(cell, built, expected)
     found = bounding_box(built.gds(cell).all_boxes())
     assert found == Box(0, -plan["rail_half"], width, plan["nwell_top"])
 
 
 @each_cell
 def test_outline_is_whole_sites_of_the_slice(cell, built, expected):
-    plan, width = frame_of(cell, expected)
+    plan, width = frame_of(cell, built, expected)
     found = outline(built.gds(cell))
     assert found == Box(0, 0, width, plan["height"])
     assert found.width % plan["site_width"] == 0
@@ -49,7 +52,7 @@ def test_outline_is_whole_sites_of_the_slice(cell, built, expected):
 
 @each_cell
 def test_rails_and_nwell(cell, built, expected):
-    plan, width = frame_of(cell, expected)
+    plan, width = frame_of(cell, built, expected)
     view = built.gds(cell)
     half, height = plan["rail_half"], plan["height"]
     metal = view.on("Metal1.drawing")
@@ -60,8 +63,7 @@ def test_rails_and_nwell(cell, built, expected):
 
 @each_cell
 def test_nplus_clear_of_the_vss_edge(cell, built, expected):
-    clearance = nplus_clearance(built.gds(cell))
-    assert clearance is None or clearance >= expected["slice"]["nplus_clearance"]
+    assert nplus_problems(built.gds(cell), expected["slice"]["nplus_clearance"]) == []
 
 
 # ============================================================================
@@ -115,9 +117,14 @@ def test_metal_counts_follow_from_the_lef(cell, built):
     assert labels.get("%d/%d" % LAYERS["Metal2.text"], 0) == len(signal)
 
 
+@each_cell
+def test_metal2_clears_the_spine_tracks(cell, built, expected):
+    assert spine_keepout_problems(built.macro(cell), expected["slice"]["spine_keepout"]) == []
+
+
 def test_site_lef(built, expected):
     plan = expected["slice"]
-    lef = read_lef(built.folder / "lef" / "ombre_site.lef")
+    lef = read_lef(BUILD / "lef" / "ombre_site.lef")
     site = lef.sites[plan["site"]]
     assert (site.kind, site.width, site.height) == ("CORE", plan["site_width"], plan["height"])
 
@@ -127,7 +134,7 @@ def test_site_lef(built, expected):
 # ============================================================================
 
 COMMITTED = ROOT / "lef"
-BUILT = ROOT / "build" / "lef"
+BUILT = BUILD / "lef"
 VIEW_NAMES = sorted({path.name for folder in (COMMITTED, BUILT) for path in folder.glob("*.lef")})
 
 

@@ -42,8 +42,9 @@ SIMULATOR_TIMES = {
 TEMPERATURE = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
 # Agreement of the two Q delays; a doubled delay or a wrong edge is far outside.
-DELAY_AGREEMENT = 0.15
-Q_FINAL_HIGH    = 0.9
+DELAY_AGREEMENT       = 0.15
+Q_FINAL_HIGH          = 0.9
+TEMPERATURE_TOLERANCE = 0.01
 
 
 class BenchError(Exception):
@@ -156,7 +157,7 @@ def check_run(parsed, corner):
     measures = parsed["measures"]
     vdd      = CORNERS[corner]["vdd"]
 
-    if abs(parsed["temperature"] - CORNERS[corner]["temperature"]) > 0.01:
+    if abs(parsed["temperature"] - CORNERS[corner]["temperature"]) > TEMPERATURE_TOLERANCE:
         raise BenchError(f"ngspice ran at {parsed['temperature']} C, corner {corner} wants "
                          f"{CORNERS[corner]['temperature']} C")
 

@@ -7,13 +7,13 @@ using namespace ombre;
 
 namespace {
 
-Cell make(const Template& plan) {
+Cell make(const SliceTemplate& slice) {
     Cell cell;
     cell.name = "slice_fill_1";
-    cell.site = "OmbreSite";
-    cell.width = 1 * plan.site_width;
-    cell.height = plan.height;
-    draw_frame(cell, plan);
+    cell.site = slice.site_name;
+    cell.width = 1 * slice.site_width;
+    cell.height = slice.height;
+    draw_frame(cell, slice);
     return cell;
 }
 

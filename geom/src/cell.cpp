@@ -3,8 +3,15 @@
 // ----------------------------------------------------------------------------
 #include "ombre/geom.hpp"
 
-#include <cstdio>
+#include <algorithm>
+#include <cerrno>
+#include <cstring>
+#include <filesystem>
+#include <fcntl.h>
 #include <fstream>
+#include <iterator>
+#include <sys/stat.h>
+#include <unistd.h>
 
 namespace ombre {
 
@@ -37,28 +44,199 @@ const Cell& Library::find(const std::string& cell) const {
     throw Error("the library " + name + " has no cell " + cell);
 }
 
+// ============================================================================
+// Files written whole
+// ============================================================================
+
+namespace {
+
+std::string reason() { return std::strerror(errno); }
+
+// The directory entry that a path names, as the file system sees it: the
+// device and inode of its folder and its own name, so that a.gds, ./a.gds and
+// a path through a linked folder compare equal.
+struct Entry {
+    bool found = false;        // the folder could be looked up
+    dev_t device = 0;
+    ino_t inode = 0;
+    std::string name;          // the file name, or the whole path if the folder was not found
+
+    bool operator==(const Entry& other) const {
+        return found == other.found && device == other.device && inode == other.inode && name == other.name;
+    }
+};
+
+Entry entry_of(const std::string& path) {
+    namespace fs = std::filesystem;
+    fs::path given(path);
+    std::string name = given.filename().string();
+    std::string folder = given.parent_path().empty() ? std::string(".") : given.parent_path().string();
+    if (name.empty() || name == "." || name == "..") {
+        folder = path;  // a path that names a folder itself
+        name.clear();
+    }
+    Entry entry;
+    struct stat info {};
+    if (stat(folder.c_str(), &info) == 0) {
+        entry.found = true;
+        entry.device = info.st_dev;
+        entry.inode = info.st_ino;
+        entry.name = name;
+    } else {
+        std::error_code ignored;
+        entry.name = fs::absolute(given, ignored).lexically_normal().string();
+    }
+    return entry;
+}
+
+// One path of the set: its text, its temporary and the old file kept aside.
+struct Target {
+    std::string path;
+    const std::string* text = nullptr;
+    Entry entry;
+    std::string temporary;     // empty until made
+    std::string kept;          // the old file under another name, empty when there was none
+    bool moved = false;
+};
+
+// A free name beside path: path + suffix, then path + suffix + ".1" and so on,
+// never one of the targets. make() creates it and returns false with errno
+// EEXIST when the name is taken.
+template <typename Make>
+std::string free_name(const std::string& path, const std::string& suffix, const std::vector<Target>& targets, Make make) {
+    for (int count = 0; count < 1000; ++count) {
+        std::string name = path + suffix + (count ? "." + std::to_string(count) : std::string());
+        Entry entry = entry_of(name);
+        if (std::any_of(targets.begin(), targets.end(), [&](const Target& target) { return target.entry == entry; })) continue;
+        if (make(name)) return name;
+        if (errno != EEXIST) return {};
+    }
+    errno = EEXIST;
+    return {};
+}
+
+bool write_all(int file, const std::string& text) {
+    const char* at = text.data();
+    std::size_t left = text.size();
+    while (left > 0) {
+        ssize_t done = ::write(file, at, left);
+        if (done < 0) {
+            if (errno == EINTR) continue;
+            return false;
+        }
+        at += done;
+        left -= static_cast<std::size_t>(done);
+    }
+    return true;
+}
+
+// A copy of the old file, where a second link to it cannot be made.
+bool copy_file(const std::string& from, const std::string& to) {
+    std::ifstream in(from, std::ios::binary);
+    if (!in) return false;
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    if (in.bad()) {
+        errno = EIO;
+        return false;
+    }
+    int file = ::open(to.c_str(), O_WRONLY | O_CREAT | O_EXCL, 0666);
+    if (file < 0) return false;
+    bool written = write_all(file, text);
+    int saved = errno;
+    if (::close(file) != 0 && written) {
+        saved = errno;
+        written = false;
+    }
+    if (!written) {
+        ::unlink(to.c_str());
+        errno = saved;
+    }
+    return written;
+}
+
+// Removes every temporary and puts each moved path back; returns what could not be put back.
+std::string undo(std::vector<Target>& targets) {
+    std::string trouble;
+    for (auto target = targets.rbegin(); target != targets.rend(); ++target) {
+        if (target->moved && target->kept.empty()) {
+            if (::unlink(target->path.c_str()) != 0)
+                trouble += "; could not remove the new " + target->path + ": " + reason();
+        } else if (target->moved) {
+            if (::rename(target->kept.c_str(), target->path.c_str()) != 0)
+                trouble += "; could not put back the old " + target->path + ", which stays as " + target->kept + ": " + reason();
+        } else {
+            if (!target->temporary.empty()) ::unlink(target->temporary.c_str());
+            if (!target->kept.empty()) ::unlink(target->kept.c_str());
+        }
+    }
+    return trouble;
+}
+
+}  // namespace
+
 void write_file(const std::string& path, const std::string& text) { write_files({{path, text}}); }
 
 void write_files(const std::vector<std::pair<std::string, std::string>>& files) {
-    std::vector<std::string> written;
-    auto discard = [&] {
-        for (const auto& temporary : written) std::remove(temporary.c_str());
-    };
+    std::vector<Target> targets;
     for (const auto& [path, text] : files) {
-        std::string temporary = path + ".part";
-        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-        if (out) written.push_back(temporary);
-        if (!out || !(out << text) || !out.flush()) {
-            discard();
-            throw Error("cannot write " + path);
+        Target target;
+        target.path = path;
+        target.text = &text;
+        target.entry = entry_of(path);
+        for (const auto& other : targets)
+            if (other.entry == target.entry)
+                throw Error("the output file " + other.path + " is given twice" +
+                            (other.path == path ? std::string() : " (also as " + path + ")"));
+        targets.push_back(target);
+    }
+
+    // Temporary files first
+    for (auto& target : targets) {
+        int file = -1;
+        target.temporary = free_name(target.path, ".part", targets, [&](const std::string& name) {
+            file = ::open(name.c_str(), O_WRONLY | O_CREAT | O_EXCL, 0666);
+            return file >= 0;
+        });
+        bool written = !target.temporary.empty() && write_all(file, *target.text);
+        int saved = errno;
+        if (file >= 0 && ::close(file) != 0 && written) {
+            saved = errno;
+            written = false;
+        }
+        if (!written) {
+            undo(targets);
+            throw Error("cannot write " + target.path + ": " + std::strerror(saved));
         }
     }
-    for (const auto& [path, text] : files) {
-        if (std::rename((path + ".part").c_str(), path.c_str()) != 0) {
-            discard();
-            throw Error("cannot move the new file to " + path);
+
+    // Old files kept aside
+    for (auto& target : targets) {
+        struct stat info {};
+        if (lstat(target.path.c_str(), &info) != 0 || S_ISDIR(info.st_mode)) continue;
+        target.kept = free_name(target.path, ".old", targets, [&](const std::string& name) {
+            if (::link(target.path.c_str(), name.c_str()) == 0) return true;
+            if (errno == EEXIST) return false;
+            return copy_file(target.path, name);
+        });
+        if (target.kept.empty()) {
+            std::string why = reason();
+            undo(targets);
+            throw Error("cannot keep the old " + target.path + " aside: " + why);
         }
     }
+
+    // Moves into place
+    for (auto& target : targets) {
+        if (::rename(target.temporary.c_str(), target.path.c_str()) != 0) {
+            std::string why = reason();
+            std::string trouble = undo(targets);
+            throw Error("cannot move the new file to " + target.path + ": " + why + trouble);
+        }
+        target.moved = true;
+        target.temporary.clear();
+    }
+    for (const auto& target : targets)
+        if (!target.kept.empty()) ::unlink(target.kept.c_str());
 }
 
 }  // namespace ombre

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "ombre/geom.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <set>
@@ -93,6 +94,15 @@ void check_name(const std::string& name, const std::string& what) {
             throw Error(what + " '" + name + "' has a character that GDS names do not take");
 }
 
+// A layer the kit has but the core does not list would slip past LayerMap::read's check.
+const Layer& drawn(const LayerMap& layers, const Cell& cell, const std::string& name) {
+    const Layer& found = layers.at(name);
+    const auto& listed = drawn_layers();
+    if (std::find(listed.begin(), listed.end(), name) == listed.end())
+        throw Error(cell.name + ": " + name + " is not one of the layers that the core draws");
+    return found;
+}
+
 void check_box(const Cell& cell, const std::string& layer_name, const Box& box) {
     if (box.empty()) throw Error(cell.name + ": an empty box on " + layer_name);
     for (Coord value : {box.x0, box.y0, box.x1, box.y1})
@@ -131,7 +141,7 @@ std::string gds_bytes(const Library& library, const LayerMap& layers) {
         // Shapes
         for (const auto& shape : cell.shapes) {
             check_box(cell, shape.layer, shape.box);
-            const Layer& where = layers.at(shape.layer);
+            const Layer& where = drawn(layers, cell, shape.layer);
             const Box& b = shape.box;
             out.record(boundary);
             out.record(layer, Stream::int2({where.number}));
@@ -142,7 +152,7 @@ std::string gds_bytes(const Library& library, const LayerMap& layers) {
 
         // Labels
         for (const auto& label : cell.labels) {
-            const Layer& where = layers.at(label.layer);
+            const Layer& where = drawn(layers, cell, label.layer);
             if (label.text.empty()) throw Error(cell.name + ": an empty label on " + label.layer);
             if (!on_grid(label.x) || !on_grid(label.y))
                 throw Error(cell.name + ": the label " + label.text + " is off the 5 nm grid");

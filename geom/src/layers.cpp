@@ -4,8 +4,10 @@
 #include "ombre/geom.hpp"
 
 #include <fstream>
+#include <map>
 #include <regex>
 #include <sstream>
+#include <tuple>
 
 namespace ombre {
 
@@ -37,6 +39,14 @@ std::string tag(const std::string& block, const std::string& name) {
 
 }  // namespace
 
+const std::vector<std::string>& drawn_layers() {
+    static const std::vector<std::string> names = {
+        "Activ.drawing",  "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
+        "Metal1.drawing", "Metal1.pin",      "Metal1.text",  "Via1.drawing",
+        "Metal2.drawing", "Metal2.pin",      "Metal2.text",  "prBoundary.boundary"};
+    return names;
+}
+
 bool Layer::operator<(const Layer& other) const {
     return std::tie(number, datatype) < std::tie(other.number, other.datatype);
 }
@@ -47,11 +57,14 @@ bool Layer::operator==(const Layer& other) const {
 
 LayerMap LayerMap::read(const std::string& kit_root) {
     std::string tech = kit_root + "/libs.tech/klayout/tech/";
-    return from_files(tech + "sg13g2.lyp", tech + "sg13g2.map");
+    return from_files(tech + "sg13g2.lyp", tech + "sg13g2.map", drawn_layers());
 }
 
-LayerMap LayerMap::from_files(const std::string& properties_path, const std::string& stream_map_path) {
+LayerMap LayerMap::from_files(const std::string& properties_path, const std::string& stream_map_path,
+                              const std::vector<std::string>& needed) {
     LayerMap map;
+    std::map<std::pair<int, int>, std::string> named;  // each number and datatype to its one name
+    auto pair_text = [](const Layer& layer) { return std::to_string(layer.number) + "/" + std::to_string(layer.datatype); };
 
     // Layer properties
     std::string text = slurp(properties_path, "layer properties file");
@@ -66,9 +79,21 @@ LayerMap LayerMap::from_files(const std::string& properties_path, const std::str
         std::smatch numbers;
         if (!std::regex_match(where, numbers, source))
             throw Error(properties_path + ": layer " + name + " has an unreadable source '" + where + "'");
-        map.layers_[name] = Layer{layer_number(numbers[1], properties_path, name), layer_number(numbers[2], properties_path, name), name};
+        Layer layer{layer_number(numbers[1], properties_path, name), layer_number(numbers[2], properties_path, name), name};
+
+        // One pair a name, one name a pair
+        auto given = map.layers_.find(name);
+        if (given != map.layers_.end() && !(given->second == layer))
+            throw Error(properties_path + ": layer " + name + " is given twice, as " + pair_text(given->second) +
+                        " and as " + pair_text(layer));
+        auto [owner, fresh] = named.insert({{layer.number, layer.datatype}, name});
+        if (!fresh && owner->second != name)
+            throw Error(properties_path + ": layers " + owner->second + " and " + name + " both sit on " + pair_text(layer));
+        map.layers_[name] = layer;
     }
     if (map.layers_.empty()) throw Error(properties_path + " names no layer");
+    for (const auto& name : needed)
+        if (!map.has(name)) throw Error(properties_path + " has no layer " + name + ", which the core draws");
 
     // Stream map: each metal and via must agree with the properties file.
     std::istringstream lines(slurp(stream_map_path, "stream layer map"));

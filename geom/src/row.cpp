@@ -1,85 +1,86 @@
 // ----------------------------------------------------------------------------
-// row.cpp     slice template and the row-cell compiler
+// row.cpp     the row-cell compiler
 // ----------------------------------------------------------------------------
 #include "ombre/row.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <map>
+#include <optional>
 #include <set>
 #include <tuple>
 
 namespace ombre {
 
-// ============================================================================
-// Template
-// ============================================================================
-
-Template::Template(const RuleSet& kit) : rules(kit) {
-    auto need = [](bool holds, const std::string& what) {
-        if (!holds) throw Error("the slice template breaks " + what);
-    };
-
-    // Implant and well edges against the rules they serve
-    need(nwell_top - (height + rail_half - 70) >= kit["NW_e"], "NW.e over the ntap under VDD");
-    need(nmos_top + kit["NW_d"] <= nwell_bottom, "NW.d between N Activ and NWell");
-    need(pmos_bottom - kit["NW_c"] >= nwell_bottom, "NW.c around P Activ");
-    need(psd_top - pmos_top >= kit["pSD_i"], "pSD.i above the PFET gates");
-    need(pmos_bottom - psd_bottom >= kit["pSD_i"], "pSD.i below the PFET gates");
-    need(psd_bottom - nmos_top >= kit["pSD_j"], "pSD.j above the NFET gates");
-    need(nmos_bottom - 180 >= kit["pSD_j"], "pSD.j from a neighbour's ptap implant");
-    need(2 * side_margin >= kit["Act_b"], "Act.b across a cell side");
-
-    // Contacts: one on N Activ, two on P Activ
-    Coord contact = kit["Cnt_a"], inset = kit["Cnt_c"];
-    nmos_contacts = {(nmos_bottom + nmos_top) / 2};
-    pmos_contacts = {2700, 3110};
-    need(nmos_contacts[0] - contact / 2 - inset >= nmos_bottom, "Cnt.c on N Activ");
-    need(pmos_contacts[0] - contact / 2 - inset >= pmos_bottom, "Cnt.c on P Activ");
-    need(pmos_contacts[1] + contact / 2 + inset <= pmos_top, "Cnt.c on P Activ");
-    need(pmos_contacts[1] - pmos_contacts[0] - contact >= kit["Cnt_b"], "Cnt.b on P Activ");
-
-    // Metal2 tracks: two in N, three in the middle band, three in P
-    tracks = {360, 770, 1340, 1750, 2160, 2700, 3110, 3520};
-    for (std::size_t index = 1; index < tracks.size(); ++index)
-        need(tracks[index] - tracks[index - 1] - kit["Mn_a"] >= kit["Mn_b"], "M2.b between tracks");
-    need(tracks[2] - 150 - nmos_top >= kit["Gat_d"], "Gat.d under the lowest pad");
-    need(tracks[2] - contact / 2 - nmos_top >= kit["Cnt_e"], "Cnt.e under the lowest pad");
-    need(pmos_bottom - (tracks[4] + contact / 2) >= kit["Cnt_e"], "Cnt.e over the highest pad");
-}
-
-bool Template::middle(int track) const { return track >= 2 && track <= 4; }
-
-void draw_frame(Cell& cell, const Template& plan, bool implant) {
-    Coord width = cell.width;
-    cell.add("Metal1.drawing", {0, -plan.rail_half, width, plan.rail_half});
-    cell.add("Metal1.drawing", {0, plan.height - plan.rail_half, width, plan.height + plan.rail_half});
-    cell.add("NWell.drawing", {0, plan.nwell_bottom, width, plan.nwell_top});
-    if (implant) cell.add("pSD.drawing", {0, plan.psd_bottom, width, plan.psd_top});
-    cell.add("prBoundary.boundary", {0, 0, width, plan.height});
-
-    // Rail pins
-    Box vss{0, -plan.rail_half, width, plan.rail_half}, vdd{0, plan.height - plan.rail_half, width, plan.height + plan.rail_half};
-    cell.add("Metal1.pin", vss);
-    cell.add("Metal1.pin", vdd);
-    cell.label("Metal1.text", "VSS", width / 2, 0);
-    cell.label("Metal1.text", "VDD", width / 2, plan.height);
-    cell.pin("VDD", Direction::inout, Use::power, "Metal1").boxes.push_back(vdd);
-    cell.pin("VSS", Direction::inout, Use::ground, "Metal1").boxes.push_back(vss);
-}
-
 bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
-
-// ============================================================================
-// Compiler
-// ============================================================================
 
 namespace {
 
-struct Span {
-    Coord lo, hi;
+// ============================================================================
+// Drawing sizes
+// ============================================================================
+
+// M2.c1, Metal2 endcap enclosure of Via1: the kit's deck checks 0.05 um, and
+// sg13g2_tech_default.json does not list it.
+constexpr Coord metal2_via1_endcap = 50;
+
+// Node-to-gate pitches round up to whole 10 nm, so the columns of a cell stay
+// on a 10 nm grid when the first one is.
+constexpr Coord pitch_step = 10;
+
+constexpr Coord far_right = 1'000'000'000;
+
+Coord up_to(Coord value, Coord step) { return (value + step - 1) / step * step; }
+
+// Least length of a strip of the given width whose area keeps an area rule.
+Coord least_length(const RuleSet& rules, const std::string& area_rule, Coord width) {
+    auto area = static_cast<Coord>(std::llround(rules.value(area_rule) * 1e6));  // um2 to nm2
+    return (area + width - 1) / width;
+}
+
+struct Sizes {
+    explicit Sizes(const RuleSet& rules) {
+        Coord contact = rules["Cnt_a"], via = rules["V1_a"];
+        contact_cover = contact / 2 + rules["M1_c1"];
+        activ_past_contact = contact / 2 + rules["Cnt_c"];
+        via_metal1_width = via + 2 * rules["V1_c"];
+        via_metal1_height = via + 2 * rules["V1_c1"];
+        via_metal1_reach = via_metal1_height / 2;
+        via_metal2_reach = via / 2 + metal2_via1_endcap;
+        signal_half = via_metal1_width / 2;
+        supply_half = rules["M1_a"] / 2;
+        jog_half = rules["M1_a"] / 2;
+        pad_metal_half = up_to((least_length(rules, "M1_d", 2 * signal_half) + 1) / 2, grid_nm);
+        track_half = rules["Mn_a"] / 2;
+        track_least = up_to(least_length(rules, "Mn_d", rules["Mn_a"]), grid_nm);
+        pin_access = rules["Mn_a"];
+    }
+
+    Coord contact_cover;       // Metal1 along a column past a contact's centre: Cnt.a / 2 + M1.c1
+    Coord activ_past_contact;  // Activ past a contact's centre: Cnt.a / 2 + Cnt.c
+    Coord via_metal1_width;    // Metal1 pad of a via across its column: V1.a + 2 V1.c
+    Coord via_metal1_height;   // and along it: V1.a + 2 V1.c1
+    Coord via_metal1_reach;    // Metal1 along a column past a via's centre: V1.a / 2 + V1.c1
+    Coord via_metal2_reach;    // Metal2 along a track past a via's centre: V1.a / 2 + M2.c1
+    Coord signal_half;         // half width of a signal or gate column, as wide as a via's pad
+    Coord supply_half;         // half width of a supply column: M1.a / 2
+    Coord jog_half;            // half width of a jog: M1.a / 2
+    Coord pad_metal_half;      // half height of a gate pad's Metal1, so a lone pad keeps M1.d
+    Coord track_half;          // half width of a Metal2 track: Mn.a / 2
+    Coord track_least;         // least length of a track, so it keeps Mn.d
+    Coord pin_access;          // side of a pin's square access on its track: Mn.a
 };
 
-bool near(const Span& a, const Span& b, Coord space) { return a.lo < b.hi + space && b.lo < a.hi + space; }
+// ============================================================================
+// Columns
+// ============================================================================
+
+struct Span {
+    Coord bottom, top;
+};
+
+// Two spans closer than space, or overlapping
+bool closer_than(const Span& a, const Span& b, Coord space) { return a.bottom < b.top + space && b.bottom < a.top + space; }
 
 struct Column {
     int island = 0, index = 0;
@@ -88,15 +89,21 @@ struct Column {
     std::vector<std::pair<std::string, Span>> metal;  // net and Metal1 extent
 };
 
+// ============================================================================
+// Compiler
+// ============================================================================
+
 class Compiler {
 public:
-    Compiler(const RowCell& spec, const Template& plan) : spec_(spec), plan_(plan), rules_(plan.rules) {
+    Compiler(const RowCell& spec, const SliceTemplate& slice)
+        : spec_(spec), slice_(slice), rules_(slice.rules), size_(slice.rules),
+          spine_keepout_(slice.site_width + slice.spine_width / 2 + slice.rules["Mn_b"]) {
         for (const auto& route : spec.routes) {
-            if (route.track >= static_cast<int>(plan.tracks.size()))
+            if (route.track >= static_cast<int>(slice.tracks.size()))
                 throw Error(spec.name + ": net " + route.net + " names track " + std::to_string(route.track) + ", which the template lacks");
             track_[route.net] = route.track;
         }
-        for (const auto& entry : spec.quiet) quiet_.insert({entry.island, entry.column, entry.net});
+        for (const auto& entry : spec.no_vias) no_via_.insert({entry.island, entry.column, entry.net});
     }
 
     Compiled run() {
@@ -106,11 +113,11 @@ public:
 
         Compiled out;
         out.cell.name = spec_.name;
-        out.cell.site = "OmbreSite";
-        out.cell.height = plan_.height;
+        out.cell.site = slice_.site_name;
+        out.cell.height = slice_.height;
         out.cell.width = width();
         for (const auto& column : columns_) out.columns.push_back(column.x);
-        draw_frame(out.cell, plan_);
+        draw_frame(out.cell, slice_);
         draw_devices(out.cell);
         draw_metal(out.cell);
         draw_tracks(out.cell);
@@ -127,10 +134,10 @@ private:
             if (island.gates.empty() || island.nodes.size() != island.gates.size() + 1)
                 throw Error(spec_.name + ": island " + std::to_string(at) + " needs one node more than gates");
             for (const auto& gate : island.gates)
-                if (!plan_.middle(gate.pad_track))
-                    throw Error(spec_.name + ": the pad of gate " + gate.net + " is not on a middle track");
+                if (!slice_.is_pad_track(gate.pad_track))
+                    throw Error(spec_.name + ": the pad of gate " + gate.net + " is not on a pad track");
             for (const auto* end : {&island.nodes.front(), &island.nodes.back()})
-                if (end->n.empty() && end->p.empty())
+                if (end->nmos.empty() && end->pmos.empty())
                     throw Error(spec_.name + ": island " + std::to_string(at) + " ends in a node with no contact");
         }
     }
@@ -141,17 +148,16 @@ private:
     }
 
     bool has_via(int island, int column, const std::string& net) const {
-        return !is_supply(net) && track_of(net) >= 0 && !quiet_.count({island, column, net});
+        return !is_supply(net) && track_of(net) >= 0 && !no_via_.count({island, column, net});
     }
 
-    Coord track_y(int track) const { return plan_.tracks.at(track); }
+    Coord track_y(int track) const { return slice_.tracks.at(track); }
 
     // ------------------------------------------------------------ column metal
 
     void build_columns() {
-        Coord via_half = 145, pad_half = 215;
-        Coord n_lo = plan_.nmos_contacts.front() - 130, n_hi = plan_.nmos_contacts.back() + 130;
-        Coord p_lo = plan_.pmos_contacts.front() - 130, p_hi = plan_.pmos_contacts.back() + 130;
+        Span nmos_cover{slice_.nmos_contacts.front() - size_.contact_cover, slice_.nmos_contacts.back() + size_.contact_cover};
+        Span pmos_cover{slice_.pmos_contacts.front() - size_.contact_cover, slice_.pmos_contacts.back() + size_.contact_cover};
 
         for (int at = 0; at < static_cast<int>(spec_.islands.size()); ++at) {
             const auto& island = spec_.islands[at];
@@ -163,51 +169,51 @@ private:
                 if (column.gate) {
                     const auto& gate = island.gates[index / 2];
                     Coord pad = track_y(gate.pad_track);
-                    Span span{pad - pad_half, pad + pad_half};
-                    if (has_via(at, index, gate.net)) extend(span, track_y(track_of(gate.net)), via_half);
+                    Span span{pad - size_.pad_metal_half, pad + size_.pad_metal_half};
+                    if (has_via(at, index, gate.net)) extend(span, track_y(track_of(gate.net)), size_.via_metal1_reach);
                     column.metal.push_back({gate.net, span});
                 } else {
                     const auto& node = island.nodes[index / 2];
-                    std::optional<Span> low, high;
-                    if (!node.n.empty()) {
-                        low = Span{is_supply(node.n) ? 0 : n_lo, n_hi};
-                        if (has_via(at, index, node.n)) extend(*low, track_y(track_of(node.n)), via_half);
+                    std::optional<Span> nmos_metal, pmos_metal;
+                    if (!node.nmos.empty()) {
+                        nmos_metal = Span{is_supply(node.nmos) ? 0 : nmos_cover.bottom, nmos_cover.top};
+                        if (has_via(at, index, node.nmos)) extend(*nmos_metal, track_y(track_of(node.nmos)), size_.via_metal1_reach);
                     }
-                    if (!node.p.empty()) {
-                        high = Span{p_lo, is_supply(node.p) ? plan_.height : p_hi};
-                        if (has_via(at, index, node.p)) extend(*high, track_y(track_of(node.p)), via_half);
+                    if (!node.pmos.empty()) {
+                        pmos_metal = Span{pmos_cover.bottom, is_supply(node.pmos) ? slice_.height : pmos_cover.top};
+                        if (has_via(at, index, node.pmos)) extend(*pmos_metal, track_y(track_of(node.pmos)), size_.via_metal1_reach);
                     }
-                    if (low && high && node.n == node.p && !is_supply(node.n)) {
-                        column.metal.push_back({node.n, {low->lo, high->hi}});
+                    if (nmos_metal && pmos_metal && node.nmos == node.pmos && !is_supply(node.nmos)) {
+                        column.metal.push_back({node.nmos, {nmos_metal->bottom, pmos_metal->top}});
                     } else {
-                        if (low) column.metal.push_back({node.n, *low});
-                        if (high) column.metal.push_back({node.p, *high});
+                        if (nmos_metal) column.metal.push_back({node.nmos, *nmos_metal});
+                        if (pmos_metal) column.metal.push_back({node.pmos, *pmos_metal});
                     }
                 }
                 columns_.push_back(column);
             }
         }
 
-        // Jogs
-        for (const auto& link : spec_.links) {
-            if (link.from >= link.to) throw Error(spec_.name + ": the jog of " + link.net + " must run left to right");
-            for (int index : {link.from, link.to}) {
-                Column& column = find(link.island, index);
-                auto owned = std::find_if(column.metal.begin(), column.metal.end(), [&](auto& piece) { return piece.first == link.net; });
+        // Jog ends on columns
+        for (const auto& jog : spec_.jogs) {
+            if (jog.from_column >= jog.to_column) throw Error(spec_.name + ": the jog of " + jog.net + " must run left to right");
+            for (int index : {jog.from_column, jog.to_column}) {
+                Column& column = find(jog.island, index);
+                auto owned = std::find_if(column.metal.begin(), column.metal.end(), [&](auto& piece) { return piece.first == jog.net; });
                 if (owned == column.metal.end())
-                    throw Error(spec_.name + ": the jog of " + link.net + " ends on a column that does not carry it");
-                extend(owned->second, link.y, 80);
+                    throw Error(spec_.name + ": the jog of " + jog.net + " ends on a column that does not carry it");
+                extend(owned->second, jog.y, size_.jog_half);
             }
         }
 
         // Jogs against the columns they cross
-        for (const auto& link : spec_.links) {
-            Span reach{link.y - 80, link.y + 80};
+        for (const auto& jog : spec_.jogs) {
+            Span reach{jog.y - size_.jog_half, jog.y + size_.jog_half};
             for (const auto& column : columns_) {
-                if (column.island != link.island || column.index <= link.from || column.index >= link.to) continue;
+                if (column.island != jog.island || column.index <= jog.from_column || column.index >= jog.to_column) continue;
                 for (const auto& [net, span] : column.metal)
-                    if (net != link.net && near(span, reach, rules_["M1_b"]))
-                        throw Error(spec_.name + ": the jog of " + link.net + " crosses the Metal1 of " + net);
+                    if (net != jog.net && closer_than(span, reach, rules_["M1_b"]))
+                        throw Error(spec_.name + ": the jog of " + jog.net + " crosses the Metal1 of " + net);
             }
         }
 
@@ -216,14 +222,14 @@ private:
             for (std::size_t a = 0; a < column.metal.size(); ++a)
                 for (std::size_t b = a + 1; b < column.metal.size(); ++b)
                     if (column.metal[a].first != column.metal[b].first &&
-                        near(column.metal[a].second, column.metal[b].second, rules_["M1_b"]))
+                        closer_than(column.metal[a].second, column.metal[b].second, rules_["M1_b"]))
                         throw Error(spec_.name + ": " + column.metal[a].first + " and " + column.metal[b].first +
                                     " meet in Metal1 in one column of island " + std::to_string(column.island));
     }
 
     static void extend(Span& span, Coord y, Coord half) {
-        span.lo = std::min(span.lo, y - half);
-        span.hi = std::max(span.hi, y + half);
+        span.bottom = std::min(span.bottom, y - half);
+        span.top = std::max(span.top, y + half);
     }
 
     Column& find(int island, int index) {
@@ -234,59 +240,104 @@ private:
 
     // ---------------------------------------------------------------- placing
 
-    Coord gap(const Column& node, const Column& gate) const {
-        Coord narrow = rules_["Gat_a"] / 2 + rules_["Cnt_f"] + rules_["Cnt_a"] / 2;
-        narrow = (narrow + 9) / 10 * 10;
-        Coord wide = 105 + rules_["M1_b"] + 105;
+    // Centre to centre from a node to its neighbouring gate. The gate's poly keeps
+    // Cnt.f from the node's contacts; where Metal1 of two nets would sit side by
+    // side, the columns keep M1.b instead.
+    Coord node_gate_pitch(const Column& node, const Column& gate) const {
+        Coord poly_clear = up_to(rules_["Gat_a"] / 2 + rules_["Cnt_f"] + rules_["Cnt_a"] / 2, pitch_step);
+        Coord metal_clear = size_.signal_half + rules_["M1_b"] + size_.signal_half;
         for (const auto& [net, span] : node.metal)
             for (const auto& [other, reach] : gate.metal)
-                if (net != other && near(span, reach, rules_["M1_b"])) return wide;
-        return narrow;
+                if (net != other && closer_than(span, reach, rules_["M1_b"])) return metal_clear;
+        return poly_clear;
     }
 
     void place() {
         Coord x = spec_.left;
-        Coord apart = 2 * (rules_["Cnt_a"] / 2 + rules_["Cnt_c"]) + rules_["Act_b"];
+        Coord island_pitch = 2 * size_.activ_past_contact + rules_["Act_b"];  // Activ of two islands keeps Act.b
         for (std::size_t at = 0; at < columns_.size(); ++at) {
             if (at > 0) {
                 const Column& before = columns_[at - 1];
                 Column& here = columns_[at];
-                if (here.island != before.island) x += apart;
-                else x += here.gate ? gap(before, here) : gap(here, before);
+                if (here.island != before.island) x += island_pitch;
+                else x += here.gate ? node_gate_pitch(before, here) : node_gate_pitch(here, before);
             }
             columns_[at].x = x;
         }
+
+        // Shift right until the Metal2 of other nets clears the left spine. The
+        // width is not known yet, so pins counted from the right edge are put far
+        // off, where they cannot move a track's left end.
+        Coord least = spine_keepout_;
+        for (const auto& route : spec_.routes)
+            if (route.track >= 0 && !left_spine_net(route.net) && !vias_of(route.net).empty())
+                least = std::min(least, track_span(route.net, far_right).bottom);
+        Coord shift = up_to(spine_keepout_ - least, pitch_step);
+        for (auto& column : columns_) column.x += shift;
     }
 
     Coord width() const {
-        Coord right = columns_.back().x + rules_["Cnt_a"] / 2 + rules_["Cnt_c"] + plan_.side_margin;
-        bool spine_right = std::any_of(spec_.pins.begin(), spec_.pins.end(), [](const PinSpec& pin) { return pin.k < 0; });
-        if (spine_right) right = std::max(right, last_via_x() + 145 + 210 + 130 + plan_.site_width);
-        int sites = static_cast<int>((right + plan_.site_width - 1) / plan_.site_width);
+        Coord right = columns_.back().x + size_.activ_past_contact + slice_.side_margin;
+
+        // Metal2 of every net but the right spine's keeps clear of that spine
+        for (const auto& route : spec_.routes)
+            if (route.track >= 0 && !right_spine_net(route.net) && !vias_of(route.net).empty())
+                right = std::max(right, track_span(route.net, 0).top + spine_keepout_);
+
+        int sites = static_cast<int>((right + slice_.site_width - 1) / slice_.site_width);
         if (spec_.sites) {
             if (spec_.sites < sites) throw Error(spec_.name + " needs " + std::to_string(sites) + " sites, not " + std::to_string(spec_.sites));
             sites = spec_.sites;
         }
-        return sites * plan_.site_width;
+        return sites * slice_.site_width;
     }
 
-    Coord last_via_x() const {
-        Coord last = 0;
+    // A spine net has its pin on the spine track one site in from a side.
+    bool left_spine_net(const std::string& net) const {
+        return std::any_of(spec_.pins.begin(), spec_.pins.end(), [&](const PinSpec& pin) { return pin.net == net && pin.site_offset == 1; });
+    }
+
+    bool right_spine_net(const std::string& net) const {
+        return std::any_of(spec_.pins.begin(), spec_.pins.end(), [&](const PinSpec& pin) { return pin.net == net && pin.site_offset == -1; });
+    }
+
+    std::vector<Coord> vias_of(const std::string& net) const {
+        std::vector<Coord> xs;
         for (const auto& column : columns_)
-            for (const auto& [net, span] : column.metal)
-                if (has_via(column.island, column.index, net) && !spine_net(net)) last = std::max(last, column.x);
-        return last;
+            for (const auto& piece : column.metal)
+                if (piece.first == net && has_via(column.island, column.index, net)) xs.push_back(column.x);
+        return xs;
     }
 
-    bool spine_net(const std::string& net) const {
-        return std::any_of(spec_.pins.begin(), spec_.pins.end(), [&](const PinSpec& pin) { return pin.net == net && pin.k < 0; });
+    // Extent of a net's Metal2 along its track: over its vias and pin squares,
+    // grown at both ends to the least length that Mn.d allows.
+    Span track_span(const std::string& net, Coord cell_width) const {
+        std::vector<Coord> ends;
+        for (Coord x : vias_of(net)) {
+            ends.push_back(x - size_.via_metal2_reach);
+            ends.push_back(x + size_.via_metal2_reach);
+        }
+        for (const auto& pin : spec_.pins) {
+            if (pin.net != net) continue;
+            Coord x = slice_.pin_x(pin.site_offset, cell_width);
+            ends.push_back(x - size_.pin_access / 2);
+            ends.push_back(x + size_.pin_access / 2);
+        }
+        if (ends.empty()) throw Error(spec_.name + ": net " + net + " has a track but no via");
+        Span span{*std::min_element(ends.begin(), ends.end()), *std::max_element(ends.begin(), ends.end())};
+        if (span.top - span.bottom < size_.track_least) {
+            Coord grow = up_to((size_.track_least - (span.top - span.bottom) + 1) / 2, grid_nm);
+            span.bottom -= grow;
+            span.top += grow;
+        }
+        return span;
     }
 
     // ---------------------------------------------------------------- drawing
 
     void draw_devices(Cell& cell) const {
         Coord contact = rules_["Cnt_a"], length = rules_["Gat_a"], cap = rules_["Gat_c"];
-        Coord edge = contact / 2 + rules_["Cnt_c"];
+        Coord edge = size_.activ_past_contact;
         for (int at = 0; at < static_cast<int>(spec_.islands.size()); ++at) {
             Coord first = 0, last = 0;
             bool seen = false;
@@ -296,48 +347,48 @@ private:
                 last = column.x;
                 seen = true;
             }
-            cell.add("Activ.drawing", {first - edge, plan_.nmos_bottom, last + edge, plan_.nmos_top});
-            cell.add("Activ.drawing", {first - edge, plan_.pmos_bottom, last + edge, plan_.pmos_top});
+            cell.add("Activ.drawing", {first - edge, slice_.nmos_bottom, last + edge, slice_.nmos_top});
+            cell.add("Activ.drawing", {first - edge, slice_.pmos_bottom, last + edge, slice_.pmos_top});
         }
         for (const auto& column : columns_) {
             const auto& island = spec_.islands[column.island];
             if (column.gate) {
                 const auto& gate = island.gates[column.index / 2];
                 Coord pad = track_y(gate.pad_track);
-                cell.add("GatPoly.drawing", {column.x - length / 2, plan_.nmos_bottom - cap, column.x + length / 2, plan_.pmos_top + cap});
-                cell.add("GatPoly.drawing", centred(column.x, pad, contact + 2 * rules_["Cnt_d"], contact + 2 * rules_["Cnt_d"]));
+                cell.add("GatPoly.drawing", {column.x - length / 2, slice_.nmos_bottom - cap, column.x + length / 2, slice_.pmos_top + cap});
+                cell.add("GatPoly.drawing", centred(column.x, pad, 2 * slice_.pad_poly_half, 2 * slice_.pad_poly_half));
                 cell.add("Cont.drawing", centred(column.x, pad, contact, contact));
                 continue;
             }
             const auto& node = island.nodes[column.index / 2];
-            if (!node.n.empty())
-                for (Coord y : plan_.nmos_contacts) cell.add("Cont.drawing", centred(column.x, y, contact, contact));
-            if (!node.p.empty())
-                for (Coord y : plan_.pmos_contacts) cell.add("Cont.drawing", centred(column.x, y, contact, contact));
+            if (!node.nmos.empty())
+                for (Coord y : slice_.nmos_contacts) cell.add("Cont.drawing", centred(column.x, y, contact, contact));
+            if (!node.pmos.empty())
+                for (Coord y : slice_.pmos_contacts) cell.add("Cont.drawing", centred(column.x, y, contact, contact));
         }
     }
 
     void draw_metal(Cell& cell) {
         for (const auto& column : columns_) {
             for (const auto& [net, span] : column.metal) {
-                Coord half = column.gate || !is_supply(net) ? 105 : 80;
-                Coord lo = span.lo, hi = span.hi;
+                Coord half = column.gate || !is_supply(net) ? size_.signal_half : size_.supply_half;
+                Coord bottom = span.bottom, top = span.top;
                 if (is_supply(net)) {
-                    lo = net == "VSS" ? 0 : lo;
-                    hi = net == "VDD" ? plan_.height : hi;
+                    bottom = net == "VSS" ? 0 : bottom;
+                    top = net == "VDD" ? slice_.height : top;
                 }
-                cell.add("Metal1.drawing", {column.x - half, lo, column.x + half, hi});
+                cell.add("Metal1.drawing", {column.x - half, bottom, column.x + half, top});
                 if (has_via(column.island, column.index, net)) {
                     Coord y = track_y(track_of(net));
-                    cell.add("Metal1.drawing", centred(column.x, y, 210, 290));
+                    cell.add("Metal1.drawing", centred(column.x, y, size_.via_metal1_width, size_.via_metal1_height));
                     cell.add("Via1.drawing", centred(column.x, y, rules_["V1_a"], rules_["V1_a"]));
                     vias_[net].push_back(column.x);
                 }
             }
         }
-        for (const auto& link : spec_.links) {
-            Coord from = find(link.island, link.from).x, to = find(link.island, link.to).x;
-            cell.add("Metal1.drawing", {from - 80, link.y - 80, to + 80, link.y + 80});
+        for (const auto& jog : spec_.jogs) {
+            Coord from = find(jog.island, jog.from_column).x, to = find(jog.island, jog.to_column).x;
+            cell.add("Metal1.drawing", {from - size_.jog_half, jog.y - size_.jog_half, to + size_.jog_half, jog.y + size_.jog_half});
         }
     }
 
@@ -348,33 +399,28 @@ private:
         for (const auto& route : spec_.routes) {
             if (route.track < 0) continue;
             Coord y = track_y(route.track);
-            std::vector<Coord> xs = vias_[route.net];
-            if (xs.empty()) throw Error(spec_.name + ": net " + route.net + " has a track but no via");
-            const auto& named = pins[route.net];
-            std::vector<Box> access;
-            for (const PinSpec* pin : named) {
-                Coord x = pin->k >= 0 ? plan_.pin_x(pin->k) : cell.width + plan_.pin_x(pin->k);
-                xs.push_back(x);
-                access.push_back(centred(x, y, 200, 200));
-            }
-            Coord lo = *std::min_element(xs.begin(), xs.end()) - 145, hi = *std::max_element(xs.begin(), xs.end()) + 145;
-            if (hi - lo < 720) {
-                Coord grow = (720 - (hi - lo) + 1) / 2;
-                grow = (grow + 4) / 5 * 5;
-                lo -= grow;
-                hi += grow;
-            }
-            Box track{lo, y - 100, hi, y + 100};
+            if (vias_[route.net].empty()) throw Error(spec_.name + ": net " + route.net + " has a track but no via");
+            Span span = track_span(route.net, cell.width);
+            Box track{span.bottom, y - size_.track_half, span.top, y + size_.track_half};
+
+            // Keepouts of the spines and of other nets on the track
+            if (!left_spine_net(route.net) && track.x0 < spine_keepout_)
+                throw Error(spec_.name + ": the Metal2 of " + route.net + " comes within Mn.b of the left spine");
+            if (!right_spine_net(route.net) && track.x1 > cell.width - spine_keepout_)
+                throw Error(spec_.name + ": the Metal2 of " + route.net + " comes within Mn.b of the right spine");
             for (const auto& [other, placed] : laid)
                 if (placed.cy() == y && placed.grown(rules_["Mn_b"] - 1, 0).overlaps(track))
                     throw Error(spec_.name + ": the Metal2 of " + route.net + " and " + other + " meet on track " + std::to_string(route.track));
             laid.push_back({route.net, track});
             cell.add("Metal2.drawing", track);
-            for (std::size_t at = 0; at < named.size(); ++at) {
-                cell.add("Metal2.pin", access[at]);
-                cell.label("Metal2.text", named[at]->net, access[at].cx(), access[at].cy());
-                Pin& port = cell.pin(named[at]->net, named[at]->direction, Use::signal, "Metal2");
-                port.boxes = {access[at], track};
+
+            // Pins
+            for (const PinSpec* pin : pins[route.net]) {
+                Box access = centred(slice_.pin_x(pin->site_offset, cell.width), y, size_.pin_access, size_.pin_access);
+                cell.add("Metal2.pin", access);
+                cell.label("Metal2.text", pin->net, access.cx(), access.cy());
+                Pin& port = cell.pin(pin->net, pin->direction, Use::signal, "Metal2");
+                port.boxes = {access, track};
             }
             pins.erase(route.net);
         }
@@ -382,16 +428,18 @@ private:
     }
 
     const RowCell& spec_;
-    const Template& plan_;
+    const SliceTemplate& slice_;
     const RuleSet& rules_;
+    Sizes size_;
     std::map<std::string, int> track_;
-    std::set<std::tuple<int, int, std::string>> quiet_;
+    std::set<std::tuple<int, int, std::string>> no_via_;
     std::vector<Column> columns_;
     std::map<std::string, std::vector<Coord>> vias_;
+    Coord spine_keepout_;   // least x of other nets' Metal2 from a side: one site, half a spine and Mn.b
 };
 
 }  // namespace
 
-Compiled compile(const RowCell& spec, const Template& plan) { return Compiler(spec, plan).run(); }
+Compiled compile(const RowCell& spec, const SliceTemplate& slice) { return Compiler(spec, slice).run(); }
 
 }  // namespace ombre

@@ -3,14 +3,18 @@
 // ----------------------------------------------------------------------------
 #include "ombre/generate.hpp"
 
+#include <algorithm>
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <functional>
 #include <iostream>
 #include <optional>
+#include <set>
 #include <sstream>
 
 using namespace ombre;
@@ -154,6 +158,24 @@ double kit_rule(const std::string& deck, const std::string& name) {
     if (at == std::string::npos) return NAN;
     std::size_t colon = deck.find(':', at);
     return colon == std::string::npos ? NAN : std::strtod(deck.c_str() + colon + 1, nullptr);
+}
+
+// A kit folder under scratch with the kit's map and a layer properties file in
+// which the first `from` after `after` is replaced; "" with a note if not found.
+std::string kit_copy(const std::string& name, const std::string& after, const std::string& from, const std::string& to) {
+    std::string root = scratch(name), tech = root + "/libs.tech/klayout/tech";
+    fs::create_directories(tech);
+    fs::copy_file(kit.stream_map, tech + "/sg13g2.map", fs::copy_options::overwrite_existing);
+    std::string properties = read_text(kit.properties);
+    std::size_t start = properties.find(after);
+    std::size_t at = start == std::string::npos ? start : properties.find(from, start);
+    if (at == std::string::npos || (!after.empty() && at > properties.find("</properties>", start))) {
+        faults.push_back("the kit's sg13g2.lyp has no " + after + " " + from);
+        return {};
+    }
+    properties.replace(at, from.size(), to);
+    std::ofstream(tech + "/sg13g2.lyp", std::ios::binary) << properties;
+    return root;
 }
 
 // ============================================================================
@@ -383,6 +405,62 @@ void test_layers() {
         CHECK(layers.at("Metal2.text") == Layer{10, 25, ""});
     });
 
+    run("two layers on one number and datatype throw", [] {
+        std::string message = EXPECT_ERROR("layers Cont.drawing and Metal1.drawing both sit on 8/0",
+                                           LayerMap::from_files(case_file("layers/cont_on_metal1.lyp"), case_file("layers/small.map")));
+        CHECK(holds_text(message, "cont_on_metal1.lyp"));
+    });
+
+    run("layer given twice with two pairs throws", [] {
+        EXPECT_ERROR("layer Metal2.pin is given twice, as 10/2 and as 10/3",
+                     LayerMap::from_files(case_file("layers/name_twice.lyp"), case_file("layers/small.map")));
+    });
+
+    run("every drawn layer present passes, one missing throws", [] {
+        LayerMap layers = LayerMap::from_files(case_file("layers/drawn.lyp"), case_file("layers/small.map"), drawn_layers());
+        CHECK(layers.size() == drawn_layers().size());
+        CHECK(layers.at("Cont.drawing") == Layer{6, 0, ""});
+        std::string message = EXPECT_ERROR("has no layer Cont.drawing, which the core draws",
+                                           LayerMap::from_files(case_file("layers/drawn_no_cont.lyp"), case_file("layers/small.map"), drawn_layers()));
+        CHECK(holds_text(message, "drawn_no_cont.lyp"));
+
+        // Without the list, the same file loads.
+        CHECK(LayerMap::from_files(case_file("layers/drawn_no_cont.lyp"), case_file("layers/small.map")).size() == drawn_layers().size() - 1);
+    });
+
+    run("drawn layer list names each layer once", [] {
+        const auto& names = drawn_layers();
+        std::set<std::string> seen(names.begin(), names.end());
+        CHECK(seen.size() == names.size());
+        CHECK(seen.count("Cont.drawing") && seen.count("Via1.drawing") && seen.count("prBoundary.boundary"));
+    });
+
+    run_kit("kit resolves each drawn layer to its own pair", [] {
+        LayerMap layers = LayerMap::read(kit.root);
+        std::set<std::pair<int, int>> pairs;
+        for (const auto& name : drawn_layers()) {
+            if (!layers.has(name)) {
+                note(__LINE__, "the kit lacks " + name);
+                continue;
+            }
+            pairs.insert({layers.at(name).number, layers.at(name).datatype});
+        }
+        CHECK(pairs.size() == drawn_layers().size());
+    });
+
+    // Kit copies with one edit
+    run_kit("kit copy with Cont.drawing on 8/0 is refused", [] {
+        std::string copy = kit_copy("colliding_kit", "<name>Cont.drawing</name>", "<source>6/0</source>", "<source>8/0</source>");
+        if (!copy.empty())
+            EXPECT_ERROR("layers Cont.drawing and Metal1.drawing both sit on 8/0", LayerMap::read(copy));
+    });
+
+    run_kit("kit copy without Cont.drawing is refused", [] {
+        std::string copy = kit_copy("contless_kit", "", "<name>Cont.drawing</name>", "<name>Cont.drawn</name>");
+        if (!copy.empty())
+            EXPECT_ERROR("sg13g2.lyp has no layer Cont.drawing, which the core draws", LayerMap::read(copy));
+    });
+
     run("missing layer properties file throws", [] {
         std::string message = EXPECT_ERROR("cannot read the layer properties file",
                                            LayerMap::from_files(case_file("layers/absent.lyp"), case_file("layers/small.map")));
@@ -403,31 +481,15 @@ void test_layers() {
         EXPECT_ERROR("names no layer", LayerMap::from_files(case_file("layers/no_layer.lyp"), case_file("layers/small.map")));
     });
 
-    // Known bug: std::stoi throws std::out_of_range past INT_MAX, which the generators do not catch.
+    // Layer number past int
     run("layer number beyond int throws ombre::Error", [] {
         EXPECT_ERROR("huge_number.lyp", LayerMap::from_files(case_file("layers/huge_number.lyp"), case_file("layers/small.map")));
     });
 
-    // Known bug: nothing bounds a layer number, and GDS keeps two bytes of it.
+    // Layer number past GDS
     run("layer number past the GDS field is refused", [] {
-        std::string target = scratch("wide_number.gds");
-        std::string refused;
-        try {
-            LayerMap layers = LayerMap::from_files(case_file("layers/wide_number.lyp"), case_file("layers/wide_number.map"));
-            Cell cell;
-            cell.name = "wide";
-            cell.add("Metal1.drawing", {0, 0, 100, 100});
-            write_gds(library_of({cell}), layers, target);
-        } catch (const Error& error) {
-            refused = error.what();
-        }
-        if (refused.empty()) {
-            std::string written = "no shape";
-            for (const auto& boundary : read_boundaries(target))
-                written = std::to_string(boundary.layer) + "/" + std::to_string(boundary.datatype);
-            note(__LINE__, "layer 65536/0 was accepted and written as " + written);
-        }
-        if (!refused.empty()) CHECK(!exists(target));
+        EXPECT_ERROR("wide_number.lyp: layer Metal1.drawing has a number beyond the GDS range",
+                     LayerMap::from_files(case_file("layers/wide_number.lyp"), case_file("layers/wide_number.map")));
     });
 
     run("missing stream map throws", [] {
@@ -609,6 +671,19 @@ void test_gds() {
         CHECK(!exists(target));
     });
 
+    run_kit("shape on a kit layer the core does not draw throws", [] {
+        Cell cell = sample_cell();
+        cell.add("TopMetal1.drawing", {0, 0, 100, 100});
+        CHECK(kit_layers->has("TopMetal1.drawing"));
+        std::string target = scratch("undrawn_layer.gds");
+        EXPECT_ERROR("sample: TopMetal1.drawing is not one of the layers that the core draws",
+                     write_gds(library_of({cell}), *kit_layers, target));
+        Cell labelled = sample_cell();
+        labelled.label("TopMetal1.text", "A", 0, 0);
+        EXPECT_ERROR("TopMetal1.text is not one of the layers", write_gds(library_of({labelled}), *kit_layers, target));
+        CHECK(!exists(target));
+    });
+
     run_kit("cell name of 32 characters passes, 33 throws", [] {
         // 32 characters
         std::string name(32, 'c');
@@ -656,7 +731,7 @@ void test_gds() {
         CHECK(exists(scratch("placed.gds")));
     });
 
-    // Known bug: placement coordinates are not checked against the grid.
+    // Placement off the grid
     run_kit("placement off the grid throws and writes nothing", [] {
         Cell top = sample_cell("top");
         top.placements.push_back({"sample", 963, 0});
@@ -693,9 +768,114 @@ void test_gds() {
 
     run("write_file into a missing folder throws and leaves nothing", [] {
         std::string target = scratch("absent_folder/file.txt");
-        EXPECT_ERROR("cannot write", write_file(target, "text"));
+        std::string message = EXPECT_ERROR("cannot write " + target + ": ", write_file(target, "text"));
+        CHECK(holds_text(message, std::strerror(ENOENT)));
         CHECK(!exists(target));
         CHECK(!exists(target + ".part"));
+        CHECK(!exists(scratch("absent_folder")));
+    });
+}
+
+// ============================================================================
+// Files written whole
+// ============================================================================
+
+// Names in a folder, sorted
+std::vector<std::string> listing(const std::string& folder) {
+    std::vector<std::string> names;
+    for (const auto& entry : fs::directory_iterator(folder)) names.push_back(entry.path().filename().string());
+    std::sort(names.begin(), names.end());
+    return names;
+}
+
+std::string fresh_folder(const std::string& name) {
+    std::string folder = scratch(name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+void write_bytes(const std::string& path, const std::string& text) { std::ofstream(path, std::ios::binary) << text; }
+
+using Names = std::vector<std::string>;
+
+void test_files() {
+    run("write_files writes every file and leaves no temporary", [] {
+        std::string folder = fresh_folder("set");
+        write_bytes(folder + "/a.gds", "old layout");
+        write_files({{folder + "/a.gds", "new layout"}, {folder + "/a.lef", "new abstract"}});
+        CHECK(read_text(folder + "/a.gds") == "new layout");
+        CHECK(read_text(folder + "/a.lef") == "new abstract");
+        CHECK(listing(folder) == Names{"a.gds", "a.lef"});
+    });
+
+    run("write_files leaves a file named like its temporary alone", [] {
+        std::string folder = fresh_folder("stale");
+        write_bytes(folder + "/a.gds.part", "someone's file");
+        write_file(folder + "/a.gds", "layout");
+        CHECK(read_text(folder + "/a.gds") == "layout");
+        CHECK(read_text(folder + "/a.gds.part") == "someone's file");
+        CHECK(listing(folder) == Names{"a.gds", "a.gds.part"});
+    });
+
+    run("one file given twice is refused before anything is written", [] {
+        std::string folder = fresh_folder("twice");
+        EXPECT_ERROR("the output file " + folder + "/x is given twice",
+                     write_files({{folder + "/x", "layout"}, {folder + "/x", "abstract"}}));
+        EXPECT_ERROR("is given twice (also as " + folder + "/./x)",
+                     write_files({{folder + "/x", "layout"}, {folder + "/./x", "abstract"}}));
+        fs::create_directories(folder + "/sub");
+        EXPECT_ERROR("is given twice", write_files({{folder + "/sub/../x", "layout"}, {folder + "/x", "abstract"}}));
+        fs::create_directory_symlink(folder, folder + "/sub/link");
+        EXPECT_ERROR("is given twice", write_files({{folder + "/sub/link/x", "layout"}, {folder + "/x", "abstract"}}));
+        CHECK(listing(folder) == Names{"sub"});
+
+        // Relative to the working folder
+        fs::path was = fs::current_path();
+        fs::current_path(folder);
+        EXPECT_ERROR("the output file a.gds is given twice (also as ./a.gds)",
+                     write_files({{"a.gds", "layout"}, {"./a.gds", "abstract"}}));
+        write_files({{"a.gds", "layout"}, {"./a.lef", "abstract"}});
+        fs::current_path(was);
+        CHECK(listing(folder) == Names{"a.gds", "a.lef", "sub"});
+    });
+
+    run("second target a folder: the first stays absent", [] {
+        std::string folder = fresh_folder("onto_folder_new");
+        fs::create_directory(folder + "/lef");
+        std::string message = EXPECT_ERROR("cannot move the new file to " + folder + "/lef: " + std::strerror(EISDIR),
+                                           write_files({{folder + "/a.gds", "layout"}, {folder + "/lef", "abstract"}}));
+        CHECK(!holds_text(message, "could not"));
+        CHECK(listing(folder) == Names{"lef"});
+        CHECK(listing(folder + "/lef").empty());
+    });
+
+    run("second target a folder: the first keeps its old bytes", [] {
+        std::string folder = fresh_folder("onto_folder_old");
+        fs::create_directory(folder + "/lef");
+        write_bytes(folder + "/a.gds", "an earlier layout");
+        EXPECT_ERROR(std::strerror(EISDIR), write_files({{folder + "/a.gds", "layout"}, {folder + "/lef", "abstract"}}));
+        CHECK(read_text(folder + "/a.gds") == "an earlier layout");
+        CHECK(listing(folder) == Names{"a.gds", "lef"});
+    });
+
+    run("third target a folder: the old file comes back and the new one goes", [] {
+        std::string folder = fresh_folder("onto_folder_third");
+        fs::create_directory(folder + "/site");
+        write_bytes(folder + "/a.gds", "an earlier layout");
+        EXPECT_ERROR("cannot move the new file to " + folder + "/site",
+                     write_files({{folder + "/a.gds", "layout"}, {folder + "/a.lef", "abstract"}, {folder + "/site", "site"}}));
+        CHECK(read_text(folder + "/a.gds") == "an earlier layout");
+        CHECK(listing(folder) == Names{"a.gds", "site"});
+    });
+
+    run("unwritable second target leaves the first untouched", [] {
+        std::string folder = fresh_folder("missing_second");
+        write_bytes(folder + "/a.gds", "an earlier layout");
+        std::string message = EXPECT_ERROR("cannot write " + folder + "/absent/a.lef: " + std::strerror(ENOENT),
+                                           write_files({{folder + "/a.gds", "layout"}, {folder + "/absent/a.lef", "abstract"}}));
+        CHECK(read_text(folder + "/a.gds") == "an earlier layout");
+        CHECK(listing(folder) == Names{"a.gds"});
     });
 }
 
@@ -774,20 +954,24 @@ void test_lef() {
 
 void test_compiler() {
     run_kit("slice template builds from the kit rules", [] {
-        Template plan(*kit_rules);
-        CHECK(plan.tracks.size() == 8);
-        CHECK(plan.site_width == 480);
-        CHECK(plan.height == 3840);
-        CHECK(!plan.middle(1));
-        CHECK(plan.middle(2));
-        CHECK(plan.middle(4));
-        CHECK(!plan.middle(5));
-        CHECK(plan.pin_x(3) == 1440);
+        SliceTemplate slice(*kit_rules);
+        CHECK(slice.tracks.size() == 8);
+        CHECK(slice.site_width == 480);
+        CHECK(slice.height == 3840);
+        CHECK(!slice.is_pad_track(1));
+        CHECK(slice.is_pad_track(2));
+        CHECK(slice.is_pad_track(4));
+        CHECK(!slice.is_pad_track(5));
+        CHECK(slice.pin_x(3, 4800) == 1440);
+        CHECK(slice.pin_x(-1, 4800) == 4320);
+        CHECK(slice.nmos_contacts == std::vector<Coord>{slice.tracks[1]});
+        CHECK((slice.pmos_contacts == std::vector<Coord>{slice.tracks[5], slice.tracks[6]}));
+        CHECK(slice.tie_half == 150 && slice.tie_implant_reach == 180 && slice.pad_poly_half == 150);
     });
 
     run_kit("inverter island compiles", [] {
-        Template plan(*kit_rules);
-        Compiled out = compile(inverter(), plan);
+        SliceTemplate slice(*kit_rules);
+        Compiled out = compile(inverter(), slice);
         const Cell& cell = out.cell;
         CHECK(cell.name == "inv_1");
         CHECK(cell.site == "OmbreSite");
@@ -811,137 +995,215 @@ void test_compiler() {
             CHECK(pin.boxes.back().contains(access));
         }
         if (cell.pins.size() == 4) {
-            CHECK(cell.pins[2].name == "A" && cell.pins[2].boxes.front() == centred(480, plan.tracks[3], 200, 200));
-            CHECK(cell.pins[3].name == "Y" && cell.pins[3].boxes.front() == centred(1440, plan.tracks[1], 200, 200));
+            CHECK(cell.pins[2].name == "A" && cell.pins[2].boxes.front() == centred(480, slice.tracks[3], 200, 200));
+            CHECK(cell.pins[3].name == "Y" && cell.pins[3].boxes.front() == centred(1440, slice.tracks[1], 200, 200));
         }
         CHECK(holds_text(lef_text(cell, "geom_tests"), "SITE OmbreSite"));
     });
 
     run_kit("island with nodes not one more than gates throws", [] {
-        Template plan(*kit_rules);
+        SliceTemplate slice(*kit_rules);
 
         // One node short
         RowCell few = inverter();
         few.islands[0].nodes.pop_back();
-        EXPECT_ERROR("island 0 needs one node more than gates", compile(few, plan));
+        EXPECT_ERROR("island 0 needs one node more than gates", compile(few, slice));
 
         // One node over
         RowCell many = inverter();
         many.islands[0].nodes.push_back({"VSS", "VDD"});
-        EXPECT_ERROR("island 0 needs one node more than gates", compile(many, plan));
+        EXPECT_ERROR("island 0 needs one node more than gates", compile(many, slice));
 
         // No gate at all
         RowCell bare = inverter();
         bare.islands[0] = {{{"VSS", "VDD"}}, {}};
-        EXPECT_ERROR("needs one node more than gates", compile(bare, plan));
+        EXPECT_ERROR("needs one node more than gates", compile(bare, slice));
     });
 
     run_kit("pad on tracks 2 to 4 compiles, on 1 or 5 throws", [] {
-        Template plan(*kit_rules);
+        SliceTemplate slice(*kit_rules);
         for (int track : {2, 4}) {
             RowCell spec = inverter();
             spec.islands[0].gates[0].pad_track = track;
-            compile(spec, plan);
+            compile(spec, slice);
         }
         for (int track : {1, 5}) {
             RowCell spec = inverter();
             spec.islands[0].gates[0].pad_track = track;
-            EXPECT_ERROR("the pad of gate A is not on a middle track", compile(spec, plan));
+            EXPECT_ERROR("the pad of gate A is not on a pad track", compile(spec, slice));
         }
     });
 
     run_kit("pin whose net has no track throws", [] {
-        Template plan(*kit_rules);
+        SliceTemplate slice(*kit_rules);
         // Joined in Metal1 alone
         RowCell alone = inverter();
         alone.routes = {{"A", 3}, {"Y", -1}};
-        EXPECT_ERROR("the pin Y has no routed track", compile(alone, plan));
+        EXPECT_ERROR("the pin Y has no routed track", compile(alone, slice));
 
         // Not routed at all
         RowCell unrouted = inverter();
         unrouted.routes = {{"A", 3}};
-        EXPECT_ERROR("the pin Y has no routed track", compile(unrouted, plan));
+        EXPECT_ERROR("the pin Y has no routed track", compile(unrouted, slice));
     });
 
     run_kit("track past the template throws", [] {
-        Template plan(*kit_rules);
+        SliceTemplate slice(*kit_rules);
         RowCell spec = inverter();
         spec.routes = {{"A", 3}, {"Y", 8}};
-        EXPECT_ERROR("names track 8, which the template lacks", compile(spec, plan));
+        EXPECT_ERROR("names track 8, which the template lacks", compile(spec, slice));
     });
 
     run_kit("two nets of one column that meet in Metal1 throw", [] {
-        Template plan(*kit_rules);
+        SliceTemplate slice(*kit_rules);
         RowCell spec;
         spec.name = "meet";
         spec.islands = {{{{"X", "Z"}, {"VSS", "VDD"}}, {{"A", 3}}}};
         spec.routes = {{"A", 3}, {"X", 5}, {"Z", -1}};
         spec.pins = {{"A", Direction::input, 1}};
-        EXPECT_ERROR("X and Z meet in Metal1 in one column of island 0", compile(spec, plan));
+        EXPECT_ERROR("X and Z meet in Metal1 in one column of island 0", compile(spec, slice));
 
         // One track lower, X stops clear of Z by more than M1.b.
         spec.routes = {{"A", 3}, {"X", 4}, {"Z", -1}};
-        compile(spec, plan);
+        compile(spec, slice);
     });
 
     run_kit("width of the least sites passes, one site fewer throws", [] {
-        Template plan(*kit_rules);
+        SliceTemplate slice(*kit_rules);
         RowCell spec = inverter();
-        int least = static_cast<int>(compile(spec, plan).cell.width / plan.site_width);
+        int least = static_cast<int>(compile(spec, slice).cell.width / slice.site_width);
         spec.sites = least;
-        CHECK(compile(spec, plan).cell.width == least * plan.site_width);
+        CHECK(compile(spec, slice).cell.width == least * slice.site_width);
         spec.sites = least + 2;
-        CHECK(compile(spec, plan).cell.width == (least + 2) * plan.site_width);
+        CHECK(compile(spec, slice).cell.width == (least + 2) * slice.site_width);
         spec.sites = least - 1;
-        EXPECT_ERROR("needs " + std::to_string(least) + " sites", compile(spec, plan));
+        EXPECT_ERROR("needs " + std::to_string(least) + " sites", compile(spec, slice));
     });
 
-    // Known bug: a jog is checked against the metal of its two end columns only.
+    // Spine keepouts
+    run_kit("Metal2 of other nets starts one site, half a spine and Mn.b in", [] {
+        SliceTemplate slice(*kit_rules);
+        Coord keepout = slice.site_width + slice.spine_width / 2 + (*kit_rules)["Mn_b"];
+        RowCell spec;
+        spec.name = "clear";
+        spec.islands = {{{{"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 3}}}};
+        spec.routes = {{"A", 3}, {"Y", 1}};
+        spec.pins = {{"A", Direction::input, 3}, {"Y", Direction::output, 4}};
+
+        // Y's via on the first column reaches exactly to the keepout
+        spec.left = keepout + 145;
+        Compiled exact = compile(spec, slice);
+        CHECK(exact.columns.front() == keepout + 145);
+
+        // 5 nm further left, the columns move right by a whole pitch step
+        spec.left -= 5;
+        Compiled moved = compile(spec, slice);
+        CHECK(moved.columns.front() == keepout + 145 + 5);
+        for (const auto& box : moved.cell.on("Metal2.drawing")) CHECK(box.x0 >= keepout);
+    });
+
+    run_kit("cell grows until Metal2 clears the right spine", [] {
+        SliceTemplate slice(*kit_rules);
+        Coord keepout = slice.site_width + slice.spine_width / 2 + (*kit_rules)["Mn_b"];
+        RowCell spec = inverter();
+        spec.pins = {{"A", Direction::input, 1}, {"Y", Direction::output, 4}};
+        Compiled out = compile(spec, slice);
+        Coord end = 0;
+        for (const auto& box : out.cell.on("Metal2.drawing")) end = std::max(end, box.x1);
+        CHECK(end + keepout <= out.cell.width);
+        CHECK(end + keepout > out.cell.width - slice.site_width);
+    });
+
+    run_kit("pin on the cell side throws", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec = inverter();
+        spec.pins = {{"A", Direction::input, 1}, {"Y", Direction::output, 0}};
+        EXPECT_ERROR("inv_1: the Metal2 of Y comes within Mn.b of the left spine", compile(spec, slice));
+    });
+
+    // Jog across a pad
     run_kit("jog across the pad of another net throws", [] {
-        Template plan(*kit_rules);
+        SliceTemplate slice(*kit_rules);
         RowCell spec;
         spec.name = "jog";
         spec.islands = {{{{"Y", "VDD"}, {"Y", "VDD"}}, {{"A", 2}}}};
         spec.routes = {{"A", 3}, {"Y", -1}};
-        spec.links = {{"Y", 0, 0, 2, plan.tracks[2]}};
+        spec.jogs = {{"Y", 0, 0, 2, slice.tracks[2]}};
         spec.pins = {{"A", Direction::input, 1}};
-        try {
-            Compiled out = compile(spec, plan);
-            Coord y = plan.tracks[2];
-            std::string found;
-            for (const auto& box : out.cell.on("Metal1.drawing")) {
-                bool jog = box.y0 == y - 80 && box.y1 == y + 80 && box.x0 < out.columns[1] && out.columns[1] < box.x1;
-                bool pad = box.cx() == out.columns[1] && box.y0 <= y && y <= box.y1;
-                if (jog) found += " Y jog " + text_of(box);
-                else if (pad) found += " A pad " + text_of(box);
-            }
-            note(__LINE__, "compiled with Metal1 of Y and A overlapping:" + found);
-        } catch (const Error&) {
+        EXPECT_ERROR("jog: the jog of Y crosses the Metal1 of A", compile(spec, slice));
+
+        // Level with the N contacts the jog passes; moved up to M1.b under the pad it still does, 5 nm more it throws.
+        Coord low = slice.nmos_contacts.front();
+        spec.jogs = {{"Y", 0, 0, 2, low}};
+        Compiled out = compile(spec, slice);
+        std::optional<Box> jog, pad;
+        for (const auto& box : out.cell.on("Metal1.drawing")) {
+            if (box.cy() == low && box.x0 < out.columns[1] && out.columns[1] < box.x1) jog = box;
+            if (box.cx() == out.columns[1] && box.y0 <= slice.tracks[2] && slice.tracks[2] <= box.y1) pad = box;
         }
+        CHECK(jog && pad);
+        if (!jog || !pad) return;
+        Coord highest = pad->y0 - (*kit_rules)["M1_b"] - jog->height() / 2;
+        CHECK(highest > low);
+        spec.jogs = {{"Y", 0, 0, 2, highest}};
+        compile(spec, slice);
+        spec.jogs = {{"Y", 0, 0, 2, highest + 5}};
+        EXPECT_ERROR("jog: the jog of Y crosses the Metal1 of A", compile(spec, slice));
     });
 
-    // Known bug: tracks of two nets that share one Metal2 track are never compared.
+    // Two nets, one track
     run_kit("two nets overlapping on one track throw", [] {
-        Template plan(*kit_rules);
+        SliceTemplate slice(*kit_rules);
         RowCell spec;
         spec.name = "share";
         spec.islands = {{{{"VSS", "VDD"}, {"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 2}, {"B", 2}}}};
         spec.routes = {{"A", 2}, {"B", 2}, {"Y", 1}};
         spec.pins = {{"A", Direction::input, 6}, {"B", Direction::input, 1}, {"Y", Direction::output, 3}};
-        try {
-            Compiled out = compile(spec, plan);
-            std::vector<Box> tracks = out.cell.on("Metal2.drawing");
-            std::vector<Box> low;
-            for (const auto& box : tracks)
-                if (box.cy() == plan.tracks[2]) low.push_back(box);
-            std::string found;
-            for (const auto& box : low) found += " " + text_of(box);
-            if (low.size() == 2 && low[0].overlaps(low[1]))
-                note(__LINE__, "compiled with the A and B tracks overlapping:" + found);
-            else
-                note(__LINE__, "compiled; tracks at y " + std::to_string(plan.tracks[2]) + ":" + found);
-        } catch (const Error&) {
-        }
+        EXPECT_ERROR("share: the Metal2 of B and A meet on track 2", compile(spec, slice));
+    });
+
+    // Two nets, Mn.b apart
+    run_kit("two nets on one track Mn.b apart compile, 5 nm closer throw", [] {
+        SliceTemplate slice(*kit_rules);
+        Coord space = (*kit_rules)["Mn_b"];
+
+        // A's track ends at its via and B's starts at its pin, so the gap shrinks as the first column moves
+        // right. From spec.left = 695 on, A's track is long enough for Mn.d and does not grow.
+        RowCell spec;
+        spec.name = "apart";
+        spec.islands = {{{{"VSS", "VDD"}, {"VSS", "VDD"}, {"VSS", "VDD"}, {"VSS", "VDD"}, {"VSS", "VDD"}},
+                         {{"A", 2}, {"C", 3}, {"D", 3}, {"B", 2}}}};
+        spec.routes = {{"A", 2}, {"B", 2}};
+        spec.pins = {{"A", Direction::input, 1}, {"B", Direction::input, 4}};
+        spec.left = 700;
+        spec.sites = 12;
+
+        auto track_gap = [&](const RowCell& row) {
+            Compiled out = compile(row, slice);
+            std::vector<Box> on_track;
+            for (const auto& box : out.cell.on("Metal2.drawing"))
+                if (box.cy() == slice.tracks[2]) on_track.push_back(box);
+            if (on_track.size() != 2) {
+                note(__LINE__, std::to_string(on_track.size()) + " Metal2 boxes on track 2, not 2");
+                return Coord(0);
+            }
+            return on_track[1].x0 - on_track[0].x1;
+        };
+
+        // The gap follows spec.left nanometre for nanometre.
+        Coord wide = track_gap(spec);
+        CHECK(wide > space + 5);
+        spec.left += 5;
+        CHECK(track_gap(spec) == wide - 5);
+        spec.left -= 5;
+
+        // Exactly Mn.b
+        spec.left += wide - space;
+        CHECK(track_gap(spec) == space);
+
+        // Mn.b less 5 nm
+        spec.left += 5;
+        EXPECT_ERROR("apart: the Metal2 of B and A meet on track 2", compile(spec, slice));
     });
 }
 
@@ -972,6 +1234,7 @@ int main() {
     test_layers();
     test_rules();
     test_gds();
+    test_files();
     test_lef();
     test_compiler();
 

@@ -71,11 +71,18 @@ struct Layer {
     bool operator==(const Layer& other) const;
 };
 
+// Every layer that the core draws on, by its kit name. The GDS writer refuses
+// any other, and LayerMap::read refuses a kit that lacks one of them.
+const std::vector<std::string>& drawn_layers();
+
 // The kit's layer table, read from sg13g2.lyp and cross-checked with sg13g2.map.
+// A properties file that puts two names on one number and datatype, or one name
+// on two, is refused, so each name resolves to exactly one pair.
 class LayerMap {
 public:
-    static LayerMap read(const std::string& kit_root);
-    static LayerMap from_files(const std::string& properties_path, const std::string& stream_map_path);
+    static LayerMap read(const std::string& kit_root);  // needs every drawn layer
+    static LayerMap from_files(const std::string& properties_path, const std::string& stream_map_path,
+                               const std::vector<std::string>& needed = {});
 
     const Layer& at(const std::string& name) const;
     bool has(const std::string& name) const;
@@ -164,7 +171,7 @@ struct Library {
 // Writers
 // ============================================================================
 
-// Both writers check every name and coordinate first and throw without touching the file.
+// Both writers check every name, layer and coordinate first and throw without touching the file.
 void write_gds(const Library& library, const LayerMap& layers, const std::string& path);
 std::string gds_bytes(const Library& library, const LayerMap& layers);
 
@@ -178,11 +185,17 @@ void write_site_lef(const SiteView& site, const std::string& path, const std::st
 std::string site_lef_text(const SiteView& site, const std::string& generator);
 std::string lef_text(const Cell& cell, const std::string& generator);
 
-// Writes text to path through a temporary file, so a failed run leaves no half file.
+// Writes text to path as write_files does with a set of one.
 void write_file(const std::string& path, const std::string& text);
 
-// All go to temporary files first and are moved only when every one is written,
-// so a file that cannot be written leaves none of the set behind.
+// Writes each text to its path, or throws and leaves every path as it was.
+// Each text goes to a temporary file beside its path first, and the
+// temporaries are moved into place only when all are written. If a move
+// fails, the paths already moved are put back: a file that was there before
+// gets its old contents again and a new one is removed. No temporary stays.
+// Two entries that name one file, such as a.gds and ./a.gds, are refused
+// before anything is written. Each message gives the system's reason, and
+// says so if a path could not be put back (when the disk fails mid-way).
 void write_files(const std::vector<std::pair<std::string, std::string>>& files);
 
 }  // namespace ombre

@@ -1,66 +1,26 @@
 // ----------------------------------------------------------------------------
-// row.hpp     slice template and the row-cell compiler
+// row.hpp     the row-cell compiler
 // ----------------------------------------------------------------------------
 #pragma once
 
-#include "ombre/geom.hpp"
-
-#include <optional>
+#include "ombre/slice.hpp"
 
 namespace ombre {
 
-// ============================================================================
-// Slice template
-// ============================================================================
+// A row cell is a line of diffusion islands. Each island alternates node and
+// gate columns: N and P Activ run under the whole island, every gate crosses
+// both, and each node column contacts its N side, its P side or both. Metal1
+// runs up and down the columns, and Metal2 along the slice template's tracks.
 
-// Vertical plan of an OmbreSite row, in nanometres from the VSS edge. The
-// numbers come from the plan's slice template and the kit's rules; the
-// constructor checks each derived edge against the rule it serves.
-struct Template {
-    explicit Template(const RuleSet& rules);
-
-    Coord site_width = 480;
-    Coord height     = 3840;
-    Coord rail_half  = 220;
-
-    Coord nwell_bottom = 1810;
-    Coord nwell_top    = 4230;
-    Coord psd_bottom   = 1820;
-    Coord psd_top      = 3660;
-
-    Coord nmos_bottom = 480;   // pSD.j from a neighbour's ptap pSD, which reaches 180 into the row
-    Coord nmos_top    = 1060;
-    Coord pmos_bottom = 2460;
-    Coord pmos_top    = 3360;
-
-    Coord side_margin = 120;   // Activ from a cell side, so two cells keep Act.b
-
-    std::vector<Coord> tracks;          // Metal2 track centres
-    std::vector<Coord> nmos_contacts;   // contact centres on N Activ
-    std::vector<Coord> pmos_contacts;   // contact centres on P Activ
-
-    Coord pin_x(int k) const { return k * site_width; }
-    bool middle(int track) const;       // a track where a poly pad may sit
-
-    const RuleSet& rules;
-};
-
-// Rails, wells, implant and outline of a cell of the given width.
-void draw_frame(Cell& cell, const Template& plan, bool implant = true);
-
-// ============================================================================
-// Row-cell compiler
-// ============================================================================
-
-// One diffusion node of an island: the N side and P side nets, "" where the
-// node carries no contact.
+// One diffusion node of an island: the nets of its N and P sides, "" where
+// that side carries no contact.
 struct Node {
-    std::string n, p;
+    std::string nmos, pmos;
 };
 
 struct Gate {
     std::string net;
-    int pad_track;              // the middle track that holds its poly contact
+    int pad_track;              // the pad track that holds its poly contact
 };
 
 struct Island {
@@ -73,15 +33,17 @@ struct NetRoute {
     int track = -1;             // Metal2 track, or -1 for a net joined in Metal1 alone
 };
 
-// A Metal1 jog between two columns, named by island and column index, where
-// a column is 2 * node or 2 * gate + 1.
-struct Link {
+// A Metal1 jog of one net between two columns of an island, at height y. A
+// column is 2 * node or 2 * gate + 1.
+struct Jog {
     std::string net;
-    int island, from, to;
+    int island, from_column, to_column;
     Coord y;
 };
 
-struct Quiet {
+// A column's connection to a routed net that takes no via, because a jog joins
+// it to another column of the net.
+struct NoVia {
     int island, column;
     std::string net;
 };
@@ -89,17 +51,21 @@ struct Quiet {
 struct PinSpec {
     std::string net;
     Direction direction;
-    int k;                      // access at x = 480 k on the net's track
+    // Access centre on the net's track, in whole sites: site_offset sites from
+    // the left edge, or when negative from the right edge (-1 is one site in
+    // from it, on the right spine track).
+    int site_offset;
+    bool from_right() const { return site_offset < 0; }
 };
 
 struct RowCell {
     std::string name;
     std::vector<Island> islands;
     std::vector<NetRoute> routes;
-    std::vector<Link> links;
+    std::vector<Jog> jogs;
     std::vector<PinSpec> pins;
-    std::vector<Quiet> quiet;   // connections joined by a jog, which take no via
-    Coord left = 960;           // first node centre
+    std::vector<NoVia> no_vias;
+    Coord left = 960;           // first node centre, two sites in
     int sites = 0;              // width in sites, 0 for the least that fits
 };
 
@@ -108,7 +74,7 @@ struct Compiled {
     std::vector<Coord> columns; // x of every column, island by island
 };
 
-Compiled compile(const RowCell& spec, const Template& plan);
+Compiled compile(const RowCell& spec, const SliceTemplate& slice);
 
 bool is_supply(const std::string& net);
 

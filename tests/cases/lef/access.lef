@@ -93,6 +93,29 @@ MACRO off_pitch
   END A
 END off_pitch
 
+MACRO half_site
+  CLASS CORE ;
+  SIZE 10.56 BY 3.84 ;
+  SITE OmbreSite ;
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 10.56 0.22 ;
+    END
+  END VSS
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.24 0.82 1.44 ;
+        RECT -0.2 1.24 10.4 1.44 ;
+    END
+  END A
+END half_site
+
 MACRO narrow
   CLASS CORE ;
   SIZE 10.56 BY 3.84 ;

@@ -1,0 +1,69 @@
+// ----------------------------------------------------------------------------
+// slice.cpp     the slice template of an OmbreSite row
+// ----------------------------------------------------------------------------
+#include "ombre/slice.hpp"
+
+namespace ombre {
+
+SliceTemplate::SliceTemplate(const RuleSet& kit) : rules(kit) {
+    auto must_hold = [](bool holds, const std::string& rule) {
+        if (!holds) throw Error("the slice template breaks " + rule);
+    };
+    Coord contact = kit["Cnt_a"], inset = kit["Cnt_c"];
+    tie_half = contact / 2 + inset;
+    tie_implant_reach = tie_half + kit["pSD_c1"];
+    pad_poly_half = contact / 2 + kit["Cnt_d"];
+
+    // Implant and well edges against the rules they serve
+    must_hold(nwell_top - (height + tie_half) >= kit["NW_e"], "NW.e over the ntap under VDD");
+    must_hold(nmos_top + kit["NW_d"] <= nwell_bottom, "NW.d between N Activ and NWell");
+    must_hold(pmos_bottom - kit["NW_c"] >= nwell_bottom, "NW.c around P Activ");
+    must_hold(psd_top - pmos_top >= kit["pSD_i"], "pSD.i above the PFET gates");
+    must_hold(pmos_bottom - psd_bottom >= kit["pSD_i"], "pSD.i below the PFET gates");
+    must_hold(psd_bottom - nmos_top >= kit["pSD_j"], "pSD.j above the NFET gates");
+    must_hold(nmos_bottom - tie_implant_reach >= kit["pSD_j"], "pSD.j from a neighbour's ptap implant");
+    must_hold(2 * side_margin >= kit["Act_b"], "Act.b across a cell side");
+
+    // Contacts: one on N Activ, two on P Activ, each level with a track
+    nmos_contacts = {(nmos_bottom + nmos_top) / 2};
+    pmos_contacts = {tracks.at(5), tracks.at(6)};
+    must_hold(nmos_contacts[0] - contact / 2 - inset >= nmos_bottom, "Cnt.c on N Activ");
+    must_hold(pmos_contacts[0] - contact / 2 - inset >= pmos_bottom, "Cnt.c on P Activ");
+    must_hold(pmos_contacts[1] + contact / 2 + inset <= pmos_top, "Cnt.c on P Activ");
+    must_hold(pmos_contacts[1] - pmos_contacts[0] - contact >= kit["Cnt_b"], "Cnt.b on P Activ");
+
+    // Metal2 tracks: two in N, three in the middle band, three in P
+    for (std::size_t index = 1; index < tracks.size(); ++index)
+        must_hold(tracks[index] - tracks[index - 1] - kit["Mn_a"] >= kit["Mn_b"], "M2.b between tracks");
+    must_hold(tracks[2] - pad_poly_half - nmos_top >= kit["Gat_d"], "Gat.d under the lowest pad");
+    must_hold(tracks[2] - contact / 2 - nmos_top >= kit["Cnt_e"], "Cnt.e under the lowest pad");
+    must_hold(pmos_bottom - (tracks[4] + contact / 2) >= kit["Cnt_e"], "Cnt.e over the highest pad");
+}
+
+Coord SliceTemplate::pin_x(int site_offset, Coord cell_width) const {
+    Coord x = site_offset * site_width;
+    return site_offset >= 0 ? x : cell_width + x;
+}
+
+bool SliceTemplate::is_pad_track(int track) const { return track >= 2 && track <= 4; }
+
+void draw_frame(Cell& cell, const SliceTemplate& slice, bool implant) {
+    Coord width = cell.width;
+    Box vss{0, -slice.rail_half, width, slice.rail_half};
+    Box vdd{0, slice.height - slice.rail_half, width, slice.height + slice.rail_half};
+    cell.add("Metal1.drawing", vss);
+    cell.add("Metal1.drawing", vdd);
+    cell.add("NWell.drawing", {0, slice.nwell_bottom, width, slice.nwell_top});
+    if (implant) cell.add("pSD.drawing", {0, slice.psd_bottom, width, slice.psd_top});
+    cell.add("prBoundary.boundary", {0, 0, width, slice.height});
+
+    // Rail pins
+    cell.add("Metal1.pin", vss);
+    cell.add("Metal1.pin", vdd);
+    cell.label("Metal1.text", "VSS", width / 2, 0);
+    cell.label("Metal1.text", "VDD", width / 2, slice.height);
+    cell.pin("VDD", Direction::inout, Use::power, "Metal1").boxes.push_back(vdd);
+    cell.pin("VSS", Direction::inout, Use::ground, "Metal1").boxes.push_back(vss);
+}
+
+}  // namespace ombre

@@ -8,7 +8,7 @@ The main job and the tests each have one command, as the table below shows.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the generators and every view under build/ (GDS, LEF, the site LEF) |
+| `make` | builds the generators and every view under build/ (GDS and LEF of each cell, and the site LEF) |
 | `make views` | copies the built LEF into lef/, the committed views |
 | `make check` | runs the unit tests (ctest and pytest) and then `signoff run signoff/ombre.toml` whole |
 | `make pending` | prints the open items of signoff/pending |
@@ -17,7 +17,7 @@ The main job and the tests each have one command, as the table below shows.
 
 ## 2 Tools
 
-The project needs the machine's `signoff` command, which judges every cell: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs, the routed block, rebuilt views and planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only where signoff/pending lists the item with its reason. The project also uses the kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen, KLayout and its Python module, CMake and a C++17 compiler. .ci/run installs what Debian and PyPI provide and stops with a message when a tool of the machine image is missing.
+The project needs the machine's `signoff` command, which judges every cell: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs, the routed block, rebuilt views and planted faults. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only where signoff/pending lists the item with its reason. The project also uses the kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen, KLayout, CMake and a C++17 compiler. The Python tests need Python 3.11 or later with pytest 9.2 and KLayout's Python module `klayout.db`. Make runs them with the interpreter named by `PYTHON`, which is `python3` unless given. .ci/run installs what Debian provides, makes a virtual environment build/venv that also sees the system's packages, installs pytest there, and runs `make check PYTHON=build/venv/bin/python`, because a Debian python refuses pip outside such an environment. It stops with a message when a tool of the machine image is missing.
 
 ## 3 Cells
 
@@ -34,7 +34,7 @@ doc/cells.rst is the datasheet of these cells.
 
 ## 4 Slice template
 
-Every leaf cell is a single-height cell on the site OmbreSite. The first DRC-clean layouts fixed the numbers below, which the class `Template` in geom/src/row.cpp holds and checks against the kit's rule values when a generator starts.
+Every leaf cell is a single-height cell on the site OmbreSite. The numbers below are held by the class `SliceTemplate` in geom/src/slice.cpp, which checks them against the kit's rule values when a generator starts.
 
 | Item | Value |
 |---|---|
@@ -50,10 +50,10 @@ Every leaf cell is a single-height cell on the site OmbreSite. The first DRC-cle
 | Poly contacts | on the three middle tracks, 1.34, 1.75 and 2.16 um |
 | Signal pins | Metal2 access rectangles 0.20 um wide, centred on x = 0.48 k from the cell origin (k of 1 or more) |
 | Pb and P pins | x = 0.48 um and x = width - 0.48 um, the two spine tracks of the column |
-| Other Metal2 | at least 0.82 um from a spine track, so the tiler's 0.26 um spine keeps Mn.b |
+| Other Metal2 | at least 0.82 um in from either cell side, so the tiler's 0.26 um spine on a spine track keeps Mn.b |
 | Taps | an ntap under VDD and a ptap under VSS in slice_tap only |
 
-The plan kept N Activ at least 0.36 um from the VSS edge. A transistor's N Activ now starts at 0.48 um, because a neighbour's ptap pSD reaches 0.18 um into the row and pSD.j keeps an NFET gate 0.30 um from it.
+N Activ starts 0.48 um above the VSS edge. A kit cell or slice_tap in the row below puts ptap pSD 0.18 um across that edge, and pSD.j keeps an NFET gate 0.30 um from it.
 
 ## 5 Budget
 
@@ -94,10 +94,20 @@ The folders follow the flow, as the table below shows.
 
 | Folder | Contents |
 |---|---|
-| geom/ | geometry core: boxes, the kit's layer map and rule values, GDSII and LEF writers, the slice template and the row-cell compiler |
+| geom/ | geometry core: boxes, the kit's layer map and rule values, GDSII and LEF writers, the slice template, the row-cell compiler, and the program ombre_site that writes the site LEF |
 | cells/CELL/ | CELL.cpp (layout generator), CELL.cdl (schematic), CELL.v where the cell has logic |
 | benches/ | the project's own SPICE benches and their scripts |
 | lef/ | committed LEF, copied from build/lef by `make views` |
 | signoff/ | ombre.toml, ombre.limits.toml (locked) and pending |
 | doc/ | datasheets and the design review table |
 | tests/ | unit tests, cases/ (inputs written here), fixtures/ (files from elsewhere) and faults/ (planted bugs) |
+
+## 8 Adding a cell
+
+A leaf cell is found by its folder, so CMake, make and the tests need no edit of their own. The steps are these.
+
+1. Make the folder cells/NAME with its generator NAME.cpp, whose main calls `generate()` from geom/include/ombre/generate.hpp. Every folder of cells/ that holds such a file becomes a program and a set of views.
+2. Write the schematic cells/NAME/NAME.cdl by hand from the circuit, never from the layout, and the Verilog model cells/NAME/NAME.v where the cell has logic.
+3. Add NAME to `cells` under `[library]` in signoff/ombre.toml, with a `[[cell]]` entry where it has ports beyond the rails. A pytest holds that list equal to the folders of cells/.
+4. Run `make views` and commit lef/NAME.lef with the sources.
+5. Give the cell its row in Section 3 and its entry in doc/cells.rst, and remove its row from signoff/pending.
