@@ -12,7 +12,7 @@ The cells of this release are listed below.
 ============  ========  =====  ==================================  ============
 Cell          Width     Sites  Contents                            Area
 ============  ========  =====  ==================================  ============
-plsdff_1      10.56 um  22     pulse-latch bit with MUX scan       40.55 um2
+plsdff_1      18.24 um  38     pulse-latch bit with MUX scan       70.04 um2
 slice_tap     1.92 um   4      ntap, ptap and two decap fingers    7.37 um2
 slice_fill_1  0.48 um   1      rails, NWell and pSD                1.84 um2
 slice_fill_2  0.96 um   2      rails, NWell and pSD                3.69 um2
@@ -44,12 +44,12 @@ The pins are listed below with their access rectangles. Each signal pin is a 0.2
 =====  =========  ==========  ============  ===========================
 Pin    Direction  Centre x    Centre y      Use
 =====  =========  ==========  ============  ===========================
-D      input      1.44 um     0.77 um       data
-SE     input      2.40 um     2.16 um       scan enable
-SI     input      5.28 um     2.16 um       scan data
-Pb     input      0.48 um     1.34 um       complement pulse, spine
-P      input      10.08 um    3.11 um       pulse, spine
-Q      output     9.60 um     0.77 um       data out
+D      input      1.44 um     1.75 um       data
+SE     input      3.84 um     1.75 um       scan enable
+SI     input      5.76 um     1.34 um       scan data
+Pb     input      0.48 um     2.16 um       complement pulse, spine
+P      input      17.76 um    1.34 um       pulse, spine
+Q      output     16.80 um    0.77 um       data out
 VDD    inout      rail        3.84 um       supply, Metal1
 VSS    inout      rail        0.00 um       ground, Metal1
 =====  =========  ==========  ============  ===========================
@@ -57,30 +57,50 @@ VSS    inout      rail        0.00 um       ground, Metal1
 2.3 Circuit
 -----------
 
-The bit holds the scan multiplexer G1 with its SE inverter G2 and the latch G3 to G6, 20 transistors in all. G1 is a static AOI22 whose output n0 is the inverse of the selected input. The latch takes n0 through the pass gate G3, which opens while P is high. G4 inverts the storage node n1 to n2, and G5 is the clocked inverter from n2 back to n1 that drives while P is low. G6 drives Q from n1. The devices are listed below.
+The bit holds the scan multiplexer G1 with its SE inverter G2 and the latch G3 to G6. G1 is a static AOI22 whose output n0 is the inverse of the selected input. The latch takes n0 through the pass gate G3, which opens while P is high. G4 inverts the storage node n1 to n2, and G5 is the clocked inverter from n2 back to n1 that drives while P is low. G6 drives Q from n1. The devices are listed below in fingers of 0.58 um (N) and 0.90 um (P).
 
-=====  ======================  =====  =====  ===========================
-Gate   Devices                 W, N   W, P   Note
-=====  ======================  =====  =====  ===========================
-G2     MN0, MP0                0.58   0.90   SEb from SE
-G1     MN1 to MN4, MP1 to MP4  0.58   0.90   AOI22, n0 = not (SE ? SI : D)
-G3     MN7, MP5                0.58   0.90   open while P is high
-G5     MN5, MN6, MP6, MP7      0.58   0.90   drives n1 while P is low
-G4     MN8, MP8                0.58   0.90   n2 from n1
-G6     MN9, MP9                0.58   0.90   Q from n1
-=====  ======================  =====  =====  ===========================
+=====  ============================  =========  =========  ====================================
+Gate   Devices                       N fingers  P fingers  Note
+=====  ============================  =========  =========  ====================================
+G2     MN0, MP0                      1          1          SEb from SE
+G1     MN1A to MN4C, MP1 to MP4      3 a leg    3 each     AOI22, n0 = not (SE ? SI : D)
+G3     MN7, MP5                      3          3          open while P is high
+G5     MN5, MN6, MP6, MP7            1          1          drives n1 while P is low
+G4     MN8, MP8                      1          1          n2 from n1
+G6     MN9, MP9                      3          2          Q from n1
+=====  ============================  =========  =========  ====================================
 
-Every device is an sg13_lv_nmos or sg13_lv_pmos of 0.13 um length. Widths are in um.
+Every device is an sg13_lv_nmos or sg13_lv_pmos of 0.13 um length. Each N leg of G1 is its own series stack of D and SEb, or SE and SI, so the schematic names each leg's inner node. G1 and G3 are three fingers wide so that the write ends inside the pulse, and G4 and G5 stay at one finger, because a stronger feedback slows the write. G6 has one N finger more than P, so Q's rise and fall take about the same time.
 
 2.4 Layout
 ----------
 
-The generator cells/plsdff_1/plsdff_1.cpp lays four diffusion islands from left to right: G2, G1, the latch G3 and G5, and the inverters G4 and G6. Every gate runs the full height of its island, and each island is ordered so that the N and P sides share their gates. Metal1 runs vertically and Metal2 horizontally on the cell's tracks. Pb enters at the left spine track and P at the right one, so that no other Metal2 crosses a spine. The Verilog model cells/plsdff_1/plsdff_1.v is a latch enabled by P, and signoff's logic check holds the transistors to it with ``legal = "P ^ Pb"``.
+The generator cells/plsdff_1/plsdff_1.cpp lays six diffusion islands from left to right. They hold the D and SEb legs of G1, the SE inverter G2, the SE and SI legs of G1, the latch core of G3 and G5, two more pass-gate fingers, and the inverters G4 and G6. Splitting G1 into a D island and an SI island lets D and SI, and SEb and SE, use one Metal2 track each over the half of the cell that needs them. The two extra pass-gate fingers sit on split gates, whose N half takes P from a pad on the lowest pad track and whose P half takes Pb from a pad on the highest. The third N finger of G6 is a split gate with no P half. n0 runs on two tracks, one level with the N contacts and one with the P contacts, joined where a column of n0 spans both, so no column's Metal1 crosses a pad of another net.
+
+Pb enters at the left spine track and P at the right one, and no other Metal2 comes within 0.82 um of a cell side. The Verilog model cells/plsdff_1/plsdff_1.v is a latch enabled by P, and signoff's logic check holds the transistors to it with ``legal = "P ^ Pb"``.
+
+2.5 Rows
+--------
+
+The bit's own rows run on an ideal P and Pb of the width W of each corner. Their definitions and the bench are in the README, Section 5. The figures of one run at each corner, from ``python3 benches/plsdff_1/bench.py --corner CORNER --netlist build/extracted/plsdff_1.spice --folder DIR --workers 2``, are listed below.
+
+=================  ===========  ===========  ===========
+Row                tt, 130 ps   ss, 205 ps   ff, 90 ps
+=================  ===========  ===========  ===========
+write_width        86.6 ps      138.4 ps     55.8 ps
+write_margin       0.334        0.325        0.380
+p_to_q             86.3 ps      138.2 ps     55.2 ps
+q_slew             38.3 ps      61.2 ps      26.0 ps
+race_margin        0.673        0.717        0.627
+rewrite_disturb    0.008        0.011        0.006
+setup_fall         232.3 ps     362.9 ps     153.8 ps
+dq                 160.4 ps     264.3 ps     108.0 ps
+=================  ===========  ===========  ===========
 
 3 slice_tap
 ===========
 
-slice_tap ties NWell to VDD with an ntap under the VDD rail and the substrate to VSS with a ptap under the VSS rail. The ntap sits 0.33 um inside each side of the cell, so it keeps NW.e where the cell ends a row. The cell also holds one NMOS decap finger with its gate on VDD and one PMOS decap finger with its gate on VSS, both 0.50 um long, 0.58 um and 0.90 um wide. No device of a slice may lie more than 20 um from a tie (LU.a and LU.b), which limits a slice to about 36 um between its two slice_tap cells.
+slice_tap ties NWell to VDD with an ntap under the VDD rail and the substrate to VSS with a ptap under the VSS rail. Both ties reach 0.24 um (NW.e) from each side of the cell, so the ntap keeps NW.e where the cell ends a row, and the ties of two taps in neighbouring rows either merge or keep Act.b and pSD.b at any offset of whole sites. The cell also holds one NMOS decap finger with its gate on VDD and one PMOS decap finger with its gate on VSS, both 0.50 um long, 0.58 um and 0.90 um wide. No device of a slice may lie more than 20 um from a tie (LU.a and LU.b), which limits a slice to about 36 um between its two slice_tap cells.
 
 4 slice_fill_1 and slice_fill_2
 ===============================

@@ -22,7 +22,7 @@ architecture, Section 3.
 ============  =====  ==========  ================================================
 Cell          Sites  Width (um)  Contents
 ============  =====  ==========  ================================================
-plsdff_1         22       10.56  Fig. 2 bit, G1 to G6, 20 transistors
+plsdff_1         38       18.24  Fig. 2 bit, G1 to G6, 43 fingers
 slice_tap         4        1.92  ntap1, ptap1, one NMOS and one PMOS decap finger
 slice_fill_1      1        0.48  rails, NWell and pSD
 slice_fill_2      2        0.96  rails, NWell and pSD
@@ -38,6 +38,7 @@ lock, drc, abutment, lvs     pass   the four drawn cells
 pex, lef, original, rebuilt  pass   the four drawn cells and their LEF
 logic                        pass   plsdff_1 against its Verilog latch model
 faults                       pass   the two D and SI swaps of plsdff_1
+spec                         pass   the rows of plsdff_1 at tt and ss
 routed                       open   ``ombre:routed``
 liberty, arcs                open   ``ombre:liberty``, ``ombre:arcs``
 ===========================  =====  ========================================
@@ -181,7 +182,7 @@ with what the project does about each.
 |      | bench have no line.                          | lines are in the table below.                |
 +------+----------------------------------------------+----------------------------------------------+
 
-The README keeps the budget table, Section 5, with the new lines. Each line
+The README keeps the budget table, Section 6, with the new lines. Each line
 there is a budget, and the runs named by the ``plan:budget`` keys of the
 pending list replace each line with its measured time. With 14 minutes of
 characterisation in Releases 2 and 3 the totals would be 59 and 61 minutes, so
@@ -190,7 +191,7 @@ macros are characterised bit-parallel, as the architecture, Section 11,
 requires.
 
 4 Faults of the first landing
-============================
+=============================
 
 A run of the first landing on a clean clone, and mutants of its checks, showed
 the faults below. Each is mended at its cause, and the table names the case
@@ -248,7 +249,37 @@ Faults 7 and 8 are properties of the build, and no test case holds them. Fault
 right and widens the cell until every other net's Metal2 keeps the keepout,
 which shifted the devices of plsdff_1 by 10 nm and left its width at 22 sites.
 
-5 Not covered
+5 Findings after the first cells
+================================
+
+The design review of the architecture, Section 3, adds four findings from a
+probe of the first plsdff_1. The table below names what covers each.
+
++-----+----------+----------------------------------+--------------------------------------------------+
+| No. | Severity | Failing case                     | Covered by                                       |
++=====+==========+==================================+==================================================+
+| 13  | serious  | The bit needed most of the pulse | plsdff_1 is re-sized to 43 fingers. The spec     |
+|     |          | to write, and G5 finished the    | rows write_width, write_margin and race_margin   |
+|     |          | write after P fell.              | run at tt and ss, and tests/test_plsdff_1_runs.py|
+|     |          |                                  | holds the race margin at ff.                     |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 14  | moderate | D had to settle before P rose,   | The stretch row dq and the printed row           |
+|     |          | so the latch's transparency went | setup_fall. D must still settle before P rises,  |
+|     |          | unused.                          | as the README, Section 5, shows.                 |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 15  | moderate | Q slewed 2.2 to 2.8 times slower | The spec row q_slew at tt and ss.                |
+|     |          | than the kit's flops.            |                                                  |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 16  | moderate | A search for pass or fail alone  | setup_fall takes the latest D that grows P-to-Q  |
+|     |          | gave shorter setups than the     | by at most 10%, and test_setup_fall_by_meas      |
+|     |          | kit's and hid a late CK-to-Q.    | checks the edge with a second deck.              |
++-----+----------+----------------------------------+--------------------------------------------------+
+
+The re-sizing also found that the bench must hold the unselected scan input at
+the complement of the value written. With SI low, the write of a 0 through D
+looked 9 ps faster at tt, and test_p_to_q_and_slew_by_meas caught the gap.
+
+6 Not covered
 =============
 
 This table does not cover what the design review of the architecture, Section 2,

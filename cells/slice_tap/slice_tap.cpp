@@ -23,10 +23,13 @@ Cell make(const SliceTemplate& slice) {
     Coord middle = cell.width / 2;
     std::vector<Coord> tie_contacts = {middle - slice.site_width, middle, middle + slice.site_width};
 
-    // Ties under the rails
+    // Ties under the rails. Each reaches NW.e from a side, which keeps NW.e where
+    // the tap ends a row, and makes the ties of two taps in neighbouring rows at
+    // any offset of whole sites either merge or keep Act.b and pSD.b.
     Coord tie_half = slice.tie_half;
-    Coord tie_left = tie_contacts.front() - contact / 2 - inset, tie_right = tie_contacts.back() + contact / 2 + inset;
-    if (tie_left < rule["NW_e"]) throw Error("slice_tap: the ntap sits too near the NWell edge for NW.e");
+    Coord tie_left = rule["NW_e"], tie_right = cell.width - rule["NW_e"];
+    if (tie_contacts.front() - contact / 2 - inset < tie_left)
+        throw Error("slice_tap: the tie contacts reach past the ties");
     cell.add("Activ.drawing", {tie_left, slice.height - tie_half, tie_right, slice.height + tie_half});
     cell.add("Activ.drawing", {tie_left, -tie_half, tie_right, tie_half});
     cell.add("pSD.drawing", {tie_left - rule["pSD_c1"], -tie_half - rule["pSD_c1"], tie_right + rule["pSD_c1"], tie_half + rule["pSD_c1"]});

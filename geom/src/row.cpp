@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <map>
 #include <optional>
 #include <set>
@@ -51,6 +52,7 @@ struct Sizes {
         supply_half = rules["M1_a"] / 2;
         jog_half = rules["M1_a"] / 2;
         pad_metal_half = up_to((least_length(rules, "M1_d", 2 * signal_half) + 1) / 2, grid_nm);
+        metal_least = up_to(least_length(rules, "M1_d", 2 * signal_half), grid_nm);
         track_half = rules["Mn_a"] / 2;
         track_least = up_to(least_length(rules, "Mn_d", rules["Mn_a"]), grid_nm);
         pin_access = rules["Mn_a"];
@@ -66,6 +68,7 @@ struct Sizes {
     Coord supply_half;         // half width of a supply column: M1.a / 2
     Coord jog_half;            // half width of a jog: M1.a / 2
     Coord pad_metal_half;      // half height of a gate pad's Metal1, so a lone pad keeps M1.d
+    Coord metal_least;         // least height of a signal column's Metal1, so it keeps M1.d
     Coord track_half;          // half width of a Metal2 track: Mn.a / 2
     Coord track_least;         // least length of a track, so it keeps Mn.d
     Coord pin_access;          // side of a pin's square access on its track: Mn.a
@@ -82,11 +85,18 @@ struct Span {
 // Two spans closer than space, or overlapping
 bool closer_than(const Span& a, const Span& b, Coord space) { return a.bottom < b.top + space && b.bottom < a.top + space; }
 
+// The Metal1 of one net in a column, and the tracks its vias reach
+struct Piece {
+    std::string net;
+    Span span;
+    std::vector<int> tracks;
+};
+
 struct Column {
     int island = 0, index = 0;
     bool gate = false;
     Coord x = 0;
-    std::vector<std::pair<std::string, Span>> metal;  // net and Metal1 extent
+    std::vector<Piece> metal;
 };
 
 // ============================================================================
@@ -101,7 +111,7 @@ public:
         for (const auto& route : spec.routes) {
             if (route.track >= static_cast<int>(slice.tracks.size()))
                 throw Error(spec.name + ": net " + route.net + " names track " + std::to_string(route.track) + ", which the template lacks");
-            track_[route.net] = route.track;
+            if (route.track >= 0) tracks_[route.net].push_back(route.track);
         }
         for (const auto& entry : spec.no_vias) no_via_.insert({entry.island, entry.column, entry.net});
     }
@@ -133,22 +143,42 @@ private:
             const auto& island = spec_.islands[at];
             if (island.gates.empty() || island.nodes.size() != island.gates.size() + 1)
                 throw Error(spec_.name + ": island " + std::to_string(at) + " needs one node more than gates");
-            for (const auto& gate : island.gates)
+            for (const auto& gate : island.gates) {
                 if (!slice_.is_pad_track(gate.pad_track))
                     throw Error(spec_.name + ": the pad of gate " + gate.net + " is not on a pad track");
+                if (gate.split && gate.pad_track != slice_.low_pad_track())
+                    throw Error(spec_.name + ": the N pad of split gate " + gate.net + " is not on the lowest pad track");
+                if (gate.split && gate.pmos_net == gate.net)
+                    throw Error(spec_.name + ": split gate " + gate.net + " has one net on both sides");
+            }
             for (const auto* end : {&island.nodes.front(), &island.nodes.back()})
                 if (end->nmos.empty() && end->pmos.empty())
                     throw Error(spec_.name + ": island " + std::to_string(at) + " ends in a node with no contact");
         }
     }
 
-    int track_of(const std::string& net) const {
-        auto found = track_.find(net);
-        return found == track_.end() ? -1 : found->second;
+    const std::vector<int>& tracks_of(const std::string& net) const {
+        static const std::vector<int> none;
+        auto found = tracks_.find(net);
+        return found == tracks_.end() ? none : found->second;
     }
 
-    bool has_via(int island, int column, const std::string& net) const {
-        return !is_supply(net) && track_of(net) >= 0 && !no_via_.count({island, column, net});
+    // A piece takes a via on each of its net's tracks that it already spans,
+    // or else on the nearest one, and grows to reach it. A piece that spans two
+    // tracks of one net joins them.
+    Piece connect(int island, int column, const std::string& net, Span span) const {
+        Piece piece{net, span, {}};
+        if (is_supply(net) || no_via_.count({island, column, net})) return piece;
+        const auto& tracks = tracks_of(net);
+        for (int track : tracks)
+            if (span.bottom <= track_y(track) && track_y(track) <= span.top) piece.tracks.push_back(track);
+        if (piece.tracks.empty() && !tracks.empty()) {
+            auto distance = [&](int track) { return std::max(span.bottom - track_y(track), track_y(track) - span.top); };
+            piece.tracks.push_back(*std::min_element(tracks.begin(), tracks.end(),
+                                                     [&](int a, int b) { return distance(a) < distance(b); }));
+        }
+        for (int track : piece.tracks) extend(piece.span, track_y(track), size_.via_metal1_reach);
+        return piece;
     }
 
     Coord track_y(int track) const { return slice_.tracks.at(track); }
@@ -168,26 +198,18 @@ private:
                 column.gate = index % 2 == 1;
                 if (column.gate) {
                     const auto& gate = island.gates[index / 2];
-                    Coord pad = track_y(gate.pad_track);
-                    Span span{pad - size_.pad_metal_half, pad + size_.pad_metal_half};
-                    if (has_via(at, index, gate.net)) extend(span, track_y(track_of(gate.net)), size_.via_metal1_reach);
-                    column.metal.push_back({gate.net, span});
+                    column.metal.push_back(connect(at, index, gate.net, pad_span(gate.pad_track)));
+                    if (gate.split && !gate.pmos_net.empty())
+                        column.metal.push_back(connect(at, index, gate.pmos_net, pad_span(slice_.high_pad_track())));
                 } else {
                     const auto& node = island.nodes[index / 2];
-                    std::optional<Span> nmos_metal, pmos_metal;
-                    if (!node.nmos.empty()) {
-                        nmos_metal = Span{is_supply(node.nmos) ? 0 : nmos_cover.bottom, nmos_cover.top};
-                        if (has_via(at, index, node.nmos)) extend(*nmos_metal, track_y(track_of(node.nmos)), size_.via_metal1_reach);
-                    }
-                    if (!node.pmos.empty()) {
-                        pmos_metal = Span{pmos_cover.bottom, is_supply(node.pmos) ? slice_.height : pmos_cover.top};
-                        if (has_via(at, index, node.pmos)) extend(*pmos_metal, track_y(track_of(node.pmos)), size_.via_metal1_reach);
-                    }
-                    if (nmos_metal && pmos_metal && node.nmos == node.pmos && !is_supply(node.nmos)) {
-                        column.metal.push_back({node.nmos, {nmos_metal->bottom, pmos_metal->top}});
+                    Span nmos_metal{is_supply(node.nmos) ? 0 : nmos_cover.bottom, nmos_cover.top};
+                    Span pmos_metal{pmos_cover.bottom, is_supply(node.pmos) ? slice_.height : pmos_cover.top};
+                    if (!node.nmos.empty() && node.nmos == node.pmos && !is_supply(node.nmos)) {
+                        column.metal.push_back(connect(at, index, node.nmos, {nmos_metal.bottom, pmos_metal.top}));
                     } else {
-                        if (nmos_metal) column.metal.push_back({node.nmos, *nmos_metal});
-                        if (pmos_metal) column.metal.push_back({node.pmos, *pmos_metal});
+                        if (!node.nmos.empty()) column.metal.push_back(connect(at, index, node.nmos, nmos_metal));
+                        if (!node.pmos.empty()) column.metal.push_back(connect(at, index, node.pmos, pmos_metal));
                     }
                 }
                 columns_.push_back(column);
@@ -199,10 +221,22 @@ private:
             if (jog.from_column >= jog.to_column) throw Error(spec_.name + ": the jog of " + jog.net + " must run left to right");
             for (int index : {jog.from_column, jog.to_column}) {
                 Column& column = find(jog.island, index);
-                auto owned = std::find_if(column.metal.begin(), column.metal.end(), [&](auto& piece) { return piece.first == jog.net; });
+                auto owned = std::find_if(column.metal.begin(), column.metal.end(), [&](auto& piece) { return piece.net == jog.net; });
                 if (owned == column.metal.end())
                     throw Error(spec_.name + ": the jog of " + jog.net + " ends on a column that does not carry it");
-                extend(owned->second, jog.y, size_.jog_half);
+                extend(owned->span, jog.y, size_.jog_half);
+            }
+        }
+
+        // Short node metal grows towards its rail until it keeps M1.d
+        for (auto& column : columns_) {
+            if (column.gate) continue;
+            for (auto& piece : column.metal) {
+                if (is_supply(piece.net) || piece.span.top - piece.span.bottom >= size_.metal_least) continue;
+                if (piece.span.top < slice_.height / 2) piece.span.bottom = piece.span.top - size_.metal_least;
+                else piece.span.top = piece.span.bottom + size_.metal_least;
+                if (piece.span.bottom < slice_.rail_half + rules_["M1_b"] || piece.span.top > slice_.height - slice_.rail_half - rules_["M1_b"])
+                    throw Error(spec_.name + ": the Metal1 of " + piece.net + " cannot keep M1.d without nearing a rail");
             }
         }
 
@@ -211,9 +245,9 @@ private:
             Span reach{jog.y - size_.jog_half, jog.y + size_.jog_half};
             for (const auto& column : columns_) {
                 if (column.island != jog.island || column.index <= jog.from_column || column.index >= jog.to_column) continue;
-                for (const auto& [net, span] : column.metal)
-                    if (net != jog.net && closer_than(span, reach, rules_["M1_b"]))
-                        throw Error(spec_.name + ": the jog of " + jog.net + " crosses the Metal1 of " + net);
+                for (const auto& piece : column.metal)
+                    if (piece.net != jog.net && closer_than(piece.span, reach, rules_["M1_b"]))
+                        throw Error(spec_.name + ": the jog of " + jog.net + " crosses the Metal1 of " + piece.net);
             }
         }
 
@@ -221,10 +255,40 @@ private:
         for (const auto& column : columns_)
             for (std::size_t a = 0; a < column.metal.size(); ++a)
                 for (std::size_t b = a + 1; b < column.metal.size(); ++b)
-                    if (column.metal[a].first != column.metal[b].first &&
-                        closer_than(column.metal[a].second, column.metal[b].second, rules_["M1_b"]))
-                        throw Error(spec_.name + ": " + column.metal[a].first + " and " + column.metal[b].first +
+                    if (column.metal[a].net != column.metal[b].net &&
+                        closer_than(column.metal[a].span, column.metal[b].span, rules_["M1_b"]))
+                        throw Error(spec_.name + ": " + column.metal[a].net + " and " + column.metal[b].net +
                                     " meet in Metal1 in one column of island " + std::to_string(column.island));
+
+        check_track_joins();
+    }
+
+    // Every track of a net has a via, and columns that reach two of them join all.
+    void check_track_joins() const {
+        for (const auto& [net, tracks] : tracks_) {
+            std::map<int, int> group;
+            for (int track : tracks) group[track] = track;
+            std::function<int(int)> root = [&](int track) { return group[track] == track ? track : root(group[track]); };
+            std::set<int> reached;
+            for (const auto& column : columns_)
+                for (const auto& piece : column.metal) {
+                    if (piece.net != net) continue;
+                    reached.insert(piece.tracks.begin(), piece.tracks.end());
+                    for (std::size_t at = 1; at < piece.tracks.size(); ++at)
+                        group[root(piece.tracks[at])] = root(piece.tracks.front());
+                }
+            for (int track : tracks)
+                if (!reached.count(track))
+                    throw Error(spec_.name + ": net " + net + " has a track but no via on track " + std::to_string(track));
+            for (int track : tracks)
+                if (root(track) != root(tracks.front()))
+                    throw Error(spec_.name + ": no column joins the tracks of net " + net);
+        }
+    }
+
+    Span pad_span(int pad_track) const {
+        Coord pad = track_y(pad_track);
+        return {pad - size_.pad_metal_half, pad + size_.pad_metal_half};
     }
 
     static void extend(Span& span, Coord y, Coord half) {
@@ -246,9 +310,9 @@ private:
     Coord node_gate_pitch(const Column& node, const Column& gate) const {
         Coord poly_clear = up_to(rules_["Gat_a"] / 2 + rules_["Cnt_f"] + rules_["Cnt_a"] / 2, pitch_step);
         Coord metal_clear = size_.signal_half + rules_["M1_b"] + size_.signal_half;
-        for (const auto& [net, span] : node.metal)
-            for (const auto& [other, reach] : gate.metal)
-                if (net != other && closer_than(span, reach, rules_["M1_b"])) return metal_clear;
+        for (const auto& piece : node.metal)
+            for (const auto& other : gate.metal)
+                if (piece.net != other.net && closer_than(piece.span, other.span, rules_["M1_b"])) return metal_clear;
         return poly_clear;
     }
 
@@ -270,8 +334,8 @@ private:
         // off, where they cannot move a track's left end.
         Coord least = spine_keepout_;
         for (const auto& route : spec_.routes)
-            if (route.track >= 0 && !left_spine_net(route.net) && !vias_of(route.net).empty())
-                least = std::min(least, track_span(route.net, far_right).bottom);
+            if (route.track >= 0 && !left_spine_net(route.net) && !vias_of(route.net, route.track).empty())
+                least = std::min(least, track_span(route.net, route.track, far_right).bottom);
         Coord shift = up_to(spine_keepout_ - least, pitch_step);
         for (auto& column : columns_) column.x += shift;
     }
@@ -281,8 +345,8 @@ private:
 
         // Metal2 of every net but the right spine's keeps clear of that spine
         for (const auto& route : spec_.routes)
-            if (route.track >= 0 && !right_spine_net(route.net) && !vias_of(route.net).empty())
-                right = std::max(right, track_span(route.net, 0).top + spine_keepout_);
+            if (route.track >= 0 && !right_spine_net(route.net) && !vias_of(route.net, route.track).empty())
+                right = std::max(right, track_span(route.net, route.track, 0).top + spine_keepout_);
 
         int sites = static_cast<int>((right + slice_.site_width - 1) / slice_.site_width);
         if (spec_.sites) {
@@ -301,24 +365,25 @@ private:
         return std::any_of(spec_.pins.begin(), spec_.pins.end(), [&](const PinSpec& pin) { return pin.net == net && pin.site_offset == -1; });
     }
 
-    std::vector<Coord> vias_of(const std::string& net) const {
+    std::vector<Coord> vias_of(const std::string& net, int track) const {
         std::vector<Coord> xs;
         for (const auto& column : columns_)
             for (const auto& piece : column.metal)
-                if (piece.first == net && has_via(column.island, column.index, net)) xs.push_back(column.x);
+                if (piece.net == net && std::count(piece.tracks.begin(), piece.tracks.end(), track)) xs.push_back(column.x);
         return xs;
     }
 
-    // Extent of a net's Metal2 along its track: over its vias and pin squares,
-    // grown at both ends to the least length that Mn.d allows.
-    Span track_span(const std::string& net, Coord cell_width) const {
+    // Extent of a net's Metal2 along one of its tracks: over its vias there and,
+    // on the net's first track, its pin squares, grown at both ends to the least
+    // length that Mn.d allows.
+    Span track_span(const std::string& net, int track, Coord cell_width) const {
         std::vector<Coord> ends;
-        for (Coord x : vias_of(net)) {
+        for (Coord x : vias_of(net, track)) {
             ends.push_back(x - size_.via_metal2_reach);
             ends.push_back(x + size_.via_metal2_reach);
         }
         for (const auto& pin : spec_.pins) {
-            if (pin.net != net) continue;
+            if (pin.net != net || track != tracks_of(net).front()) continue;
             Coord x = slice_.pin_x(pin.site_offset, cell_width);
             ends.push_back(x - size_.pin_access / 2);
             ends.push_back(x + size_.pin_access / 2);
@@ -355,7 +420,17 @@ private:
             if (column.gate) {
                 const auto& gate = island.gates[column.index / 2];
                 Coord pad = track_y(gate.pad_track);
-                cell.add("GatPoly.drawing", {column.x - length / 2, slice_.nmos_bottom - cap, column.x + length / 2, slice_.pmos_top + cap});
+                if (!gate.split) {
+                    cell.add("GatPoly.drawing", {column.x - length / 2, slice_.nmos_bottom - cap, column.x + length / 2, slice_.pmos_top + cap});
+                } else {
+                    cell.add("GatPoly.drawing", {column.x - length / 2, slice_.nmos_bottom - cap, column.x + length / 2, pad});
+                    if (!gate.pmos_net.empty()) {
+                        Coord high = track_y(slice_.high_pad_track());
+                        cell.add("GatPoly.drawing", {column.x - length / 2, high, column.x + length / 2, slice_.pmos_top + cap});
+                        cell.add("GatPoly.drawing", centred(column.x, high, 2 * slice_.pad_poly_half, 2 * slice_.pad_poly_half));
+                        cell.add("Cont.drawing", centred(column.x, high, contact, contact));
+                    }
+                }
                 cell.add("GatPoly.drawing", centred(column.x, pad, 2 * slice_.pad_poly_half, 2 * slice_.pad_poly_half));
                 cell.add("Cont.drawing", centred(column.x, pad, contact, contact));
                 continue;
@@ -370,19 +445,19 @@ private:
 
     void draw_metal(Cell& cell) {
         for (const auto& column : columns_) {
-            for (const auto& [net, span] : column.metal) {
+            for (const auto& piece : column.metal) {
+                const std::string& net = piece.net;
                 Coord half = column.gate || !is_supply(net) ? size_.signal_half : size_.supply_half;
-                Coord bottom = span.bottom, top = span.top;
+                Coord bottom = piece.span.bottom, top = piece.span.top;
                 if (is_supply(net)) {
                     bottom = net == "VSS" ? 0 : bottom;
                     top = net == "VDD" ? slice_.height : top;
                 }
                 cell.add("Metal1.drawing", {column.x - half, bottom, column.x + half, top});
-                if (has_via(column.island, column.index, net)) {
-                    Coord y = track_y(track_of(net));
+                for (int track : piece.tracks) {
+                    Coord y = track_y(track);
                     cell.add("Metal1.drawing", centred(column.x, y, size_.via_metal1_width, size_.via_metal1_height));
                     cell.add("Via1.drawing", centred(column.x, y, rules_["V1_a"], rules_["V1_a"]));
-                    vias_[net].push_back(column.x);
                 }
             }
         }
@@ -399,8 +474,7 @@ private:
         for (const auto& route : spec_.routes) {
             if (route.track < 0) continue;
             Coord y = track_y(route.track);
-            if (vias_[route.net].empty()) throw Error(spec_.name + ": net " + route.net + " has a track but no via");
-            Span span = track_span(route.net, cell.width);
+            Span span = track_span(route.net, route.track, cell.width);
             Box track{span.bottom, y - size_.track_half, span.top, y + size_.track_half};
 
             // Keepouts of the spines and of other nets on the track
@@ -431,10 +505,9 @@ private:
     const SliceTemplate& slice_;
     const RuleSet& rules_;
     Sizes size_;
-    std::map<std::string, int> track_;
+    std::map<std::string, std::vector<int>> tracks_;
     std::set<std::tuple<int, int, std::string>> no_via_;
     std::vector<Column> columns_;
-    std::map<std::string, std::vector<Coord>> vias_;
     Coord spine_keepout_;   // least x of other nets' Metal2 from a side: one site, half a spine and Mn.b
 };
 

@@ -38,6 +38,7 @@ SliceTemplate::SliceTemplate(const RuleSet& kit) : rules(kit) {
     must_hold(tracks[2] - pad_poly_half - nmos_top >= kit["Gat_d"], "Gat.d under the lowest pad");
     must_hold(tracks[2] - contact / 2 - nmos_top >= kit["Cnt_e"], "Cnt.e under the lowest pad");
     must_hold(pmos_bottom - (tracks[4] + contact / 2) >= kit["Cnt_e"], "Cnt.e over the highest pad");
+    must_hold(tracks[4] - tracks[2] - 2 * pad_poly_half >= kit["Gat_b"], "Gat.b between the two pads of a split gate");
 }
 
 Coord SliceTemplate::pin_x(int site_offset, Coord cell_width) const {
@@ -45,7 +46,7 @@ Coord SliceTemplate::pin_x(int site_offset, Coord cell_width) const {
     return site_offset >= 0 ? x : cell_width + x;
 }
 
-bool SliceTemplate::is_pad_track(int track) const { return track >= 2 && track <= 4; }
+bool SliceTemplate::is_pad_track(int track) const { return track >= low_pad_track() && track <= high_pad_track(); }
 
 void draw_frame(Cell& cell, const SliceTemplate& slice, bool implant) {
     Coord width = cell.width;

@@ -1080,6 +1080,126 @@ void test_compiler() {
         EXPECT_ERROR("needs " + std::to_string(least) + " sites", compile(spec, slice));
     });
 
+    // Split gates
+    run_kit("split gate has a pad for each side and two polys", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec;
+        spec.name = "split";
+        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "B"}}}};
+        spec.routes = {{"A", 1}, {"B", 6}, {"X", 3}, {"Y", 5}};
+        spec.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
+        Compiled out = compile(spec, slice);
+        Coord gate_x = out.columns[1];
+        std::vector<Box> poly;
+        for (const auto& box : out.cell.on("GatPoly.drawing"))
+            if (box.x0 <= gate_x && gate_x <= box.x1) poly.push_back(box);
+        CHECK(poly.size() == 4);
+        int pads = 0;
+        for (const auto& box : out.cell.on("Cont.drawing"))
+            if (box.cx() == gate_x) ++pads;
+        CHECK(pads == 2);
+
+        // The two poly pieces keep Gat.b apart
+        Coord low_top = 0, high_bottom = slice.height;
+        for (const auto& box : poly) {
+            if (box.y1 <= slice.tracks[3]) low_top = std::max(low_top, box.y1);
+            else high_bottom = std::min(high_bottom, box.y0);
+        }
+        CHECK(high_bottom - low_top >= (*kit_rules)["Gat_b"]);
+    });
+
+    run_kit("split gate with no P net leaves the P diffusion ungated", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec;
+        spec.name = "nmos_only";
+        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}}, {{"A", 2, ""}}}};
+        spec.routes = {{"A", 1}, {"X", 3}};
+        spec.pins = {{"A", Direction::input, 3}};
+        Compiled out = compile(spec, slice);
+        Coord gate_x = out.columns[1];
+        for (const auto& box : out.cell.on("GatPoly.drawing"))
+            if (box.x0 <= gate_x && gate_x <= box.x1) CHECK(box.y1 <= slice.tracks[3]);
+    });
+
+    run_kit("split gate off the lowest pad track, or with one net, throws", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec;
+        spec.name = "split";
+        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 3, "B"}}}};
+        spec.routes = {{"A", 1}, {"B", 6}, {"X", 3}, {"Y", 5}};
+        spec.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
+        EXPECT_ERROR("split: the N pad of split gate A is not on the lowest pad track", compile(spec, slice));
+        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "A"}}}};
+        EXPECT_ERROR("split: split gate A has one net on both sides", compile(spec, slice));
+    });
+
+    run_kit("split gate whose N net rises to a high track throws", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec;
+        spec.name = "split";
+        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "B"}}}};
+        spec.routes = {{"A", 6}, {"B", 7}, {"X", 3}, {"Y", 5}};
+        spec.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
+        EXPECT_ERROR("A and B meet in Metal1 in one column", compile(spec, slice));
+    });
+
+    // Metal1 area
+    run_kit("lone node metal grows towards its rail to keep M1.d", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec;
+        spec.name = "area";
+        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}}, {{"A", 3}}}};
+        spec.routes = {{"X", 1}, {"A", 3}};
+        spec.pins = {{"A", Direction::input, 3}, {"X", Direction::output, 5}};
+        Compiled out = compile(spec, slice);
+        Coord area_least = static_cast<Coord>(std::llround(kit_rules->value("M1_d") * 1e6));
+        std::optional<Box> metal;
+        for (const auto& box : out.cell.on("Metal1.drawing"))
+            if (box.cx() == out.columns[0] && box.y1 < slice.height / 2 && box.y0 > slice.rail_half)
+                metal = metal ? metal->joined(box) : box;
+        CHECK(metal.has_value());
+        if (!metal) return;
+        CHECK(metal->width() * metal->height() >= area_least);
+        CHECK(metal->y0 >= slice.rail_half + (*kit_rules)["M1_b"]);
+    });
+
+    // Nets on two tracks
+    run_kit("net on two tracks joins them at a full column", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec;
+        spec.name = "two_tracks";
+        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}, {"X", "X"}, {"VSS", "VDD"}, {"VSS", "X"}}, {{"A", 3}, {"A", 3}, {"A", 3}, {"A", 3}}}};
+        spec.routes = {{"X", 1}, {"X", 5}, {"A", 3}};
+        spec.pins = {{"X", Direction::output, 6}};
+        Compiled out = compile(spec, slice);
+        std::vector<Coord> low, high;
+        for (const auto& box : out.cell.on("Via1.drawing")) {
+            if (box.cy() == slice.tracks[1]) low.push_back(box.cx());
+            if (box.cy() == slice.tracks[5]) high.push_back(box.cx());
+        }
+        CHECK(low == std::vector<Coord>({out.columns[0], out.columns[4]}));
+        CHECK(high == std::vector<Coord>({out.columns[4], out.columns[8]}));
+        const Pin* pin = nullptr;
+        for (const auto& candidate : out.cell.pins)
+            if (candidate.name == "X") pin = &candidate;
+        CHECK(pin && pin->boxes.front().cy() == slice.tracks[1]);
+    });
+
+    run_kit("net on two tracks that no column joins throws", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec;
+        spec.name = "apart";
+        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}, {"VSS", "X"}}, {{"A", 3}, {"A", 3}}}};
+        spec.routes = {{"X", 1}, {"X", 5}, {"A", 3}};
+        spec.pins = {{"X", Direction::output, 6}};
+        EXPECT_ERROR("apart: no column joins the tracks of net X", compile(spec, slice));
+
+        // A second track that no piece reaches
+        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}}, {{"A", 3}}}};
+        spec.routes = {{"X", 1}, {"X", 0}, {"A", 3}};
+        EXPECT_ERROR("apart: net X has a track but no via on track 0", compile(spec, slice));
+    });
+
     // Spine keepouts
     run_kit("Metal2 of other nets starts one site, half a spine and Mn.b in", [] {
         SliceTemplate slice(*kit_rules);

@@ -18,9 +18,19 @@ struct Node {
     std::string nmos, pmos;
 };
 
+// A gate column crosses both diffusions with one poly, unless it is split:
+// then the N side's poly takes `net` from a pad on the lowest pad track, and
+// the P side's takes `pmos_net` from a pad on the highest, or is left out
+// where `pmos_net` is empty, so the P diffusion runs on under the column.
 struct Gate {
+    Gate(std::string gate_net, int pad) : net(std::move(gate_net)), pad_track(pad) {}
+    Gate(std::string nmos_gate_net, int pad, std::string pmos_gate_net)
+        : net(std::move(nmos_gate_net)), pad_track(pad), split(true), pmos_net(std::move(pmos_gate_net)) {}
+
     std::string net;
     int pad_track;              // the pad track that holds its poly contact
+    bool split = false;
+    std::string pmos_net;
 };
 
 struct Island {

@@ -52,6 +52,8 @@ struct SliceTemplate {
     // more, from the right edge when negative (-1 is one site in from it).
     Coord pin_x(int site_offset, Coord cell_width) const;
     bool is_pad_track(int track) const;   // a track where a gate's poly pad may sit
+    int low_pad_track() const { return 2; }
+    int high_pad_track() const { return 4; }
 
     const RuleSet& rules;
 };

@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# search.py     edge of a pass and fail region, by count
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+
+class SearchError(Exception):
+    pass
+
+
+# The edge between a failing and a passing value of one knob, which may lie
+# either side of each other. Each round tries `width` points evenly inside the
+# bracket at once, so a caller can run them side by side, and keeps the
+# narrowest bracket that still holds one failing and one passing end. The
+# passing end is returned once the bracket is no wider than `resolution`.
+def edge(trial, failing: float, passing: float, resolution: float, width: int = 1, rounds: int = 40) -> float:
+    if resolution <= 0:
+        raise SearchError("the resolution must be above zero")
+    if width < 1:
+        raise SearchError("a round must try at least one point")
+    ends = trial([failing, passing])
+    if len(ends) != 2:
+        raise SearchError(f"the trial gave {len(ends)} outcomes for 2 points")
+    if ends[0] or not ends[1]:
+        raise SearchError(f"the search is not bracketed: {failing:.6g} "
+                          f"{'passes' if ends[0] else 'fails'} and {passing:.6g} "
+                          f"{'passes' if ends[1] else 'fails'}")
+    for _ in range(rounds):
+        if abs(passing - failing) <= resolution:
+            return passing
+        step = (passing - failing) / (width + 1)
+        points = [failing + step * index for index in range(1, width + 1)]
+        outcomes = trial(points)
+        if len(outcomes) != len(points):
+            raise SearchError(f"the trial gave {len(outcomes)} outcomes for {len(points)} points")
+        first = next((index for index, passed in enumerate(outcomes) if passed), len(points))
+        if not all(outcomes[first:]):
+            raise SearchError(f"the outcome is not monotonic between {failing:.6g} and {passing:.6g}")
+        if first > 0:
+            failing = points[first - 1]
+        if first < len(points):
+            passing = points[first]
+    if abs(passing - failing) <= resolution:
+        return passing
+    raise SearchError(f"no edge within {resolution:.6g} after {rounds} rounds")

@@ -1,0 +1,185 @@
+# ----------------------------------------------------------------------------
+# spice.py     corners, decks and ngspice runs of the own benches
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from waves import Waves, WaveError
+
+KIT = "ihp-sg13g2"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ============================================================================
+# Corners
+# ============================================================================
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+# The fast corner is the project's own, since signoff runs only tt and ss.
+OWN_CORNERS = {
+    "typ_1p20V_25C":   Corner("typ_1p20V_25C", "tt", 1.20, 25.0),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "ss", 1.08, 125.0),
+    "fast_1p32V_m40C": Corner("fast_1p32V_m40C", "ff", 1.32, -40.0),
+}
+
+
+def kit_root() -> Path:
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT
+    if not root.is_dir():
+        raise BenchError(f"the kit {root} is missing")
+    return root
+
+
+def own_header(corner: Corner) -> str:
+    models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not models.is_file():
+        raise BenchError(f"the kit's model file {models} is missing")
+    return (f"* {corner.name}\n"
+            f".lib {models} mos_{corner.process}\n"
+            f".temp {corner.temp:g}\n"
+            f".param vdd={corner.vdd:g}\n")
+
+
+# ============================================================================
+# Settings of one bench run
+# ============================================================================
+
+@dataclass
+class Setting:
+    corner: Corner
+    header: str        # model, temperature and vdd lines
+    netlist: Path      # the cells, flat and extracted
+    folder: Path       # where the decks and their output go
+    workers: int = 1
+
+
+# Under signoff the command reads the corner, header, netlist and folder that
+# signoff gives; its corner names are the kit's Liberty names.
+def from_signoff(environment=None, workers: int = 1) -> Setting:
+    environment = os.environ if environment is None else environment
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+              "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {' '.join(missing)} unset")
+    try:
+        corner = Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
+                        float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+    header = Path(environment["SIGNOFF_HEADER"])
+    netlist = Path(environment["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"signoff's file {path} is missing")
+    return Setting(corner, header.read_text(), netlist, Path(environment["SIGNOFF_DIR"]), workers)
+
+
+def own(corner_name: str, netlist, folder, workers: int = 1) -> Setting:
+    if corner_name not in OWN_CORNERS:
+        raise BenchError(f"no corner {corner_name}; the corners are {', '.join(OWN_CORNERS)}")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"the netlist {netlist} is missing; run make first")
+    corner = OWN_CORNERS[corner_name]
+    return Setting(corner, own_header(corner), netlist, Path(folder), workers)
+
+
+# ============================================================================
+# Decks and runs
+# ============================================================================
+
+def transient(stop: float, step: float, probes: list, largest_step: float = 2e-12) -> str:
+    names = " ".join(probes)
+    return (f".tran {step:g} {stop:g} 0 {largest_step:g}\n"
+            ".control\n"
+            "set num_threads=1\n"
+            "set wr_singlescale\n"
+            "set wr_vecnames\n"
+            "run\n"
+            f"wrdata waves.txt {names}\n"
+            "quit\n"
+            ".endc\n")
+
+
+def deck(setting: Setting, title: str, body: str) -> str:
+    return (f"* {title}\n"
+            f"{setting.header.rstrip()}\n"
+            f".include {setting.netlist.resolve()}\n\n"
+            f"{body.rstrip()}\n"
+            ".end\n")
+
+
+# Each deck runs alone in its own folder, with the kit's .spiceinit beside it
+# and one thread, and leaves its log there.
+def execute(setting: Setting, name: str, text: str, may_fail: tuple = ()) -> Path:
+    folder = setting.folder / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise BenchError(f"the kit's {spiceinit} is missing")
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+
+    environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK=KIT, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "deck.sp"], cwd=folder, env=environment,
+                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"ngspice cannot start: {error}") from None
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {folder / 'deck.sp'}")
+    logged = (folder / "ngspice.log").read_text(errors="replace")
+    for line in logged.splitlines():
+        failed = re.match(r"\s*error:\s*measure\s+(\S+)", line, re.I)
+        if failed and failed[1].lower() in may_fail:
+            continue
+        if line.lower().lstrip().startswith("error") or "fatal" in line.lower():
+            raise BenchError(f"ngspice reported '{line.strip()}' on {folder / 'deck.sp'}")
+    return folder
+
+
+def run_deck(setting: Setting, name: str, text: str) -> Waves:
+    folder = execute(setting, name, text)
+    try:
+        return Waves.read(folder / "waves.txt")
+    except WaveError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def run_all(setting: Setting, decks: dict) -> dict:
+    if setting.workers <= 1 or len(decks) <= 1:
+        return {name: run_deck(setting, name, text) for name, text in decks.items()}
+    with ThreadPoolExecutor(max_workers=setting.workers) as pool:
+        futures = {name: pool.submit(run_deck, setting, name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def figure(name: str, value: float, digits: int = 4) -> str:
+    if value != value:
+        raise BenchError(f"the figure {name} is not a number")
+    return f"{name} = {value:.{digits}g}"

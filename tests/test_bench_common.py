@@ -1,0 +1,244 @@
+# ----------------------------------------------------------------------------
+# test_bench_common.py     waveforms, searches and runs of the own benches
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+from project import CASES, ROOT
+
+sys.path.insert(0, str(ROOT / "benches" / "common"))
+
+import spice                                    # noqa: E402
+from search import SearchError, edge            # noqa: E402
+from waves import WaveError, Waves              # noqa: E402
+
+WAVES = CASES / "waves"
+PS    = 1e-12
+
+
+# ============================================================================
+# Waveforms
+# ============================================================================
+
+@pytest.fixture
+def ramp():
+    return Waves.read(WAVES / "ramp.txt")
+
+
+def test_crossings_interpolate_between_points(ramp):
+    assert ramp.crossings("v(a)", 0.6, "rise") == pytest.approx([150 * PS])
+    assert ramp.crossings("v(a)", 0.6, "fall") == pytest.approx([450 * PS])
+    assert ramp.crossings("v(a)", 0.6) == pytest.approx([150 * PS, 450 * PS])
+    assert ramp.crossings("V(B)", 0.6, "rise") == pytest.approx([460 * PS])
+
+
+def test_crossings_keep_to_their_window(ramp):
+    assert ramp.first_crossing("v(a)", 0.6, "either", start=200 * PS) == pytest.approx(450 * PS)
+    assert ramp.first_crossing("v(a)", 0.6, "rise", start=151 * PS) is None
+    assert ramp.first_crossing("v(a)", 0.6, "fall", stop=449 * PS) is None
+
+
+def test_crossing_edge_must_be_named(ramp):
+    with pytest.raises(WaveError, match="no edge called up"):
+        ramp.crossings("v(a)", 0.6, "up")
+
+
+def test_value_between_points(ramp):
+    assert ramp.at("v(a)", 175 * PS) == pytest.approx(0.9)
+    assert ramp.at("v(a)", 600 * PS) == pytest.approx(0.0)
+    with pytest.raises(WaveError, match="outside the run"):
+        ramp.at("v(a)", 601 * PS)
+
+
+def test_time_above_a_level(ramp):
+    assert ramp.time_above("v(a)", 0.6, 0.0, 600 * PS) == pytest.approx(300 * PS)
+    assert ramp.time_above("v(a)", 0.6, 300 * PS, 600 * PS) == pytest.approx(150 * PS)
+    with pytest.raises(WaveError, match="ends before it starts"):
+        ramp.time_above("v(a)", 0.6, 300 * PS, 300 * PS)
+
+
+# Least and greatest, with the greater value first in one window and last in the other
+@pytest.mark.parametrize("name, start, stop, low, high", [
+    ("v(a)", 50 * PS, 175 * PS, 0.0, 0.9),
+    ("v(b)", 50 * PS, 175 * PS, 0.3, 1.2),
+    ("v(b)", 300 * PS, 600 * PS, 0.0, 1.0),
+])
+def test_extreme_in_either_order(ramp, name, start, stop, low, high):
+    assert ramp.extreme(name, start, stop) == pytest.approx((low, high))
+
+
+def test_missing_column_is_named(ramp):
+    with pytest.raises(WaveError, match="has no column v\\(c\\)"):
+        ramp["v(c)"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt",    "cannot read"),
+    ("empty.txt",     "is empty"),
+    ("short_row.txt", ":3: 3 values for 2 columns"),
+    ("word.txt",      ":3: a value is not a number"),
+    ("nan.txt",       ":3: a value is not finite"),
+    ("backwards.txt", "time does not rise"),
+    ("no_time.txt",   "the first column is not time"),
+    ("twice.txt",     "a column name appears twice"),
+    ("one_row.txt",   "fewer than two time points"),
+])
+def test_garbled_waveforms_fail(name, message):
+    with pytest.raises(WaveError, match=message):
+        Waves.read(WAVES / name)
+
+
+# ============================================================================
+# Searches
+# ============================================================================
+
+def counting(threshold, rising=True):
+    calls = []
+
+    def trial(points):
+        calls.append(list(points))
+        return [(point >= threshold) == rising for point in points]
+    return trial, calls
+
+
+@pytest.mark.parametrize("width", [1, 3, 7])
+def test_edge_from_below(width):
+    trial, _ = counting(10.0)
+    found = edge(trial, 0.0, 100.0, 0.5, width)
+    assert 10.0 <= found <= 10.5
+
+
+@pytest.mark.parametrize("width", [1, 3])
+def test_edge_from_above(width):
+    trial, _ = counting(10.0, rising=False)
+    found = edge(trial, 100.0, 0.0, 0.5, width)
+    assert 9.5 <= found < 10.0
+
+
+def test_edge_just_past_the_resolution():
+    trial, calls = counting(10.0)
+    assert edge(trial, 9.0, 10.0, 1.0) == 10.0
+    assert len(calls) == 1
+    assert 9.5 <= edge(trial, 9.0, 10.0, 0.99) <= 10.0
+
+
+@pytest.mark.parametrize("failing, passing, message", [
+    (20.0, 100.0, "20 passes and 100 passes"),
+    (0.0, 5.0, "0 fails and 5 fails"),
+])
+def test_unbracketed_search_fails(failing, passing, message):
+    trial, _ = counting(10.0)
+    with pytest.raises(SearchError, match=message):
+        edge(trial, failing, passing, 0.5)
+
+
+def test_non_monotonic_outcome_fails():
+    with pytest.raises(SearchError, match="not monotonic"):
+        edge(lambda points: [point >= 100 or 40 <= point < 60 for point in points], 0.0, 100.0, 1.0, 3)
+
+
+def test_search_stops_by_count():
+    trial, calls = counting(10.0)
+    with pytest.raises(SearchError, match="after 3 rounds"):
+        edge(trial, 0.0, 100.0, 0.01, 1, rounds=3)
+    assert len(calls) == 4
+
+
+@pytest.mark.parametrize("resolution, width, message", [
+    (0.0, 1, "resolution must be above zero"),
+    (1.0, 0, "at least one point"),
+])
+def test_search_settings_are_checked(resolution, width, message):
+    trial, _ = counting(10.0)
+    with pytest.raises(SearchError, match=message):
+        edge(trial, 0.0, 100.0, resolution, width)
+
+
+def test_trial_with_wrong_count_fails():
+    with pytest.raises(SearchError, match="gave 1 outcomes for 2 points"):
+        edge(lambda points: [True], 0.0, 100.0, 1.0)
+
+
+# ============================================================================
+# Settings and runs
+# ============================================================================
+
+def signoff_environment(tmp_path, **changes):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* typ\n.param vdd=1.2\n")
+    netlist.write_text(".subckt inv A Y VDD VSS\n.ends\n")
+    environment = {"SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2",
+                   "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(tmp_path / "runs")}
+    environment.update(changes)
+    return {name: value for name, value in environment.items() if value is not None}
+
+
+def test_setting_from_signoff(tmp_path):
+    setting = spice.from_signoff(signoff_environment(tmp_path))
+    assert setting.corner == spice.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+    assert ".param vdd=1.2" in setting.header
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_DIR": None},          "SIGNOFF_DIR unset"),
+    ({"SIGNOFF_VDD": "1,2"},         "not a number"),
+    ({"SIGNOFF_NETLIST": "/absent"}, "signoff's file /absent is missing"),
+])
+def test_broken_signoff_setting_fails(tmp_path, changes, message):
+    with pytest.raises(spice.BenchError, match=message):
+        spice.from_signoff(signoff_environment(tmp_path, **changes))
+
+
+def test_own_corner_is_known(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    setting = spice.own("fast_1p32V_m40C", netlist, tmp_path)
+    assert "mos_ff" in setting.header and ".temp -40" in setting.header and ".param vdd=1.32" in setting.header
+    with pytest.raises(spice.BenchError, match="no corner nokit_corner"):
+        spice.own("nokit_corner", netlist, tmp_path)
+    with pytest.raises(spice.BenchError, match="is missing; run make first"):
+        spice.own("fast_1p32V_m40C", tmp_path / "absent.spice", tmp_path)
+
+
+def test_figure_refuses_nan():
+    assert spice.figure("p_to_q", 101.234567) == "p_to_q = 101.2"
+    with pytest.raises(spice.BenchError, match="not a number"):
+        spice.figure("p_to_q", float("nan"))
+
+
+# A stand-in ngspice on PATH, which prints `log` and writes `waves`
+def stand_in(tmp_path, monkeypatch, code: int, log: str, waves: str | None):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    lines = ["#!/bin/sh", f"echo '{log}'"]
+    if waves is not None:
+        lines.append(f"cp {waves} waves.txt")
+    lines.append(f"exit {code}")
+    script.write_text("\n".join(lines) + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return spice.from_signoff(signoff_environment(tmp_path))
+
+
+def test_run_reads_the_waveforms(tmp_path, monkeypatch):
+    setting = stand_in(tmp_path, monkeypatch, 0, "done", WAVES / "ramp.txt")
+    waves = spice.run_deck(setting, "good", "* deck\n")
+    assert waves.first_crossing("v(a)", 0.6, "rise") == pytest.approx(150 * PS)
+    assert (Path(setting.folder) / "good" / ".spiceinit").is_file()
+
+
+@pytest.mark.parametrize("code, log, waves, message", [
+    (1, "done",                     "ramp.txt", "ngspice exited with 1"),
+    (0, "Error: no such vector q",  "ramp.txt", "ngspice reported 'Error: no such vector q'"),
+    (0, "done",                     None,       "cannot read"),
+    (0, "done",                     "word.txt", "a value is not a number"),
+])
+def test_failed_run_fails(tmp_path, monkeypatch, code, log, waves, message):
+    setting = stand_in(tmp_path, monkeypatch, code, log, WAVES / waves if waves else None)
+    with pytest.raises(spice.BenchError, match=message):
+        spice.run_deck(setting, "bad", "* deck\n")

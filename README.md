@@ -25,7 +25,7 @@ The cells of this release are listed below. Each is drawn by its own C++ generat
 
 | Cell | Width | Sites | Devices | Ports |
 |---|---|---|---|---|
-| plsdff_1 | 10.56 um | 22 | 20 MOS | D, SI, SE, P, Pb, Q, VDD, VSS |
+| plsdff_1 | 18.24 um | 38 | 43 MOS fingers | D, SI, SE, P, Pb, Q, VDD, VSS |
 | slice_tap | 1.92 um | 4 | ntap, ptap, 2 MOS decap fingers | VDD, VSS |
 | slice_fill_1 | 0.48 um | 1 | none | VDD, VSS |
 | slice_fill_2 | 0.96 um | 2 | none | VDD, VSS |
@@ -47,26 +47,79 @@ Every leaf cell is a single-height cell on the site OmbreSite. The numbers below
 | P Activ of a transistor | y from 2.46 to 3.36 um |
 | Activ from a cell side | at least 0.12 um |
 | Metal2 tracks inside a cell | y at 0.36, 0.77, 1.34, 1.75, 2.16, 2.70, 3.11 and 3.52 um |
-| Poly contacts | on the three middle tracks, 1.34, 1.75 and 2.16 um |
+| Poly contacts | on the three middle tracks, 1.34, 1.75 and 2.16 um, and on 1.34 and 2.16 um for the two halves of a split gate |
 | Signal pins | Metal2 access rectangles 0.20 um wide, centred on x = 0.48 k from the cell origin (k of 1 or more) |
-| Pb and P pins | x = 0.48 um and x = width - 0.48 um, the two spine tracks of the column |
+| Pb and P pins | x = 0.48 um and x = width - 0.48 um, the two spine tracks of the column, Pb at y = 2.16 um and P at y = 1.34 um |
 | Other Metal2 | at least 0.82 um in from either cell side, so the tiler's 0.26 um spine on a spine track keeps Mn.b |
-| Taps | an ntap under VDD and a ptap under VSS in slice_tap only |
+| Taps | an ntap under VDD and a ptap under VSS in slice_tap only, each 0.24 um (NW.e) in from the cell sides |
+| Pulse width W | 130 ps at tt, 205 ps at ss and 90 ps at ff, P's high time between its 50% crossings |
 
-N Activ starts 0.48 um above the VSS edge. A kit cell or slice_tap in the row below puts ptap pSD 0.18 um across that edge, and pSD.j keeps an NFET gate 0.30 um from it.
+N Activ starts 0.48 um above the VSS edge. A kit cell or slice_tap in the row below puts ptap pSD 0.18 um across that edge, and pSD.j keeps an NFET gate 0.30 um from it. The ties of slice_tap reach NW.e from its sides, so two taps in neighbouring rows at any offset of whole sites either merge their ties or keep Act.b and pSD.b.
 
-## 5 Budget
+The pulse width W of each corner is held in benches/pulse_widths.toml, which the bit's bench reads. plsdff_1 is judged at W, and W is what pgen_1 must deliver at the far end of its spine. Each W is the bit's write width at that corner divided by 0.65 and rounded up to 5 ps, which leaves a write margin of about 0.33.
+
+## 5 Rows of plsdff_1
+
+The bit's own bench, benches/plsdff_1/bench.py, drives the extracted plsdff_1 with an ideal P and its exact complement Pb. Every input ramps linearly from rail to rail in 30 ps, each judged Q carries 5 fF, each ngspice run has one thread, and every search stops within 2 ps. The scan input that SE leaves unselected holds the complement of the value being written, which is the slower case, because that leg's PMOS then works against the write. signoff runs the bench at tt and ss as the bench `plsdff_1`, and the `[[spec]]` rows of signoff/ombre.toml bound its figures. The race margin at ff is held by tests/test_plsdff_1_runs.py against the bound of the race row, because signoff runs spec rows only at its own corners.
+
+The rows are defined as follows.
+
+| Row | Figure |
+|---|---|
+| write_width | the narrowest pulse after which Q has crossed 50% of VDD before P's 50% fall, the larger of a write of 1 and of 0 |
+| write_margin | (W - write_width) / W |
+| p_to_q | P's 50% rise to Q's 50% crossing, the larger of rise and fall |
+| q_slew | Q from 20% to 80% of VDD, the larger of rise and fall |
+| race_margin | two bits on one pulse, Q of the first on SI of the second with SE high: the largest shift earlier of the first Q, as a share of W, after which the second bit has not taken the new value |
+| rewrite_disturb | the largest move of a held Q while the held value is written again, as a share of VDD |
+| setup_fall | the latest D change before P's 50% fall that Q still takes with P-to-Q grown by at most 10% |
+| dq | the least D-to-Q delay over D arrival times 40 ps apart |
+
+A held Q counts as having taken a new value once it moves 10% of VDD towards it, the bound of rewrite_disturb. With this rule a Q that starts to flip and turns back still counts as disturbed, which a 50% crossing would miss.
+
+The figures below come from `python3 benches/plsdff_1/bench.py --corner CORNER --netlist build/extracted/plsdff_1.spice --folder DIR --workers 2` on the present layout, one run at each corner.
+
+| Row | Bound | tt, W 130 ps | ss, W 205 ps | ff, W 90 ps |
+|---|---|---|---|---|
+| write_width | at most 90 ps at tt, 140 ps at ss | 86.6 ps | 138.4 ps | 55.8 ps |
+| write_margin | at least 0.30 | 0.334 | 0.325 | 0.380 |
+| p_to_q | at most 110 ps at tt, 180 ps at ss | 86.3 ps | 138.2 ps | 55.2 ps |
+| q_slew | at most 45 ps at tt, 75 ps at ss | 38.3 ps | 61.2 ps | 26.0 ps |
+| race_margin | at least 0.20 | 0.673 | 0.717 | 0.627 |
+| rewrite_disturb | at most 0.10 | 0.008 | 0.011 | 0.006 |
+| setup_fall | printed | 232.3 ps | 362.9 ps | 153.8 ps |
+| dq | stretch row | 160.4 ps | 264.3 ps | 108.0 ps |
+
+`signoff run signoff/ombre.toml` ran the same bench at tt and ss and printed the same figures to the last digit. The write width at ss leaves 1.6 ps to its bound, the least margin of any row. pgen_1 may deliver up to 1.3 W, and the same bench with W raised to 169, 267 and 117 ps gave race margins of 0.293, 0.331 and 0.254 of the wider pulse at tt, ss and ff, so the race holds over that whole range.
+
+Each kind of figure is compared once with a second way of getting it, at tt, by tests/test_plsdff_1_runs.py. The second ways use a plain deck of one bit with its own sources and ngspice's `.meas`, apart from the bench's decks and crossing code. The comparison of one run is listed below.
+
+| Figure | Bench | Second way | Test tolerance |
+|---|---|---|---|
+| p_to_q, rise and fall | 80.8 ps, 86.3 ps | 80.9 ps, 86.4 ps by `.meas` TRIG and TARG | 3% |
+| q_slew, rise and fall | 38.3 ps, 35.8 ps | 38.1 ps, 35.7 ps by `.meas` WHEN at 20% and 80% | 5% |
+| write_width | 86.6 ps | Q crosses before P falls at the write width, and not for one edge 6 ps narrower | 6 ps |
+| setup_fall | 232.3 ps | P-to-Q within 10% growth at the lead, and beyond it 6 ps later | 6 ps |
+| rewrite_disturb | 9.9 mV | 9.9 mV by `.meas` MIN and MAX | 2 mV |
+| race_margin | 0.673 | an ideal 30 ps SI ramp 0.15 W inside the margin is kept, and one 0.15 W past it is taken | 0.15 of W |
+| dq | 160.4 ps | least of `.meas` TRIG and TARG over the same arrivals | 10% |
+
+The ideal ramp of the race check crosses its threshold about 0.1 W sooner than the first bit's own Q, whose upper half rises slowly under the three SI fingers of the second bit, so its tolerance is wider than the others.
+
+## 6 Budget
 
 CI must end within 60 minutes on a machine with two cores. Each line below is runs times measured seconds a run, divided by the cores, with the run that measured it where one exists.
 
-The measurement that the plan asks of this release is one ngspice transient on the extracted plsdff_1 (build/extracted/plsdff_1.spice from `signoff extract signoff/ombre.toml plsdff_1`) with the kit's .spiceinit and cornerMOSlv, one thread, a 4 ns window and a 2 ps step. The command `python3 benches/budget/measure.py --netlist build/extracted/plsdff_1.spice --corner both --runs 5` gave the figures below on the 8-core development machine, five runs a corner.
+The measurement that the plan asks of this release is one ngspice transient on the extracted plsdff_1 (build/extracted/plsdff_1.spice from `signoff extract signoff/ombre.toml plsdff_1`) with the kit's .spiceinit and cornerMOSlv, one thread, a 4 ns window and a 2 ps step. The command `python3 benches/budget/measure.py --netlist build/extracted/plsdff_1.spice --corner both --runs 5` gave the figures below for the present 43-finger layout on the 8-core development machine, five runs a corner.
 
 | Corner | Median wall time | Median transient time | P to Q, rise and fall |
 |---|---|---|---|
-| tt, 1.20 V, 25 C | 0.82 s | 0.59 s | 130 ps, 137 ps |
-| ss, 1.08 V, 125 C | 1.00 s | 0.78 s | 215 ps, 223 ps |
+| tt, 1.20 V, 25 C | 2.07 s | 1.70 s | 81 ps, 77 ps |
+| ss, 1.08 V, 125 C | 1.81 s | 1.55 s | 132 ps, 123 ps |
 
-Single runs ranged from 0.66 s to 1.10 s while other work shared the machine, so a budget takes 1.1 s a run at either corner. The P to Q delays check that the bench exercised the cell. The bench compares each with the midpoint of Q's 20% and 80% crossings, and a G3 pass gate followed by the G6 inverter predicts about two gate delays, some 120 ps at tt.
+Single runs ranged from 1.59 s to 2.38 s, so a budget takes 2.4 s a run at either corner. The P to Q delays check that the bench exercised the cell, and each agrees with the midpoint of Q's 20% and 80% crossings. This bench holds SI low, so its fall delay is the faster case of the bit's own rows.
+
+The bit's own bench made 28 runs at tt in 48 s on two workers, 86 s of processor time. Its run at ff for the race row alone made 11 runs in 24 s. The tests of tests/test_plsdff_1_runs.py, which run the whole bench at tt, the race at ff and the second ways, took 100 s.
 
 The budget lines are listed below. The installation line and the line for the project's own benches answer the second review of the plan, and characterisation is cut so that every release keeps 5 minutes in reserve. Each line is replaced by its measured time when the run named in signoff/pending under its `plan:budget` key has been made.
 
@@ -82,13 +135,13 @@ The budget lines are listed below. The installation line and the line for the pr
 | Supply-noise runs | none | none | 2 min |
 | Total | 46 min | 53 min | 55 min |
 
-At 1.1 s a run, 8 minutes on two cores hold about 870 transients of the size of plsdff_1.
+At 2.4 s a run, 8 minutes on two cores hold about 400 transients of the size of plsdff_1.
 
-## 6 Open items
+## 7 Open items
 
 signoff/pending holds every figure not met yet and every cell, block, row and fault of the specification not built yet, each with its reason. CI prints it, and no release is cut while it holds a row. doc/design_review.rst is the project's table of the plan's review findings with the test or run that covers each.
 
-## 7 Repository
+## 8 Repository
 
 The folders follow the flow, as the table below shows.
 
@@ -102,7 +155,7 @@ The folders follow the flow, as the table below shows.
 | doc/ | datasheets and the design review table |
 | tests/ | unit tests, cases/ (inputs written here), fixtures/ (files from elsewhere) and faults/ (planted bugs) |
 
-## 8 Adding a cell
+## 9 Adding a cell
 
 A leaf cell is found by its folder, so CMake, make and the tests need no edit of their own. The steps are these.
 
