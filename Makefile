@@ -10,7 +10,7 @@ JOBS      ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 # Each folder cells/NAME that holds NAME.cpp is one leaf cell.
 CELLS     := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cpp))))
-EXTRACTED := plsdff_1
+EXTRACTED := pgen_1 plsdff_1
 
 BUILD     := build
 CMAKE_DIR := $(BUILD)/cmake

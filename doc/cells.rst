@@ -12,6 +12,7 @@ The cells of this release are listed below.
 ============  ========  =====  ==================================  ============
 Cell          Width     Sites  Contents                            Area
 ============  ========  =====  ==================================  ============
+pgen_1        23.04 um  48     pulse generator for eight bits      88.47 um2
 plsdff_1      18.24 um  38     pulse-latch bit with MUX scan       70.04 um2
 slice_tap     1.92 um   4      ntap, ptap and two decap fingers    7.37 um2
 slice_fill_1  0.48 um   1      rails, NWell and pSD                1.84 um2
@@ -97,12 +98,63 @@ setup_fall         232.3 ps     362.9 ps     153.8 ps
 dq                 160.4 ps     264.3 ps     108.0 ps
 =================  ===========  ===========  ===========
 
-3 slice_tap
+3 pgen_1
+========
+
+3.1 Function
+------------
+
+pgen_1 makes one pulse on P, and its complement on Pb, at each rise of CK. The pulse ends by the generator's own delay loop and not by CK's fall, and no second pulse follows while CK stays high. The cell has no static logic function, so its bench rows stand in for signoff's logic and arcs checks. The table below gives the outputs in each phase.
+
+===============  ==========  ==========  ========================
+CK               P           Pb          Phase
+===============  ==========  ==========  ========================
+low              0           1           pre precharged
+rising           1           0           pulse, about W long
+high, after      0           1           pre held low by keeper
+===============  ==========  ==========  ========================
+
+3.2 Ports
+---------
+
+The pins are listed below with their access rectangles.
+
+=====  =========  ==========  ============  ==================================
+Pin    Direction  Centre x    Centre y      Use
+=====  =========  ==========  ============  ==================================
+CK     input      2.88 um     2.70 um       clock, under the Metal3 clock feed
+Pb     output     0.48 um     0.77 um       complement pulse, spine
+P      output     22.56 um    3.11 um       pulse, spine
+VDD    inout      rail        3.84 um       supply, Metal1
+VSS    inout      rail        0.00 um       ground, Metal1
+=====  =========  ==========  ============  ==================================
+
+3.3 Circuit and rows
+--------------------
+
+The circuit is that of Fig. 2 with P1, N1, G7, G8, the two-inverter delay chain and the keeper G9 with N2 and N3, plus G10, which feeds the chain off the spine, and G11, which drives Pb. The README, Section 6, gives the sizes, the bench and its definitions. The figures of one run at each corner, from ``python3 benches/pgen_1/bench.py --corner CORNER --netlist build/extracted/pgen_1.spice --folder DIR``, are listed below.
+
+=================  ===============  ===============  ===============
+Row                Bound            tt, W 130 ps     ss, W 205 ps
+=================  ===============  ===============  ===============
+pulse_width        1.0 to 1.3 W     143.5 ps         243.2 ps
+overlap            at most 0.15 W   16.6 ps          15.8 ps
+capture            1                1                1
+single_pulse       exactly 1        1                1
+keeper_pre         at most 0.10     below 0.0001     below 0.0001
+keeper_rises       0                0                0
+idd_hold           at most 100 nA   0.97 nA          4.87 nA
+ck_to_p            printed          239.7 ps         389.6 ps
+energy             printed          376.9 fJ         304.4 fJ
+p_slew             printed          120 ps           187 ps
+=================  ===============  ===============  ===============
+
+4 slice_tap
 ===========
 
 slice_tap ties NWell to VDD with an ntap under the VDD rail and the substrate to VSS with a ptap under the VSS rail. Both ties reach 0.24 um (NW.e) from each side of the cell, so the ntap keeps NW.e where the cell ends a row, and the ties of two taps in neighbouring rows either merge or keep Act.b and pSD.b at any offset of whole sites. The cell also holds one NMOS decap finger with its gate on VDD and one PMOS decap finger with its gate on VSS, both 0.50 um long, 0.58 um and 0.90 um wide. No device of a slice may lie more than 20 um from a tie (LU.a and LU.b), which limits a slice to about 36 um between its two slice_tap cells.
 
-4 slice_fill_1 and slice_fill_2
+5 slice_fill_1 and slice_fill_2
 ===============================
 
 The fill cells carry the rails, NWell and pSD of the template and nothing else, so that a row of OmbreSite cells keeps its wells and implants whole across a gap.

@@ -15,13 +15,14 @@ for each the check, test or run that covers it. Where the part a finding
 concerns is not built yet, the row names the key in the pending list that holds
 it, and CI prints that list on every run.
 
-The geometry core, the row-cell compiler and the four leaf cells below are
+The geometry core, the row-cell compiler and the five leaf cells below are
 built. Each is drawn by its own generator on the slice template of the
 architecture, Section 3.
 
 ============  =====  ==========  ================================================
 Cell          Sites  Width (um)  Contents
 ============  =====  ==========  ================================================
+pgen_1           48       23.04  Fig. 2 generator with G10 and G11, 54 fingers
 plsdff_1         38       18.24  Fig. 2 bit, G1 to G6, 43 fingers
 slice_tap         4        1.92  ntap1, ptap1, one NMOS and one PMOS decap finger
 slice_fill_1      1        0.48  rails, NWell and pSD
@@ -34,11 +35,13 @@ routed block and the Liberty come with later issues.
 ===========================  =====  ========================================
 Check of ``signoff run``     State  Held by
 ===========================  =====  ========================================
-lock, drc, abutment, lvs     pass   the four drawn cells
-pex, lef, original, rebuilt  pass   the four drawn cells and their LEF
-logic                        pass   plsdff_1 against its Verilog latch model
-faults                       pass   the two D and SI swaps of plsdff_1
-spec                         pass   the rows of plsdff_1 at tt and ss
+lock, drc, abutment, lvs     pass   the five drawn cells
+pex, lef, original, rebuilt  pass   the five drawn cells and their LEF
+logic                        pass   plsdff_1 against its Verilog latch model,
+                                    pgen_1 by its bench rows
+faults                       pass   the two D and SI swaps of plsdff_1 and the
+                                    six entries of pgen_1's three faults
+spec                         pass   the rows of plsdff_1 and pgen_1 at tt and ss
 routed                       open   ``ombre:routed``
 liberty, arcs                open   ``ombre:liberty``, ``ombre:arcs``
 ===========================  =====  ========================================
@@ -81,7 +84,7 @@ key for the rest.
 +-----+----------+----------------------------------+------------------------------+--------------------------------------------+
 | 4   | serious  | pgen_1 (16 transistors,          | The column pitch is the      | Signoff's drc and abutment checks on the   |
 |     |          | inv_4-class drivers for about 20 | wider of bit and generator   | drawn widths.                              |
-|     |          | fF a phase) needs about 10 to 12 | in whole sites, and a        | ``plan:cell:pgen_1``,                      |
+|     |          | fF a phase) needs about 10 to 12 | in whole sites, and a        | pgen_1 sets 48 sites.                      |
 |     |          | um, not the 7.68 um column.      | narrower bit row is padded   | ``plan:cell:msdff_1``,                     |
 |     |          | plsdff_1 needs about 9 um and    | with decap fill. Every leaf  | ``plan:template:column_pitch``             |
 |     |          | msdff_1 about 14.4 um at 0.8 um  | cell stays single-height.    |                                            |
@@ -89,11 +92,11 @@ key for the rest.
 |     |          | row has no more Metal1 tracks    |                              |                                            |
 |     |          | than the kit's.                  |                              |                                            |
 +-----+----------+----------------------------------+------------------------------+--------------------------------------------+
-| 5   | serious  | With the keeper's contact        | The keeper row holds CK high | ``plan:row:pgen_1/keeper``,                |
-|     |          | removed and CK high for          | for a time set by leakage    | ``plan:fault:pgen_keeper_contact``         |
-|     |          | microseconds, the precharge node | and reads the labelled       |                                            |
-|     |          | moved less than 0.05 V at tt and | precharge node and the       |                                            |
-|     |          | ss. A short keeper bench reads   | supply current at the end.   |                                            |
+| 5   | serious  | With the keeper's contact        | The keeper row holds CK high | The spec rows pgen_1_keeper_pre,           |
+|     |          | removed and CK high for          | for a time set by leakage    | pgen_1_keeper_rises and pgen_1_idd_hold    |
+|     |          | microseconds, the precharge node | and reads the labelled       | with CK high for 1 ms at tt and ss, and    |
+|     |          | moved less than 0.05 V at tt and | precharge node and the       | the fault pgen_1_keeper_contact_keeper,    |
+|     |          | ss. A short keeper bench reads   | supply current at the end.   | which printed 0.548 of VDD at tt.          |
 |     |          | the same with and without the    |                              |                                            |
 |     |          | fault, so only LVS catches the   |                              |                                            |
 |     |          | patch.                           |                              |                                            |
@@ -116,11 +119,11 @@ key for the rest.
 |     |          | slows by 2.23 times and a light  |                              |                                            |
 |     |          | one by 1.87.                     |                              |                                            |
 +-----+----------+----------------------------------+------------------------------+--------------------------------------------+
-| 9   | moderate | With the delay chain cut after   | The pulse width is P's high  | ``plan:row:pgen_1/pulse_width``,           |
-|     |          | its second inverter, N1 stays on | time integrated over the     | ``plan:fault:pgen_chain_cut_1``,           |
-|     |          | and P never rises. A trig and    | CK-high window, and each     | ``plan:fault:pgen_chain_cut_2``            |
-|     |          | targ measure then prints no      | trig or targ measure is in   |                                            |
-|     |          | figure, which voids the run      | may_fail. Two faults cut the |                                            |
+| 9   | moderate | With the delay chain cut after   | The pulse width is P's high  | The spec row pgen_1_pulse_width at tt      |
+|     |          | its second inverter, N1 stays on | time integrated over the     | and ss, and the faults                     |
+|     |          | and P never rises. A trig and    | CK-high window, and each     | pgen_1_chain_cut_1_pulse_width and         |
+|     |          | targ measure then prints no      | trig or targ measure is in   | pgen_1_chain_cut_2_pulse_width, which      |
+|     |          | figure, which voids the run      | may_fail. Two faults cut the | printed 761 and 746 ps at tt.              |
 |     |          | instead of failing it.           | chain, after the first and   |                                            |
 |     |          |                                  | after the second inverter.   |                                            |
 +-----+----------+----------------------------------+------------------------------+--------------------------------------------+
@@ -167,13 +170,13 @@ with what the project does about each.
 |      | CK has no D-to-Q arc, so the next path may   |                                              |
 |      | be 110 ps late with no violation.            |                                              |
 +------+----------------------------------------------+----------------------------------------------+
-| 2    | The pulse-width row integrates P only while  | The integral row stays. A second row counts  |
-|      | CK is high. On a slow falling CK edge the    | the rises of P over the whole CK period and  |
-|      | precharge node can recharge while the NAND   | requires exactly one, at the slowest CK edge |
-|      | still reads CK high, so P pulses again       | that Liberty allows and at every corner. It  |
-|      | unseen. On a slow rising edge two short      | waits in ``plan:row:pgen_1/single_pulse``    |
-|      | pulses can add up to one good width. No row  | and ``plan:row:pgen_2/single_pulse``.        |
-|      | asks for a single pulse or sets the CK slew. |                                              |
+| 2    | The pulse-width row integrates P only while  | The integral row stays. The rows             |
+|      | CK is high. On a slow falling CK edge the    | pgen_1_single_pulse and                      |
+|      | precharge node can recharge while the NAND   | pgen_1_single_pulse_least require exactly    |
+|      | still reads CK high, so P pulses again       | one rise of P over each CK period with CK    |
+|      | unseen. On a slow rising edge two short      | edges of 0.45 ns from 20% to 80%, at tt and  |
+|      | pulses can add up to one good width. No row  | ss, and tests/test_pgen_1_runs.py at ff.     |
+|      | asks for a single pulse or sets the CK slew. | ``plan:row:pgen_2/single_pulse`` waits.      |
 +------+----------------------------------------------+----------------------------------------------+
 | 3    | The CI budget reaches 60 minutes with no     | The budget gains an installation line and a  |
 |      | line for installation. Release 3 sums to     | line for all own benches, characterisation   |
@@ -182,7 +185,7 @@ with what the project does about each.
 |      | bench have no line.                          | lines are in the table below.                |
 +------+----------------------------------------------+----------------------------------------------+
 
-The README keeps the budget table, Section 6, with the new lines. Each line
+The README keeps the budget table, Section 7, with the new lines. Each line
 there is a budget, and the runs named by the ``plan:budget`` keys of the
 pending list replace each line with its measured time. With 14 minutes of
 characterisation in Releases 2 and 3 the totals would be 59 and 61 minutes, so
@@ -279,7 +282,42 @@ The re-sizing also found that the bench must hold the unselected scan input at
 the complement of the value written. With SI low, the write of a 0 through D
 looked 9 ps faster at tt, and test_p_to_q_and_slew_by_meas caught the gap.
 
-6 Not covered
+6 Findings of the pulse generator
+=================================
+
+Building pgen_1 showed the faults of the plan below. The table names what
+covers each.
+
++-----+----------+----------------------------------+--------------------------------------------------+
+| No. | Severity | Failing case                     | Covered by                                       |
++=====+==========+==================================+==================================================+
+| 17  | serious  | The plan puts P at width less    | The tiler joins the two with a Metal2 jog across |
+|     |          | 0.48 um in every cell. With      | the padding of the bit row next to pgen_1, and   |
+|     |          | pgen_1 at 48 sites and plsdff_1  | the bench models the jog, as                     |
+|     |          | at 38, their P tracks lie 4.80   | test_spine_against_the_hand_numbers holds.       |
+|     |          | um apart, so no straight spine   | ``plan:template:spine``,                         |
+|     |          | joins them.                      | ``plan:template:column_pitch``                   |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 18  | serious  | In a study before layout, with   | G10 feeds the chain off the spine and G11 drives |
+|     |          | the chain fed from P as in Fig.  | Pb level with P. The spec rows                   |
+|     |          | 2 and Pb made by two inverters,  | pgen_1_pulse_width, pgen_1_overlap and           |
+|     |          | the pulse was 230 to 370 ps and  | pgen_1_capture at tt and ss.                     |
+|     |          | the overlap 140 to 210 ps at tt. |                                                  |
+|     |          | Pb from a stacked NAND fell only |                                                  |
+|     |          | to about 0.3 V at ss, and the    |                                                  |
+|     |          | far bit did not write 0.         |                                                  |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 19  | moderate | P reaches the far bit with 120   | The printed row pgen_1_p_slew and the capture    |
+|     |          | ps from 20% to 80% at tt and 187 | row. The bit's setup and hold in a register wait |
+|     |          | ps at ss, while the bit's rows   | in ``plan:model:plreg8/setup`` and               |
+|     |          | were set on 30 ps edges.         | ``plan:model:plreg8/hold``.                      |
++-----+----------+----------------------------------+--------------------------------------------------+
+
+The overlap at tt, 0.128 of W against a bound of 0.15, is the least margin of
+pgen_1's rows. Faster P edges from a wider G8 would lengthen the pulse past its
+bound at ss unless the loop is shortened too, which needs more sites.
+
+7 Not covered
 =============
 
 This table does not cover what the design review of the architecture, Section 2,

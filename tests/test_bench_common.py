@@ -242,3 +242,53 @@ def test_failed_run_fails(tmp_path, monkeypatch, code, log, waves, message):
     setting = stand_in(tmp_path, monkeypatch, code, log, WAVES / waves if waves else None)
     with pytest.raises(spice.BenchError, match=message):
         spice.run_deck(setting, "bad", "* deck\n")
+
+
+# ============================================================================
+# Cell inputs
+# ============================================================================
+
+BIT_PORTS = ["D", "SI", "SE", "P", "Pb", "Q", "VDD", "VSS"]
+
+
+def test_netlist_ports_in_order(tmp_path):
+    good = tmp_path / "good.spice"
+    good.write_text(".subckt plsdff_1 D SI SE P Pb Q VDD VSS\n.ends\n")
+    spice.check_ports(good, "plsdff_1", BIT_PORTS)
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(".subckt plsdff_1 SI D SE P Pb Q VDD VSS\n.ends\n")
+    with pytest.raises(spice.BenchError, match="has the ports SI D SE"):
+        spice.check_ports(swapped, "plsdff_1", BIT_PORTS)
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt plsdff_2 D SI SE P Pb Q VDD VSS\n.ends\n")
+    with pytest.raises(spice.BenchError, match="holds no .subckt plsdff_1"):
+        spice.check_ports(other, "plsdff_1", BIT_PORTS)
+    with pytest.raises(spice.BenchError, match="cannot read the netlist"):
+        spice.check_ports(tmp_path / "absent.spice", "plsdff_1", BIT_PORTS)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[width_ps]\ntyp_1p20V_25C = 120\n",    "gives no pulse width for slow_1p08V_125C"),
+    ("[width_ps]\nslow_1p08V_125C = -5\n",   "not a positive number"),
+    ("[width_ps]\nslow_1p08V_125C = \"x\"\n", "not a positive number"),
+    ("[width_ps]\nslow_1p08V_125C = true\n", "not a positive number"),
+    ("[width_ps\n",                           "cannot read the pulse widths"),
+    ("[other]\nslow_1p08V_125C = 1\n",        "cannot read the pulse widths"),
+])
+def test_broken_pulse_width_table_fails(tmp_path, text, message):
+    table = tmp_path / "pulse_widths.toml"
+    table.write_text(text)
+    with pytest.raises(spice.BenchError, match=message):
+        spice.pulse_width("slow_1p08V_125C", table)
+
+
+def test_missing_pulse_width_table_fails(tmp_path):
+    with pytest.raises(spice.BenchError, match="cannot read the pulse widths"):
+        spice.pulse_width("typ_1p20V_25C", tmp_path / "absent.toml")
+
+
+def test_pulse_width_in_seconds(tmp_path):
+    table = tmp_path / "pulse_widths.toml"
+    table.write_text("[width_ps]\ntyp_1p20V_25C = 125\n")
+    assert spice.pulse_width("typ_1p20V_25C", table) == pytest.approx(125 * PS)
+

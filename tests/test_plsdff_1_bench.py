@@ -51,52 +51,6 @@ def test_step_ramps_about_its_50_percent_time():
 
 
 # ============================================================================
-# Inputs
-# ============================================================================
-
-def test_netlist_ports_in_order(tmp_path):
-    good = tmp_path / "good.spice"
-    good.write_text(".subckt plsdff_1 D SI SE P Pb Q VDD VSS\n.ends\n")
-    bench.check_ports(good)
-    swapped = tmp_path / "swapped.spice"
-    swapped.write_text(".subckt plsdff_1 SI D SE P Pb Q VDD VSS\n.ends\n")
-    with pytest.raises(BenchError, match="has the ports SI D SE"):
-        bench.check_ports(swapped)
-    other = tmp_path / "other.spice"
-    other.write_text(".subckt plsdff_2 D SI SE P Pb Q VDD VSS\n.ends\n")
-    with pytest.raises(BenchError, match="holds no .subckt plsdff_1"):
-        bench.check_ports(other)
-
-
-@pytest.mark.parametrize("text, message", [
-    ("[width_ps]\ntyp_1p20V_25C = 120\n",    "gives no pulse width for slow_1p08V_125C"),
-    ("[width_ps]\nslow_1p08V_125C = -5\n",   "not a positive number"),
-    ("[width_ps]\nslow_1p08V_125C = \"x\"\n", "not a positive number"),
-    ("[width_ps\n",                           "cannot read the pulse widths"),
-    ("[other]\nslow_1p08V_125C = 1\n",        "cannot read the pulse widths"),
-])
-def test_broken_pulse_width_table_fails(tmp_path, monkeypatch, text, message):
-    table = tmp_path / "pulse_widths.toml"
-    table.write_text(text)
-    monkeypatch.setattr(bench, "WIDTHS", table)
-    with pytest.raises(BenchError, match=message):
-        bench.pulse_width("slow_1p08V_125C")
-
-
-def test_missing_pulse_width_table_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "WIDTHS", tmp_path / "absent.toml")
-    with pytest.raises(BenchError, match="cannot read the pulse widths"):
-        bench.pulse_width("typ_1p20V_25C")
-
-
-def test_pulse_width_in_seconds(tmp_path, monkeypatch):
-    table = tmp_path / "pulse_widths.toml"
-    table.write_text("[width_ps]\ntyp_1p20V_25C = 125\n")
-    monkeypatch.setattr(bench, "WIDTHS", table)
-    assert bench.pulse_width("typ_1p20V_25C") == pytest.approx(125 * PS)
-
-
-# ============================================================================
 # Readings
 # ============================================================================
 

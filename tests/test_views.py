@@ -114,7 +114,14 @@ def test_metal_counts_follow_from_the_lef(cell, built):
     assert len(view.on("Metal1.pin")) == rails
     assert len(view.on("Metal2.pin")) == len(signal)
     assert labels.get("%d/%d" % LAYERS["Metal1.text"], 0) == len(power)
-    assert labels.get("%d/%d" % LAYERS["Metal2.text"], 0) == len(signal)
+
+    # One Metal2 label a signal pin, and inner nets' labels on drawn Metal2
+    metal2_text = [label for label in view.labels if label.layer == LAYERS["Metal2.text"]]
+    names = sorted(pin.name for pin in signal)
+    assert sorted(label.text for label in metal2_text if label.text in names) == names
+    for label in metal2_text:
+        if label.text not in names:
+            assert any(box.holds_point(label.x, label.y) for box in view.on("Metal2.drawing")), label
 
 
 @each_cell

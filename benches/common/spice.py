@@ -7,13 +7,15 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from waves import Waves, WaveError
 
-KIT = "ihp-sg13g2"
+KIT    = "ihp-sg13g2"
+WIDTHS = Path(__file__).resolve().parent.parent / "pulse_widths.toml"
 
 
 class BenchError(Exception):
@@ -55,6 +57,39 @@ def own_header(corner: Corner) -> str:
             f".lib {models} mos_{corner.process}\n"
             f".temp {corner.temp:g}\n"
             f".param vdd={corner.vdd:g}\n")
+
+
+# ============================================================================
+# Cell inputs
+# ============================================================================
+
+# The pulse width W of a corner, which the bit's rows assume and pgen_1 must give
+def pulse_width(corner: str, table_path: Path = WIDTHS) -> float:
+    try:
+        with open(table_path, "rb") as file:
+            table = tomllib.load(file)["width_ps"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise BenchError(f"cannot read the pulse widths in {table_path}: {error}") from None
+    if corner not in table:
+        raise BenchError(f"{table_path} gives no pulse width for {corner}")
+    value = table[corner]
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        raise BenchError(f"{table_path}: the pulse width of {corner} is not a positive number")
+    return value * 1e-12
+
+
+def check_ports(netlist: Path, cell: str, ports: list):
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {netlist}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            if [word.upper() for word in words[2:]] != [port.upper() for port in ports]:
+                raise BenchError(f"{netlist}: {cell} has the ports {' '.join(words[2:])}, not {' '.join(ports)}")
+            return
+    raise BenchError(f"{netlist} holds no .subckt {cell}")
 
 
 # ============================================================================

@@ -8,19 +8,18 @@ import argparse
 import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
-import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
 from search import SearchError, edge                                    # noqa: E402
-from spice import BenchError, deck, figure, from_signoff, own, run_deck, transient  # noqa: E402
+from spice import (BenchError, check_ports, deck, figure, from_signoff, own, pulse_width,  # noqa: E402
+                   run_deck, transient)
 from waves import WaveError                                             # noqa: E402
 
 CELL   = "plsdff_1"
 PORTS  = ["D", "SI", "SE", "P", "Pb", "Q", "VDD", "VSS"]
-WIDTHS = HERE.parent / "pulse_widths.toml"
 
 # ============================================================================
 # Stimulus
@@ -317,35 +316,11 @@ def frange(start: float, stop: float, step: float) -> list:
     return [start + index * step for index in range(count + 1)]
 
 
-def pulse_width(corner: str) -> float:
-    try:
-        with open(WIDTHS, "rb") as file:
-            table = tomllib.load(file)["width_ps"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise BenchError(f"cannot read the pulse widths in {WIDTHS}: {error}") from None
-    if corner not in table:
-        raise BenchError(f"{WIDTHS} gives no pulse width for {corner}")
-    value = table[corner]
-    if not isinstance(value, (int, float)) or value <= 0:
-        raise BenchError(f"{WIDTHS}: the pulse width of {corner} is not a positive number")
-    return value * 1e-12
-
-
-def check_ports(netlist: Path):
-    for line in netlist.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == CELL:
-            if [word.upper() for word in words[2:]] != [port.upper() for port in PORTS]:
-                raise BenchError(f"{netlist}: {CELL} has the ports {' '.join(words[2:])}, not {' '.join(PORTS)}")
-            return
-    raise BenchError(f"{netlist} holds no .subckt {CELL}")
-
-
 ROWS = ("write", "timing", "setup", "dq", "race")
 
 
 def measure(setting, rows) -> list:
-    check_ports(setting.netlist)
+    check_ports(setting.netlist, CELL, PORTS)
     width = pulse_width(setting.corner.name)
     bench = Bench(setting, width)
     lines = [figure("pulse_width", width * 1e12)]

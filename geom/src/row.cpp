@@ -114,10 +114,12 @@ public:
             if (route.track >= 0) tracks_[route.net].push_back(route.track);
         }
         for (const auto& entry : spec.no_vias) no_via_.insert({entry.island, entry.column, entry.net});
+        for (const auto& entry : spec.apart) apart_.insert({entry.island, entry.column});
     }
 
     Compiled run() {
         check_islands();
+        check_apart();
         build_columns();
         place();
 
@@ -148,12 +150,25 @@ private:
                     throw Error(spec_.name + ": the pad of gate " + gate.net + " is not on a pad track");
                 if (gate.split && gate.pad_track != slice_.low_pad_track())
                     throw Error(spec_.name + ": the N pad of split gate " + gate.net + " is not on the lowest pad track");
+                if (gate.split && gate.net.empty() && gate.pmos_net.empty())
+                    throw Error(spec_.name + ": a split gate of island " + std::to_string(at) + " has no poly on either side");
                 if (gate.split && gate.pmos_net == gate.net)
                     throw Error(spec_.name + ": split gate " + gate.net + " has one net on both sides");
             }
             for (const auto* end : {&island.nodes.front(), &island.nodes.back()})
                 if (end->nmos.empty() && end->pmos.empty())
                     throw Error(spec_.name + ": island " + std::to_string(at) + " ends in a node with no contact");
+        }
+    }
+
+    void check_apart() const {
+        for (const auto& entry : spec_.apart) {
+            bool node = entry.island >= 0 && entry.island < static_cast<int>(spec_.islands.size()) && entry.column % 2 == 0 &&
+                        entry.column >= 0 && entry.column / 2 < static_cast<int>(spec_.islands[entry.island].nodes.size());
+            const Node* found = node ? &spec_.islands[entry.island].nodes[entry.column / 2] : nullptr;
+            if (!found || found->nmos.empty() || found->nmos != found->pmos || is_supply(found->nmos))
+                throw Error(spec_.name + ": column " + std::to_string(entry.column) + " of island " + std::to_string(entry.island) +
+                            " is no node with one signal net on both sides, so it cannot be kept apart");
         }
     }
 
@@ -198,14 +213,15 @@ private:
                 column.gate = index % 2 == 1;
                 if (column.gate) {
                     const auto& gate = island.gates[index / 2];
-                    column.metal.push_back(connect(at, index, gate.net, pad_span(gate.pad_track)));
+                    if (!gate.net.empty())
+                        column.metal.push_back(connect(at, index, gate.net, pad_span(gate.pad_track)));
                     if (gate.split && !gate.pmos_net.empty())
                         column.metal.push_back(connect(at, index, gate.pmos_net, pad_span(slice_.high_pad_track())));
                 } else {
                     const auto& node = island.nodes[index / 2];
                     Span nmos_metal{is_supply(node.nmos) ? 0 : nmos_cover.bottom, nmos_cover.top};
                     Span pmos_metal{pmos_cover.bottom, is_supply(node.pmos) ? slice_.height : pmos_cover.top};
-                    if (!node.nmos.empty() && node.nmos == node.pmos && !is_supply(node.nmos)) {
+                    if (!node.nmos.empty() && node.nmos == node.pmos && !is_supply(node.nmos) && !apart_.count({at, index})) {
                         column.metal.push_back(connect(at, index, node.nmos, {nmos_metal.bottom, pmos_metal.top}));
                     } else {
                         if (!node.nmos.empty()) column.metal.push_back(connect(at, index, node.nmos, nmos_metal));
@@ -334,7 +350,7 @@ private:
         // off, where they cannot move a track's left end.
         Coord least = spine_keepout_;
         for (const auto& route : spec_.routes)
-            if (route.track >= 0 && !left_spine_net(route.net) && !vias_of(route.net, route.track).empty())
+            if (route.track >= 0 && !left_spine_track(route) && !vias_of(route.net, route.track).empty())
                 least = std::min(least, track_span(route.net, route.track, far_right).bottom);
         Coord shift = up_to(spine_keepout_ - least, pitch_step);
         for (auto& column : columns_) column.x += shift;
@@ -345,7 +361,7 @@ private:
 
         // Metal2 of every net but the right spine's keeps clear of that spine
         for (const auto& route : spec_.routes)
-            if (route.track >= 0 && !right_spine_net(route.net) && !vias_of(route.net, route.track).empty())
+            if (route.track >= 0 && !right_spine_track(route) && !vias_of(route.net, route.track).empty())
                 right = std::max(right, track_span(route.net, route.track, 0).top + spine_keepout_);
 
         int sites = static_cast<int>((right + slice_.site_width - 1) / slice_.site_width);
@@ -356,13 +372,21 @@ private:
         return sites * slice_.site_width;
     }
 
-    // A spine net has its pin on the spine track one site in from a side.
-    bool left_spine_net(const std::string& net) const {
-        return std::any_of(spec_.pins.begin(), spec_.pins.end(), [&](const PinSpec& pin) { return pin.net == net && pin.site_offset == 1; });
+    // A spine net has its pin on the spine track one site in from a side, and
+    // only the Metal2 track of that pin may reach the spine. Other tracks of the
+    // net keep the keepout, because the spine would meet them Mn.b short.
+    bool left_spine_track(const NetRoute& route) const {
+        return spine_pin_track(route, 1);
     }
 
-    bool right_spine_net(const std::string& net) const {
-        return std::any_of(spec_.pins.begin(), spec_.pins.end(), [&](const PinSpec& pin) { return pin.net == net && pin.site_offset == -1; });
+    bool right_spine_track(const NetRoute& route) const {
+        return spine_pin_track(route, -1);
+    }
+
+    bool spine_pin_track(const NetRoute& route, int site_offset) const {
+        bool spine = std::any_of(spec_.pins.begin(), spec_.pins.end(),
+                                 [&](const PinSpec& pin) { return pin.net == route.net && pin.site_offset == site_offset; });
+        return spine && tracks_of(route.net).front() == route.track;
     }
 
     std::vector<Coord> vias_of(const std::string& net, int track) const {
@@ -423,7 +447,8 @@ private:
                 if (!gate.split) {
                     cell.add("GatPoly.drawing", {column.x - length / 2, slice_.nmos_bottom - cap, column.x + length / 2, slice_.pmos_top + cap});
                 } else {
-                    cell.add("GatPoly.drawing", {column.x - length / 2, slice_.nmos_bottom - cap, column.x + length / 2, pad});
+                    if (!gate.net.empty())
+                        cell.add("GatPoly.drawing", {column.x - length / 2, slice_.nmos_bottom - cap, column.x + length / 2, pad});
                     if (!gate.pmos_net.empty()) {
                         Coord high = track_y(slice_.high_pad_track());
                         cell.add("GatPoly.drawing", {column.x - length / 2, high, column.x + length / 2, slice_.pmos_top + cap});
@@ -431,6 +456,7 @@ private:
                         cell.add("Cont.drawing", centred(column.x, high, contact, contact));
                     }
                 }
+                if (gate.net.empty()) continue;
                 cell.add("GatPoly.drawing", centred(column.x, pad, 2 * slice_.pad_poly_half, 2 * slice_.pad_poly_half));
                 cell.add("Cont.drawing", centred(column.x, pad, contact, contact));
                 continue;
@@ -478,9 +504,9 @@ private:
             Box track{span.bottom, y - size_.track_half, span.top, y + size_.track_half};
 
             // Keepouts of the spines and of other nets on the track
-            if (!left_spine_net(route.net) && track.x0 < spine_keepout_)
+            if (!left_spine_track(route) && track.x0 < spine_keepout_)
                 throw Error(spec_.name + ": the Metal2 of " + route.net + " comes within Mn.b of the left spine");
-            if (!right_spine_net(route.net) && track.x1 > cell.width - spine_keepout_)
+            if (!right_spine_track(route) && track.x1 > cell.width - spine_keepout_)
                 throw Error(spec_.name + ": the Metal2 of " + route.net + " comes within Mn.b of the right spine");
             for (const auto& [other, placed] : laid)
                 if (placed.cy() == y && placed.grown(rules_["Mn_b"] - 1, 0).overlaps(track))
@@ -499,6 +525,14 @@ private:
             pins.erase(route.net);
         }
         if (!pins.empty()) throw Error(spec_.name + ": the pin " + pins.begin()->first + " has no routed track");
+
+        // Labels of inner nets, at the first via of each net's first track
+        for (const auto& net : spec_.labels) {
+            const auto& tracks = tracks_of(net);
+            if (tracks.empty()) throw Error(spec_.name + ": the label " + net + " names no routed net");
+            std::vector<Coord> xs = vias_of(net, tracks.front());
+            cell.label("Metal2.text", net, *std::min_element(xs.begin(), xs.end()), track_y(tracks.front()));
+        }
     }
 
     const RowCell& spec_;
@@ -507,6 +541,7 @@ private:
     Sizes size_;
     std::map<std::string, std::vector<int>> tracks_;
     std::set<std::tuple<int, int, std::string>> no_via_;
+    std::set<std::pair<int, int>> apart_;
     std::vector<Column> columns_;
     Coord spine_keepout_;   // least x of other nets' Metal2 from a side: one site, half a spine and Mn.b
 };

@@ -1121,6 +1121,23 @@ void test_compiler() {
             if (box.x0 <= gate_x && gate_x <= box.x1) CHECK(box.y1 <= slice.tracks[3]);
     });
 
+    run_kit("split gate with no N net leaves the N diffusion ungated", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec;
+        spec.name = "pmos_only";
+        spec.islands = {{{{"VSS", "X"}, {"VSS", "VDD"}}, {{"", 2, "A"}}}};
+        spec.routes = {{"A", 5}, {"X", 6}};
+        spec.pins = {{"A", Direction::input, 3}};
+        Compiled out = compile(spec, slice);
+        Coord gate_x = out.columns[1];
+        int pads = 0;
+        for (const auto& box : out.cell.on("GatPoly.drawing"))
+            if (box.x0 <= gate_x && gate_x <= box.x1) CHECK(box.y0 >= slice.tracks[3]);
+        for (const auto& box : out.cell.on("Cont.drawing"))
+            if (box.cx() == gate_x) ++pads;
+        CHECK(pads == 1);
+    });
+
     run_kit("split gate off the lowest pad track, or with one net, throws", [] {
         SliceTemplate slice(*kit_rules);
         RowCell spec;
@@ -1131,6 +1148,8 @@ void test_compiler() {
         EXPECT_ERROR("split: the N pad of split gate A is not on the lowest pad track", compile(spec, slice));
         spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "A"}}}};
         EXPECT_ERROR("split: split gate A has one net on both sides", compile(spec, slice));
+        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"", 2, ""}}}};
+        EXPECT_ERROR("split: a split gate of island 0 has no poly on either side", compile(spec, slice));
     });
 
     run_kit("split gate whose N net rises to a high track throws", [] {
@@ -1141,6 +1160,53 @@ void test_compiler() {
         spec.routes = {{"A", 6}, {"B", 7}, {"X", 3}, {"Y", 5}};
         spec.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
         EXPECT_ERROR("A and B meet in Metal1 in one column", compile(spec, slice));
+    });
+
+    // Nodes kept apart
+    run_kit("node kept apart reaches a track from each side", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec;
+        spec.name = "apart_node";
+        spec.islands = {{{{"X", "X"}, {"VSS", "VDD"}, {"X", "X"}}, {{"A", 3}, {"A", 3}}}};
+        spec.routes = {{"X", 1}, {"X", 6}, {"A", 3}};
+        spec.pins = {{"A", Direction::input, 3}};
+        spec.apart = {{0, 4}};
+        Compiled out = compile(spec, slice);
+        std::vector<Box> metal;
+        for (const auto& box : out.cell.on("Metal1.drawing"))
+            if (box.cx() == out.columns[4] && box.width() == 210) metal.push_back(box);
+        bool gap = false;
+        for (const auto& low : metal)
+            for (const auto& high : metal)
+                if (low.y1 < high.y0 && high.y0 - low.y1 >= (*kit_rules)["M1_b"]) gap = true;
+        CHECK(gap);
+
+        // Only whole nodes with one signal net can be kept apart
+        spec.apart = {{0, 1}};
+        EXPECT_ERROR("apart_node: column 1 of island 0 is no node", compile(spec, slice));
+        spec.apart = {{0, 2}};
+        EXPECT_ERROR("apart_node: column 2 of island 0 is no node", compile(spec, slice));
+
+        // With every node apart, no column joins the two tracks
+        spec.apart = {{0, 0}, {0, 4}};
+        EXPECT_ERROR("apart_node: no column joins the tracks of net X", compile(spec, slice));
+    });
+
+    // Labels of inner nets
+    run_kit("inner net label sits on its track at its first via", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell spec = inverter();
+        spec.islands = {{{{"VSS", "VDD"}, {"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 3}, {"Y", 3}}}};
+        spec.routes = {{"A", 2}, {"Y", 3}};
+        spec.pins = {{"A", Direction::input, 3}};
+        spec.labels = {"Y"};
+        Compiled out = compile(spec, slice);
+        bool found = false;
+        for (const auto& label : out.cell.labels)
+            if (label.text == "Y") found = label.layer == "Metal2.text" && label.y == slice.tracks[3] && label.x == out.columns[2];
+        CHECK(found);
+        spec.labels = {"Z"};
+        EXPECT_ERROR("inv_1: the label Z names no routed net", compile(spec, slice));
     });
 
     // Metal1 area
@@ -1220,6 +1286,24 @@ void test_compiler() {
         Compiled moved = compile(spec, slice);
         CHECK(moved.columns.front() == keepout + 145 + 5);
         for (const auto& box : moved.cell.on("Metal2.drawing")) CHECK(box.x0 >= keepout);
+    });
+
+    run_kit("second track of a spine net keeps the keepout", [] {
+        SliceTemplate slice(*kit_rules);
+        Coord keepout = slice.site_width + slice.spine_width / 2 + (*kit_rules)["Mn_b"];
+        RowCell spec;
+        spec.name = "spine_twice";
+        spec.islands = {{{{"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 3}}}};
+        spec.routes = {{"Y", 1}, {"Y", 6}, {"A", 3}};
+        spec.pins = {{"Y", Direction::output, 1}, {"A", Direction::input, 4}};
+        spec.left = keepout + 140;
+        Compiled out = compile(spec, slice);
+        for (const auto& box : out.cell.on("Metal2.drawing"))
+            if (box.cy() == slice.tracks[6]) CHECK(box.x0 >= keepout);
+        bool pin_reaches_spine = false;
+        for (const auto& box : out.cell.on("Metal2.drawing"))
+            if (box.cy() == slice.tracks[1] && box.x0 <= slice.site_width) pin_reaches_spine = true;
+        CHECK(pin_reaches_spine);
     });
 
     run_kit("cell grows until Metal2 clears the right spine", [] {

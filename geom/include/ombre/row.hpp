@@ -20,8 +20,8 @@ struct Node {
 
 // A gate column crosses both diffusions with one poly, unless it is split:
 // then the N side's poly takes `net` from a pad on the lowest pad track, and
-// the P side's takes `pmos_net` from a pad on the highest, or is left out
-// where `pmos_net` is empty, so the P diffusion runs on under the column.
+// the P side's takes `pmos_net` from a pad on the highest. A side whose net is
+// empty has no poly, so its diffusion runs on under the column.
 struct Gate {
     Gate(std::string gate_net, int pad) : net(std::move(gate_net)), pad_track(pad) {}
     Gate(std::string nmos_gate_net, int pad, std::string pmos_gate_net)
@@ -58,6 +58,13 @@ struct NoVia {
     std::string net;
 };
 
+// A node whose N and P sides carry one net but keep separate Metal1, each
+// side reaching its own track of the net, so the column's metal stays clear
+// of the pads beside it. Some other column of the net must join its tracks.
+struct Apart {
+    int island, column;
+};
+
 struct PinSpec {
     std::string net;
     Direction direction;
@@ -75,6 +82,8 @@ struct RowCell {
     std::vector<Jog> jogs;
     std::vector<PinSpec> pins;
     std::vector<NoVia> no_vias;
+    std::vector<Apart> apart;
+    std::vector<std::string> labels;   // inner nets named by a Metal2 label on their first track, for probes
     Coord left = 960;           // first node centre, two sites in
     int sites = 0;              // width in sites, 0 for the least that fits
 };

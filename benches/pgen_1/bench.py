@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bench.py     own rows of pgen_1 on a loaded spine
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE.parent / "common"))
+
+from spice import (BenchError, Setting, check_ports, figure, from_signoff, own,  # noqa: E402
+                   pulse_width, run_deck)
+from waves import WaveError                                               # noqa: E402
+
+CELL        = "pgen_1"
+PORTS       = ["CK", "P", "Pb", "VDD", "VSS"]
+BIT         = "plsdff_1"
+BIT_PORTS   = ["D", "SI", "SE", "P", "Pb", "Q", "VDD", "VSS"]
+BIT_NETLIST = ROOT / "build" / "extracted" / "plsdff_1.spice"
+
+# ============================================================================
+# Spine
+# ============================================================================
+
+# Each branch of the spine is 0.26 um of Metal2 over the four rows to its far
+# bit. The kit's Magic extraction file, ihp-sg13g2-extract.tech, gives the
+# sheet resistance (resist allm2, 88 mOhm/sq) and the capacitance: area and
+# perimeter of allm2 over the field, and over Metal1 where a rail lies below.
+# P of pgen_1 sits 4.80 um right of the bit's P, so each P branch also has the
+# tiler's jog across the padding of the bit row next to pgen_1, over the field.
+ROW_HEIGHT   = 3.84            # um
+SPINE_LENGTH = 4 * ROW_HEIGHT  # um
+JOG_LENGTH   = 4.80            # um, column pitch less the width of plsdff_1
+SPINE_WIDTH  = 0.26            # um
+SHEET        = 0.088           # ohm/sq
+AREA_CAP     = 18.180e-18      # F/um2 over the field
+FRINGE_CAP   = 34.798e-18      # F/um an edge over the field
+OVER_M1_AREA = 67.225e-18      # F/um2 over Metal1
+OVER_M1_SIDE = 49.543e-18      # F/um an edge over Metal1
+RAIL_SHARE   = 0.44 / ROW_HEIGHT
+
+FIELD_PER_UM = AREA_CAP * SPINE_WIDTH + 2 * FRINGE_CAP
+RAIL_PER_UM  = OVER_M1_AREA * SPINE_WIDTH + 2 * OVER_M1_SIDE
+SPINE_R      = SHEET * SPINE_LENGTH / SPINE_WIDTH
+SPINE_C      = ((1 - RAIL_SHARE) * FIELD_PER_UM + RAIL_SHARE * RAIL_PER_UM) * SPINE_LENGTH
+JOG_R        = SHEET * JOG_LENGTH / SPINE_WIDTH
+JOG_C        = FIELD_PER_UM * JOG_LENGTH
+BRANCH       = {"p": (SPINE_R + JOG_R, SPINE_C + JOG_C), "pb": (SPINE_R, SPINE_C)}
+
+# ============================================================================
+# Clock
+# ============================================================================
+
+EDGE      = 30e-12     # CK rail to rail, and D and SI of the judged bit
+LOAD      = 5e-15      # on each bit's Q
+SLOW_EDGE = 0.75e-9    # CK rail to rail for single_pulse: 0.45 ns from 20% to 80%
+HOLD      = 1e-3       # CK high in the keeper run
+HOLD_STEPS = 5000      # largest step of the keeper run is HOLD over this
+
+
+@dataclass
+class Clock:
+    ramp: float = EDGE
+    high: float = 1.0e-9
+    low: float = 1.0e-9
+    first: float = 0.6e-9      # 50% point of the first rise
+    cycles: int = 3
+    held: bool = False         # rises once and stays high
+
+    @classmethod
+    def slow(cls, ramp: float) -> Clock:
+        settle = ramp + 1.0e-9
+        return cls(ramp=ramp, high=settle, low=settle, first=settle / 2 + ramp / 2 + 0.1e-9)
+
+    @property
+    def period(self) -> float:
+        return self.high + self.low
+
+    def rise(self, cycle: int) -> float:
+        return self.first + cycle * self.period
+
+    def fall(self, cycle: int) -> float:
+        return self.rise(cycle) + self.high
+
+    # From half a low time before a rise to half a low time after its fall
+    def window(self, cycle: int) -> tuple:
+        return self.rise(cycle) - self.low / 2, self.fall(cycle) + self.low / 2
+
+    def points(self, vdd: float) -> list:
+        half = self.ramp / 2
+        points = [(0.0, 0.0)]
+        for cycle in range(self.cycles):
+            points += [(self.rise(cycle) - half, 0.0), (self.rise(cycle) + half, vdd)]
+            if not self.held:
+                points += [(self.fall(cycle) - half, vdd), (self.fall(cycle) + half, 0.0)]
+        return points
+
+    @property
+    def stop(self) -> float:
+        return self.first + self.high if self.held else self.window(self.cycles - 1)[1]
+
+
+def pwl(points: list) -> str:
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+PROBES = ["v(ck)", "v(pu)", "v(pbu)", "v(qfar)", "i(vgen)", "i(vbit)"]
+
+
+# Eight bits hang on two branches of the spine, the four of each branch lumped
+# at its far end, which is the worse case. The up branch's far bit is judged
+# and follows `data` on D, with SI at its complement. pgen_1 and the bits have
+# supplies of their own, so that the generator's energy stands apart.
+def body(vdd: float, clock: Clock, data: list, largest: float, options: str = "") -> str:
+    lines = [f"vgen vddg 0 {vdd:g}", f"vbit vddb 0 {vdd:g}", "vlow low 0 0", f"vhigh high 0 {vdd:g}",
+             f"vck ck 0 {pwl(clock.points(vdd))}",
+             f"xgen ck p0 pb0 vddg 0 {CELL}"]
+    for branch in ("u", "d"):
+        for net, (resistance, capacitance) in BRANCH.items():
+            lines.append(f"r{net}{branch} {net}0 {net}{branch} {resistance:.4g}")
+            lines.append(f"c{net}{branch} {net}{branch} 0 {capacitance:.4g}")
+        for index in range(3):
+            lines.append(f"x{branch}{index} low high low p{branch} pb{branch} q{branch}{index} vddb 0 {BIT}")
+            lines.append(f"cq{branch}{index} q{branch}{index} 0 {LOAD:g}")
+    lines.append(f"vd d 0 {pwl(data)}")
+    lines.append(f"vsi si 0 {pwl([(time, vdd - value) for time, value in data])}")
+    lines.append(f"xfar d si low pu pbu qfar vddb 0 {BIT}")
+    lines.append(f"xfard low high low pd pbd qfard vddb 0 {BIT}")
+    lines.append(f"cqfar qfar 0 {LOAD:g}")
+    lines.append(f"cqfard qfard 0 {LOAD:g}")
+    if options:
+        lines.append(options)
+    lines += [f".tran 1p {clock.stop:g} 0 {largest:g}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata waves.txt {' '.join(PROBES + ['v(xgen.pre)'])}", "quit", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    def __init__(self, setting: Setting, bit_netlist: Path, width: float):
+        self.setting, self.bit_netlist, self.width = setting, bit_netlist, width
+        self.vdd = setting.corner.vdd
+
+    def run(self, name: str, text: str):
+        deck = (f"* {CELL} {name} at {self.setting.corner.name}\n{self.setting.header.rstrip()}\n"
+                f".include {self.setting.netlist.resolve()}\n.include {self.bit_netlist.resolve()}\n\n{text}.end\n")
+        try:
+            return run_deck(self.setting, name, deck)
+        except WaveError as error:
+            raise BenchError(f"{name}: {error}") from None
+
+    # ------------------------------------------------------------- pulses
+
+    # D is 0 for the first pulse, 1 for the second and 0 for the third, so the
+    # second pulse writes 1 and the third writes 0 whatever Q held at first.
+    def pulses(self, clock: Clock, name: str) -> tuple:
+        first, second = clock.window(0)[1], clock.window(1)[1]
+        data = [(0, 0), (first - EDGE / 2, 0), (first + EDGE / 2, self.vdd),
+                (second - EDGE / 2, self.vdd), (second + EDGE / 2, 0)]
+        waves = self.run(name, body(self.vdd, clock, data, 5e-12))
+        found = [pulse_figures(waves, clock, cycle, self.vdd) for cycle in range(clock.cycles)]
+        ends = [waves.at("v(qfar)", min(clock.window(cycle)[1], waves.end)) for cycle in range(clock.cycles)]
+        return found, captured(ends[1], ends[2], self.vdd), waves
+
+    # Energy drawn by pgen_1 over the last CK cycle, with D constant
+    def energy(self) -> float:
+        clock = Clock()
+        waves = self.run("energy", body(self.vdd, clock, [(0, 0)], 2e-12))
+        start, stop = clock.window(clock.cycles - 1)
+        return charge(waves, "i(vgen)", start, min(stop, waves.end)) * self.vdd
+
+    # CK rises once and stays high. The largest step is a fraction of the hold,
+    # and the step control still shortens it at a late second pulse. Gear
+    # integration, because trapezoidal steps this long ring in the supply
+    # currents. The supply current is the charge of the last 1% of the hold
+    # over its time.
+    def keeper(self) -> dict:
+        clock = Clock(high=HOLD, cycles=1, held=True)
+        waves = self.run("keeper", body(self.vdd, clock, [(0, 0)], HOLD / HOLD_STEPS, ".option method=gear"))
+        rises = waves.crossings("v(pu)", self.vdd / 2, "rise", clock.first - clock.ramp)
+        tail = waves.end - 0.01 * HOLD
+        return {"keeper_pre": waves.at("v(xgen.pre)", waves.end) / self.vdd,
+                "keeper_rises": float(max(0, len(rises) - 1)),
+                "idd_hold": charge(waves, "i(vgen)", tail, waves.end) / (waves.end - tail)}
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+# P's high time over the CK-high window, so a figure comes out whatever the
+# pulse does; its 50% crossings give the second way of the same width.
+def pulse_figures(waves, clock: Clock, cycle: int, vdd: float) -> dict:
+    half = vdd / 2
+    rise, fall = clock.rise(cycle), clock.fall(cycle)
+    start, stop = clock.window(cycle)
+    stop = min(stop, waves.end)
+    p_rise = waves.first_crossing("v(pu)", half, "rise", start, stop)
+    p_fall = waves.first_crossing("v(pu)", half, "fall", p_rise, stop) if p_rise is not None else None
+    return {"pulse_width": waves.time_above("v(pu)", half, rise, min(fall, waves.end)),
+            "p_slew": slew(waves, "v(pu)", vdd, start, stop),
+            "width_by_crossings": p_fall - p_rise if p_fall is not None else None,
+            "rises": len(waves.crossings("v(pu)", half, "rise", start, stop)),
+            "overlap": same_side(waves, start, stop, half),
+            "ck_to_p": p_rise - waves.first_crossing("v(ck)", half, "rise", start, stop) if p_rise is not None else None}
+
+
+# The slower of P's first rise and first fall in the window, from 20% to 80% of VDD
+def slew(waves, name: str, vdd: float, start: float, stop: float) -> float | None:
+    low, high = 0.2 * vdd, 0.8 * vdd
+    rise_low = waves.first_crossing(name, low, "rise", start, stop)
+    rise_high = waves.first_crossing(name, high, "rise", rise_low, stop) if rise_low is not None else None
+    fall_high = waves.first_crossing(name, high, "fall", rise_high, stop) if rise_high is not None else None
+    fall_low = waves.first_crossing(name, low, "fall", fall_high, stop) if fall_high is not None else None
+    if fall_low is None:
+        return None
+    return max(rise_high - rise_low, fall_low - fall_high)
+
+
+# Q within 10% of its rail after the write of 1 and after the write of 0
+def captured(after_one: float, after_zero: float, vdd: float) -> bool:
+    return after_one > 0.9 * vdd and after_zero < 0.1 * vdd
+
+
+# Time during which P and Pb sit on the same side of mid-rail. The two
+# waveforms' crossings split the window, and each piece is judged at its middle.
+def same_side(waves, start: float, stop: float, level: float) -> float:
+    cuts = sorted({start, stop, *waves.crossings("v(pu)", level, "either", start, stop),
+                   *waves.crossings("v(pbu)", level, "either", start, stop)})
+    total = 0.0
+    for left, right in zip(cuts, cuts[1:]):
+        middle = (left + right) / 2
+        if (waves.at("v(pu)", middle) > level) == (waves.at("v(pbu)", middle) > level):
+            total += right - left
+    return total
+
+
+# Charge drawn from a supply source between two times; ngspice's current of a
+# source is positive into its plus node, so the drawn charge is its negative.
+def charge(waves, current: str, start: float, stop: float) -> float:
+    if stop <= start:
+        raise BenchError(f"the window for {current} ends before it starts")
+    points = [start] + [time for time in waves.time if start < time < stop] + [stop]
+    return -sum((waves.at(current, left) + waves.at(current, right)) / 2 * (right - left)
+                for left, right in zip(points, points[1:]))
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+ROWS = ("pulse", "slow", "energy", "keeper")
+
+
+def measure(setting: Setting, bit_netlist: Path, rows) -> list:
+    check_ports(setting.netlist, CELL, PORTS)
+    if not bit_netlist.is_file():
+        raise BenchError(f"the netlist {bit_netlist} is missing; run make first")
+    check_ports(bit_netlist, BIT, BIT_PORTS)
+    width = pulse_width(setting.corner.name)
+    bench = Bench(setting, bit_netlist, width)
+
+    tasks = {}
+    if "pulse" in rows:
+        tasks["pulse"] = lambda: bench.pulses(Clock(), "pulse")
+    if "slow" in rows:
+        tasks["slow"] = lambda: bench.pulses(Clock.slow(SLOW_EDGE), "slow")
+    if "energy" in rows:
+        tasks["energy"] = bench.energy
+    if "keeper" in rows:
+        tasks["keeper"] = bench.keeper
+    with ThreadPoolExecutor(max_workers=setting.workers) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        found = {name: future.result() for name, future in futures.items()}
+    return summary(width, found)
+
+
+# The second pulse is judged, so the first has settled the spine and the bits.
+def summary(width: float, found: dict) -> list:
+    lines = [figure("pulse_width_w", width * 1e12)]
+    if "pulse" in found:
+        pulses, captured, _ = found["pulse"]
+        judged = pulses[1]
+        lines += [figure("pulse_width", judged["pulse_width"] * 1e12),
+                  figure("pulse_width_share", judged["pulse_width"] / width),
+                  figure("capture", float(captured)),
+                  figure("overlap", judged["overlap"] * 1e12),
+                  figure("overlap_share", judged["overlap"] / width)]
+        if judged["width_by_crossings"] is not None:
+            lines.append(figure("pulse_width_by_crossings", judged["width_by_crossings"] * 1e12))
+        if judged["ck_to_p"] is not None:
+            lines.append(figure("ck_to_p", judged["ck_to_p"] * 1e12))
+        if judged["p_slew"] is not None:
+            lines.append(figure("p_slew", judged["p_slew"] * 1e12))
+    if "slow" in found:
+        pulses, _, _ = found["slow"]
+        lines.append(figure("single_pulse", float(max(pulse["rises"] for pulse in pulses))))
+        lines.append(figure("single_pulse_least", float(min(pulse["rises"] for pulse in pulses))))
+    if "energy" in found:
+        lines.append(figure("energy", found["energy"] * 1e15))
+    if "keeper" in found:
+        kept = found["keeper"]
+        lines += [figure("keeper_pre", kept["keeper_pre"]), figure("keeper_rises", kept["keeper_rises"]),
+                  figure("idd_hold", kept["idd_hold"] * 1e9)]
+    return lines
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=f"Own rows of {CELL} driving eight {BIT} on its spine.")
+    parser.add_argument("--corner", help="an own corner, such as fast_1p32V_m40C; without it, signoff's")
+    parser.add_argument("--netlist", help=f"extracted {CELL}, with --corner")
+    parser.add_argument("--folder", help="run folder, with --corner")
+    parser.add_argument("--bit-netlist", default=str(BIT_NETLIST), help=f"extracted {BIT}")
+    parser.add_argument("--rows", default=",".join(ROWS), help=f"some of {','.join(ROWS)}")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
+    options = parser.parse_args(argv)
+    rows = options.rows.split(",")
+    unknown = [row for row in rows if row not in ROWS]
+    if unknown:
+        parser.error(f"unknown rows {' '.join(unknown)}")
+    if options.corner and not (options.netlist and options.folder):
+        parser.error("--corner needs --netlist and --folder")
+    if options.workers < 1:
+        parser.error("--workers must be at least 1")
+    return options, rows
+
+
+def main(argv=None) -> int:
+    options, rows = arguments(sys.argv[1:] if argv is None else argv)
+    try:
+        if options.corner:
+            setting = own(options.corner, options.netlist, options.folder, options.workers)
+        else:
+            setting = from_signoff(workers=options.workers)
+        lines = measure(setting, Path(options.bit_netlist), rows)
+    except BenchError as error:
+        print(f"bench.py: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -25,6 +25,7 @@ The cells of this release are listed below. Each is drawn by its own C++ generat
 
 | Cell | Width | Sites | Devices | Ports |
 |---|---|---|---|---|
+| pgen_1 | 23.04 um | 48 | 54 MOS fingers | CK, P, Pb, VDD, VSS |
 | plsdff_1 | 18.24 um | 38 | 43 MOS fingers | D, SI, SE, P, Pb, Q, VDD, VSS |
 | slice_tap | 1.92 um | 4 | ntap, ptap, 2 MOS decap fingers | VDD, VSS |
 | slice_fill_1 | 0.48 um | 1 | none | VDD, VSS |
@@ -49,8 +50,11 @@ Every leaf cell is a single-height cell on the site OmbreSite. The numbers below
 | Metal2 tracks inside a cell | y at 0.36, 0.77, 1.34, 1.75, 2.16, 2.70, 3.11 and 3.52 um |
 | Poly contacts | on the three middle tracks, 1.34, 1.75 and 2.16 um, and on 1.34 and 2.16 um for the two halves of a split gate |
 | Signal pins | Metal2 access rectangles 0.20 um wide, centred on x = 0.48 k from the cell origin (k of 1 or more) |
-| Pb and P pins | x = 0.48 um and x = width - 0.48 um, the two spine tracks of the column, Pb at y = 2.16 um and P at y = 1.34 um |
-| Other Metal2 | at least 0.82 um in from either cell side, so the tiler's 0.26 um spine on a spine track keeps Mn.b |
+| Pb and P pins | x = 0.48 um and x = width - 0.48 um, the spine tracks, on any Metal2 track inside the cell |
+| Column pitch | 48 sites (23.04 um), set by pgen_1, with each plsdff_1 row padded by two slice_cap_4 and one slice_fill_2 |
+| P jog | 4.80 um of 0.26 um Metal2 across the padding of the bit row next to pgen_1, from the bit's P track to pgen_1's |
+| Clock feed | Metal3, 0.20 um wide, reserved on the pgen_1 row at y = 2.70 um, over the Metal2 track of its CK pin. No leaf cell draws Metal3 |
+| Other Metal2 | at least 0.82 um in from either cell side, so the tiler's 0.26 um spine on a spine track keeps Mn.b. Only the track of a spine pin reaches the spine, and a spine net's other tracks keep this distance too |
 | Taps | an ntap under VDD and a ptap under VSS in slice_tap only, each 0.24 um (NW.e) in from the cell sides |
 | Pulse width W | 130 ps at tt, 205 ps at ss and 90 ps at ff, P's high time between its 50% crossings |
 
@@ -106,7 +110,108 @@ Each kind of figure is compared once with a second way of getting it, at tt, by 
 
 The ideal ramp of the race check crosses its threshold about 0.1 W sooner than the first bit's own Q, whose upper half rises slowly under the three SI fingers of the second bit, so its tolerance is wider than the others.
 
-## 6 Budget
+## 6 pgen_1 and its rows
+
+pgen_1 is the pulse generator of Fig. 2 taken out of the bit and shared by the eight bits of a column. P1 precharges the node pre while CK is low. When CK rises, G7, the NAND of CK and pre, pulls pn low, and G8 drives P high onto the spine. G10, a copy of G8 that stays off the spine, drives pc into a delay chain of two inverters, whose output fb turns on N1. N1 discharges pre, so pn rises and P falls. The keeper G9 with N2 and N3 holds pre low for the rest of the CK-high time, and P1 charges it again when CK falls.
+
+The cell departs from Fig. 2 in two places. The chain starts at pc and not at P, so that the spine's RC and the load of eight bits do not set the width. G11 drives Pb. It is pulled down by pc and pulled up by CK low or by pre low, as a NAND is, so Pb rises as soon as pre falls, level with the fall of P two stages later. In a study before layout, the chain on P with Pb made by two inverters gave pulses of 230 to 370 ps and an overlap of 140 to 210 ps at tt, and a Pb from a stacked NAND fell only to about 0.3 V at ss, so that the far bit did not write 0.
+
+The devices are listed below in fingers of 0.58 um (N) and 0.90 um (P), all sg13_lv_nmos and sg13_lv_pmos of 0.13 um length.
+
+| Gate | Devices | N fingers | P fingers | Role |
+|---|---|---|---|---|
+| P1 | MP1 | none | 1 | precharges pre while CK is low |
+| G7 | MN7A to MN7D, MP7A, MP7B | two legs of two in series | 2 on CK, 5 on pre | pn is the NAND of CK and pre |
+| G8 | MN8, MP8 | 3 | 3 | drives P |
+| G10 | MN10, MP10 | 5 | 5 | drives pc, the copy of P for the chain and G11 |
+| G11 | MN11, MP11A, MP11B | 6 on pc | 1 on CK, 5 on pre | drives Pb |
+| Chain | MN12, MP12, MN13, MP13 | 2 and 2 | 2 and 2 | pc to d1 to fb |
+| N1 | MN1 | 2 | none | discharges pre while fb is high |
+| G9 | MN9, MP9 | 1 | 1 | preb from pre |
+| N3, N2 | MN3, MN2 | 1 and 1 | none | hold pre low while CK is high |
+
+The width is set by the loop from pn's fall to its rise, less the time that G8 takes to raise the loaded spine and plus the time it takes to pull it down. Wider G10, chain and MP7B shorten the loop, which is how the width was brought inside its bounds at both corners.
+
+### 6.1 Layout
+
+The generator cells/pgen_1/pgen_1.cpp lays five diffusion islands, 54 fingers in 48 sites (23.04 um). From left to right they hold G11, G7, the chain's first inverter with P1, N2 and N3, then G9, N1 and the chain's second inverter, and last G10 and G8. The drain of N3 is the only contact of the keeper's pull-down on pre, and it ends the third island. pre carries a Metal2 label in the top cell so that a bench can probe it under a layout fault. The pins are listed below.
+
+| Pin | Direction | Centre x | Centre y | Use |
+|---|---|---|---|---|
+| Pb | output | 0.48 um | 0.77 um | complement pulse, left spine track |
+| CK | input | 2.88 um | 2.70 um | clock, under the Metal3 clock feed |
+| P | output | 22.56 um | 3.11 um | pulse, right spine track of the column |
+| VDD, VSS | inout | rails | | supply and ground, Metal1 |
+
+pgen_1 is wider than plsdff_1, so it sets the column pitch of 48 sites. Each bit row is padded by two slice_cap_4 and one slice_fill_2. Pb lies on one spine track for the whole column, but the bit's P lies 4.80 um left of pgen_1's. The tiler joins them with a Metal2 jog across the padding of the bit row next to pgen_1, where no other Metal2 lies.
+
+### 6.2 Bench
+
+The bench benches/pgen_1/bench.py instantiates the extracted pgen_1 driving eight extracted plsdff_1. The spine has two branches of four rows each, and each branch is a lumped RC of 0.26 um Metal2 over four rows of 3.84 um, with P's branch 4.80 um longer for its jog. The sheet resistance and the capacitance per length come from the kit's Magic extraction file, and the deck's comments give each value. Each branch's four bits hang at its far end, which is the worse case, and the far bit of the upper branch is the one judged. CK ramps in 30 ps, each Q carries 5 fF, and pgen_1 has a supply of its own, so that its energy stands apart. signoff runs the bench at tt and ss as the bench `pgen_1`.
+
+The rows are defined as follows.
+
+| Row | Figure | Bound |
+|---|---|---|
+| pulse_width | P's time above 50% of VDD at the far bit within the CK-high window, over W | 1.0 to 1.3 |
+| capture | the far bit writes 1 and then 0 on single pulses, Q within 10% of its rail | 1 |
+| overlap | the time in which P and Pb sit on the same side of 50% of VDD, over W | at most 0.15 |
+| single_pulse | the most and the least rises of P over a whole CK period, with CK edges of 0.75 ns from rail to rail | exactly 1 |
+| keeper_pre | pre at the end of 1 ms of CK high, over VDD | at most 0.10 |
+| keeper_rises | rises of P after the first in the same run | 0 |
+| idd_hold | supply current of pgen_1 over the last 10 us of the keeper run | at most 100 nA |
+| ck_to_p | CK's 50% rise to P's 50% rise at the far bit | printed |
+| energy | energy drawn by pgen_1 over one CK cycle with D constant | printed |
+| p_slew | P from 20% to 80% of VDD at the far bit, the slower of rise and fall | printed |
+
+The single-pulse row uses CK edges of 0.75 ns from rail to rail, which is 0.45 ns from 20% to 80%. That is the largest CK transition that the Liberty of the registers will allow. The keeper run holds CK high for the whole 1 ms, because it takes about a minute, and the budget keeps it.
+
+In the hold state every node of pgen_1 sits at a rail, so only leakage flows, 0.97 nA at tt and 4.9 nA at ss. A node left floating near mid-rail turns on both devices of every gate that it drives, and each such gate draws microamps. The bound of 100 nA stays 20 times above the leakage at ss and more than 100 times below the least current of a planted fault.
+
+### 6.3 Results
+
+The figures below come from `python3 benches/pgen_1/bench.py --corner CORNER --netlist build/extracted/pgen_1.spice --folder DIR` on the present layout, and `signoff run signoff/ombre.toml` printed the same.
+
+| Row | tt, W 130 ps | ss, W 205 ps |
+|---|---|---|
+| pulse_width | 143.5 ps, 1.104 of W | 243.2 ps, 1.186 of W |
+| capture | 1 | 1 |
+| overlap | 16.6 ps, 0.128 of W | 15.8 ps, 0.077 of W |
+| single_pulse, most and least | 1 and 1 | 1 and 1 |
+| keeper_pre | below 0.0001 | below 0.0001 |
+| keeper_rises | 0 | 0 |
+| idd_hold | 0.97 nA | 4.87 nA |
+| ck_to_p | 239.7 ps | 389.6 ps |
+| energy | 376.9 fJ | 304.4 fJ |
+| p_slew | 120 ps | 187 ps |
+
+P reaches the far bit with a slow edge, 120 ps at tt and 187 ps at ss from 20% to 80%, against the 30 ps edges on which the bit's own rows were measured. The capture row holds with these edges, and the bit's setup and hold in a register are left to plreg8's rows.
+
+Each kind of printed figure is compared once with a second way at tt by tests/test_pgen_1_runs.py, as the table below shows.
+
+| Figure | Bench | Second way | Test tolerance |
+|---|---|---|---|
+| pulse_width | 143.5 ps | 143.5 ps between P's 50% crossings in the same run | 2% |
+| ck_to_p | 239.7 ps | 238 ps by hand, below | 30% |
+| energy | 376.9 fJ | under 514 fJ by hand, below | between half and all of it |
+
+The hand estimate of CK to P takes the drive of each stage from the kit's sg13g2_inv_1 at tt, whose Liberty delay grows by 2.22 ps/fF falling and 2.77 ps/fF rising at its fastest input. Over its 0.74 um NMOS and 1.12 um PMOS that is 1.64 kOhm um and 3.11 kOhm um. Gates count at Cox (L + 2 lov) from the kit's toxo and lov, 2.91 fF/um of N width and 3.16 fF/um of P width, and wiring at the extracted value. G7 pulls pn down through two legs of two 0.58 um NMOS in series, 2.83 kOhm into 47.8 fF, which is 135 ps. MP8, three 0.90 um fingers, then raises P through 1.15 kOhm into 89.2 fF (eight bits of 10.6 fF, 3.1 fF of spine and 1.1 fF of its own wiring), which is 103 ps. The sum is 238 ps.
+
+The hand estimate of energy is VDD squared times every capacitance that switches once a cycle: 89.2 fF on P, 126.3 fF on Pb (eight bits of 15.1 fF, spine and wiring), and 141 fF on pn, pc, d1, fb, pre and preb, 357 fF in all, 514 fJ at 1.20 V. Full oxide capacitance overstates a gate whose channel is not inverted over the whole swing, so the estimate is an upper one, and the run lies at 0.73 of it.
+
+### 6.4 Faults
+
+Each fault of the table below is a patch of tests/faults/ that the faults check of `signoff run` applies to a copy of the project. Each has one `[[fault]]` entry for LVS and one for its row. The figures are those of the bench at tt on a copy extracted against a schematic with the same fault.
+
+| Fault | Patch | The bench saw |
+|---|---|---|
+| the contact of N3's drain on pre removed | pgen_1_keeper_contact.patch | keeper_pre 0.548, one more rise of P, idd_hold 190 uA |
+| the chain cut after its first inverter | pgen_1_chain_cut_1.patch | pulse_width 761 ps, 5.86 of W, P high until CK fell |
+| the chain cut after its second inverter | pgen_1_chain_cut_2.patch | pulse_width 746 ps, 5.74 of W |
+
+The keeper patch also takes out the compiler's refusal of an island that ends in a node with no contact, because the generator will not otherwise draw the faulty cell.
+
+## 7 Budget
 
 CI must end within 60 minutes on a machine with two cores. Each line below is runs times measured seconds a run, divided by the cores, with the run that measured it where one exists.
 
@@ -120,6 +225,17 @@ The measurement that the plan asks of this release is one ngspice transient on t
 Single runs ranged from 1.59 s to 2.38 s, so a budget takes 2.4 s a run at either corner. The P to Q delays check that the bench exercised the cell, and each agrees with the midpoint of Q's 20% and 80% crossings. This bench holds SI low, so its fall delay is the faster case of the bit's own rows.
 
 The bit's own bench made 28 runs at tt in 48 s on two workers, 86 s of processor time. Its run at ff for the race row alone made 11 runs in 24 s. The tests of tests/test_plsdff_1_runs.py, which run the whole bench at tt, the race at ff and the second ways, took 100 s.
+
+pgen_1's bench makes four runs at each corner. Run one row at a time with `--rows` and one worker, all eight at once on the 8-core machine, they took the times below, Python's start included.
+
+| Run | tt | ss |
+|---|---|---|
+| pulse, three CK cycles | 16.2 s | 19.6 s |
+| slow, single pulse with 0.75 ns CK edges | 27.7 s | 29.6 s |
+| energy, three CK cycles at a 2 ps step | 33.4 s | 35.1 s |
+| keeper, CK high for 1 ms | 42.1 s | 44.4 s |
+
+That is 119 s and 129 s of processor time a corner. The tests of tests/test_pgen_1_runs.py, which run pulse and energy at tt and slow at ff, took 64 s. `signoff run signoff/ombre.toml` took 349 s whole, 252 s of it in the faults check with its eight faults.
 
 The budget lines are listed below. The installation line and the line for the project's own benches answer the second review of the plan, and characterisation is cut so that every release keeps 5 minutes in reserve. Each line is replaced by its measured time when the run named in signoff/pending under its `plan:budget` key has been made.
 
@@ -137,11 +253,11 @@ The budget lines are listed below. The installation line and the line for the pr
 
 At 2.4 s a run, 8 minutes on two cores hold about 400 transients of the size of plsdff_1.
 
-## 7 Open items
+## 8 Open items
 
 signoff/pending holds every figure not met yet and every cell, block, row and fault of the specification not built yet, each with its reason. CI prints it, and no release is cut while it holds a row. doc/design_review.rst is the project's table of the plan's review findings with the test or run that covers each.
 
-## 8 Repository
+## 9 Repository
 
 The folders follow the flow, as the table below shows.
 
@@ -155,7 +271,7 @@ The folders follow the flow, as the table below shows.
 | doc/ | datasheets and the design review table |
 | tests/ | unit tests, cases/ (inputs written here), fixtures/ (files from elsewhere) and faults/ (planted bugs) |
 
-## 9 Adding a cell
+## 10 Adding a cell
 
 A leaf cell is found by its folder, so CMake, make and the tests need no edit of their own. The steps are these.
 
