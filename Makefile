@@ -10,7 +10,7 @@ JOBS      ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 # Each folder cells/NAME that holds NAME.cpp is one leaf cell.
 CELLS     := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cpp))))
-EXTRACTED := pgen_1 plsdff_1
+EXTRACTED := msdff_1 pgen_1 plsdff_1 slice_cap_4 slice_tap
 
 BUILD     := build
 CMAKE_DIR := $(BUILD)/cmake

@@ -12,8 +12,10 @@ The cells of this release are listed below.
 ============  ========  =====  ==================================  ============
 Cell          Width     Sites  Contents                            Area
 ============  ========  =====  ==================================  ============
+msdff_1       15.36 um  32     master-slave bit with MUX scan      58.98 um2
 pgen_1        23.04 um  48     pulse generator for eight bits      88.47 um2
 plsdff_1      18.24 um  38     pulse-latch bit with MUX scan       70.04 um2
+slice_cap_4   1.92 um   4      two decap fingers                   7.37 um2
 slice_tap     1.92 um   4      ntap, ptap and two decap fingers    7.37 um2
 slice_fill_1  0.48 um   1      rails, NWell and pSD                1.84 um2
 slice_fill_2  0.96 um   2      rails, NWell and pSD                3.69 um2
@@ -149,12 +151,79 @@ energy             printed          376.9 fJ         304.4 fJ
 p_slew             printed          120 ps           187 ps
 =================  ===============  ===============  ===============
 
-4 slice_tap
+4 msdff_1
+=========
+
+4.1 Function
+------------
+
+msdff_1 is the master-slave flop of Fig. 1 with MUX scan. Q takes D, or SI while SE is high, at each rise of CK. The function table below gives Q.
+
+==  ===========  ============  ====================
+SE  CK           Q             State
+==  ===========  ============  ====================
+0   rising       D             takes D
+1   rising       SI            takes SI
+x   not rising   held          holds
+==  ===========  ============  ====================
+
+4.2 Ports
+---------
+
+The pins are listed below with their access rectangles.
+
+=====  =========  ==========  ============  ==================================
+Pin    Direction  Centre x    Centre y      Use
+=====  =========  ==========  ============  ==================================
+D      input      1.92 um     1.75 um       data
+SE     input      3.36 um     1.75 um       scan enable
+SI     input      3.84 um     1.34 um       scan data
+Q      output     12.96 um    0.77 um       data out
+CK     input      14.88 um    1.34 um       clock, on the msreg8 clock spine
+VDD    inout      rail        3.84 um       supply, Metal1
+VSS    inout      rail        0.00 um       ground, Metal1
+=====  =========  ==========  ============  ==================================
+
+4.3 Circuit and rows
+--------------------
+
+The master latch is G1, G2 and G6, the slave latch G3, G7 and G8, and one clock inverter makes ckb. The README, Section 7, gives the sizes, the bench and the comparison with plsdff_1 and the kit's flops. The figures of one run at each corner, from ``python3 benches/msdff_1/bench.py --corner CORNER --netlist build/extracted/msdff_1.spice --folder DIR --flops msdff_1,sg13g2_sdfrbp_1,sg13g2_dfrbp_1,plsdff_1 --workers 3``, are listed below.
+
+====================  ===============  ===============  ===============
+Row                   Bound            tt               ss
+====================  ===============  ===============  ===============
+ck_to_q_over_dfrbp    at most 1.0      0.695            0.707
+ck_to_q               printed          135.1 ps         214.1 ps
+q_slew                printed          35.1 ps          56.4 ps
+setup                 printed          214.1 ps         346.1 ps
+hold                  printed          -92.2 ps         -150.8 ps
+dq                    printed          301.3 ps         494.1 ps
+energy_toggle         printed          53.0 fJ          43.0 fJ
+energy_constant       printed          15.8 fJ          13.0 fJ
+====================  ===============  ===============  ===============
+
+5 slice_cap_4
+=============
+
+slice_cap_4 fills four sites with decap. It holds one NMOS finger with its gate on VDD and one PMOS finger with its gate on VSS, each 1.00 um long and 0.58 um and 0.90 um wide, with the rails, NWell and pSD of the template. It carries no well tie, so it stands between slice_tap cells like every other leaf cell. A row of plsdff_1 is padded to the column pitch with two of them and one slice_fill_2.
+
+The capacitance between VDD and VSS is given two ways below. The hand figure is the gate area times the oxide capacitance of the kit's toxo, 15.41 fF/um2 for sg13_lv_nmos and 17.52 fF/um2 for sg13_lv_pmos. The ngspice figure is the small-signal capacitance of the extracted cell at 1.20 V and 1 MHz at tt, from ``python3 benches/decap/capacitance.py``.
+
+============  ===========  ============  ===========
+Cell          Hand         ngspice, tt   Difference
+============  ===========  ============  ===========
+slice_cap_4   24.71 fF     18.89 fF      24% less
+slice_tap     12.36 fF     9.47 fF       23% less
+============  ===========  ============  ===========
+
+The two differ by more than the 20% that the specification allows, because the kit's PSP model puts the capacitance of an inverted channel below that of the oxide alone. signoff/pending lists the miss.
+
+6 slice_tap
 ===========
 
 slice_tap ties NWell to VDD with an ntap under the VDD rail and the substrate to VSS with a ptap under the VSS rail. Both ties reach 0.24 um (NW.e) from each side of the cell, so the ntap keeps NW.e where the cell ends a row, and the ties of two taps in neighbouring rows either merge or keep Act.b and pSD.b at any offset of whole sites. The cell also holds one NMOS decap finger with its gate on VDD and one PMOS decap finger with its gate on VSS, both 0.50 um long, 0.58 um and 0.90 um wide. No device of a slice may lie more than 20 um from a tie (LU.a and LU.b), which limits a slice to about 36 um between its two slice_tap cells.
 
-5 slice_fill_1 and slice_fill_2
+7 slice_fill_1 and slice_fill_2
 ===============================
 
 The fill cells carry the rails, NWell and pSD of the template and nothing else, so that a row of OmbreSite cells keeps its wells and implants whole across a gap.

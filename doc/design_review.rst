@@ -15,15 +15,17 @@ for each the check, test or run that covers it. Where the part a finding
 concerns is not built yet, the row names the key in the pending list that holds
 it, and CI prints that list on every run.
 
-The geometry core, the row-cell compiler and the five leaf cells below are
+The geometry core, the row-cell compiler and the seven leaf cells below are
 built. Each is drawn by its own generator on the slice template of the
 architecture, Section 3.
 
 ============  =====  ==========  ================================================
 Cell          Sites  Width (um)  Contents
 ============  =====  ==========  ================================================
+msdff_1          32       15.36  Fig. 1 master-slave bit, 40 fingers
 pgen_1           48       23.04  Fig. 2 generator with G10 and G11, 54 fingers
 plsdff_1         38       18.24  Fig. 2 bit, G1 to G6, 43 fingers
+slice_cap_4       4        1.92  one NMOS and one PMOS decap finger
 slice_tap         4        1.92  ntap1, ptap1, one NMOS and one PMOS decap finger
 slice_fill_1      1        0.48  rails, NWell and pSD
 slice_fill_2      2        0.96  rails, NWell and pSD
@@ -35,13 +37,15 @@ routed block and the Liberty come with later issues.
 ===========================  =====  ========================================
 Check of ``signoff run``     State  Held by
 ===========================  =====  ========================================
-lock, drc, abutment, lvs     pass   the five drawn cells
-pex, lef, original, rebuilt  pass   the five drawn cells and their LEF
+lock, drc, abutment, lvs     pass   the seven drawn cells
+pex, lef, original, rebuilt  pass   the seven drawn cells and their LEF
 logic                        pass   plsdff_1 against its Verilog latch model,
+                                    msdff_1 against its Verilog flop model,
                                     pgen_1 by its bench rows
 faults                       pass   the two D and SI swaps of plsdff_1 and the
                                     six entries of pgen_1's three faults
-spec                         pass   the rows of plsdff_1 and pgen_1 at tt and ss
+spec                         pass   the rows of plsdff_1, pgen_1 and msdff_1 at tt
+                                    and ss
 routed                       open   ``ombre:routed``
 liberty, arcs                open   ``ombre:liberty``, ``ombre:arcs``
 ===========================  =====  ========================================
@@ -85,7 +89,7 @@ key for the rest.
 | 4   | serious  | pgen_1 (16 transistors,          | The column pitch is the      | Signoff's drc and abutment checks on the   |
 |     |          | inv_4-class drivers for about 20 | wider of bit and generator   | drawn widths.                              |
 |     |          | fF a phase) needs about 10 to 12 | in whole sites, and a        | pgen_1 sets 48 sites.                      |
-|     |          | um, not the 7.68 um column.      | narrower bit row is padded   | ``plan:cell:msdff_1``,                     |
+|     |          | um, not the 7.68 um column.      | narrower bit row is padded   | msdff_1 needs 32 sites.                    |
 |     |          | plsdff_1 needs about 9 um and    | with decap fill. Every leaf  | ``plan:template:column_pitch``             |
 |     |          | msdff_1 about 14.4 um at 0.8 um  | cell stays single-height.    |                                            |
 |     |          | a transistor pair, and a 3.84 um |                              |                                            |
@@ -103,7 +107,7 @@ key for the rest.
 +-----+----------+----------------------------------+------------------------------+--------------------------------------------+
 | 6   | moderate | Two leaf cells two sites apart   | The library has its own fill | Signoff's drc and abutment checks on       |
 |     |          | in the routed block leave a 0.48 | on OmbreSite, the leaf NWell | slice_fill_1 and slice_fill_2.             |
-|     |          | um NWell notch against NW.b      | stops flush with the cell    | ``plan:cell:slice_cap_4``,                 |
+|     |          | um NWell notch against NW.b      | stops flush with the cell    | Signoff's drc and abutment on slice_cap_4. |
 |     |          | (0.62 um), and kit fill cannot   | sides, and the block fills   | ``ombre:routed``                           |
 |     |          | enter OmbreSite rows.            | every OmbreSite gap.         |                                            |
 +-----+----------+----------------------------------+------------------------------+--------------------------------------------+
@@ -185,7 +189,7 @@ with what the project does about each.
 |      | bench have no line.                          | lines are in the table below.                |
 +------+----------------------------------------------+----------------------------------------------+
 
-The README keeps the budget table, Section 7, with the new lines. Each line
+The README keeps the budget table, Section 8, with the new lines. Each line
 there is a budget, and the runs named by the ``plan:budget`` keys of the
 pending list replace each line with its measured time. With 14 minutes of
 characterisation in Releases 2 and 3 the totals would be 59 and 61 minutes, so
@@ -282,10 +286,10 @@ The re-sizing also found that the bench must hold the unselected scan input at
 the complement of the value written. With SI low, the write of a 0 through D
 looked 9 ps faster at tt, and test_p_to_q_and_slew_by_meas caught the gap.
 
-6 Findings of the pulse generator
-=================================
+6 Findings of the second cells
+==============================
 
-Building pgen_1 showed the faults of the plan below. The table names what
+Building pgen_1, msdff_1 and slice_cap_4 showed the faults of the plan below. The table names what
 covers each.
 
 +-----+----------+----------------------------------+--------------------------------------------------+
@@ -311,6 +315,20 @@ covers each.
 |     |          | ps from 20% to 80% at tt and 187 | row. The bit's setup and hold in a register wait |
 |     |          | ps at ss, while the bit's rows   | in ``plan:model:plreg8/setup`` and               |
 |     |          | were set on 30 ps edges.         | ``plan:model:plreg8/hold``.                      |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 20  | moderate | Gate area times the oxide        | tests/test_decap.py compares both ways and holds |
+|     |          | capacitance of toxo puts         | the run under the hand figure.                   |
+|     |          | slice_cap_4 at 24.7 fF, while    | ``plan:figure:decap_agreement`` lists the miss.  |
+|     |          | ngspice gives 18.9 fF at tt, 24% |                                                  |
+|     |          | less, against the 20% that the   |                                                  |
+|     |          | specification allows.            |                                                  |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 21  | moderate | msdff_1's Q falls 47 ps later    | The printed rows ck_to_q and q_slew of msdff_1,  |
+|     |          | than it rises at tt. Its output  | and the README's comparison, which give both     |
+|     |          | has two N fingers where          | edges.                                           |
+|     |          | plsdff_1's has three, and a      |                                                  |
+|     |          | third does not fit below 16.80   |                                                  |
+|     |          | um.                              |                                                  |
 +-----+----------+----------------------------------+--------------------------------------------------+
 
 The overlap at tt, 0.128 of W against a bound of 0.15, is the least margin of

@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_bench_common.py     waveforms, searches and runs of the own benches
 # ----------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 import pytest
 
 from project import CASES, ROOT
+from stand_in import stand_in_ngspice
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -212,16 +212,7 @@ def test_figure_refuses_nan():
 
 # A stand-in ngspice on PATH, which prints `log` and writes `waves`
 def stand_in(tmp_path, monkeypatch, code: int, log: str, waves: str | None):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    lines = ["#!/bin/sh", f"echo '{log}'"]
-    if waves is not None:
-        lines.append(f"cp {waves} waves.txt")
-    lines.append(f"exit {code}")
-    script.write_text("\n".join(lines) + "\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    stand_in_ngspice(tmp_path, monkeypatch, code, log, waves)
     return spice.from_signoff(signoff_environment(tmp_path))
 
 

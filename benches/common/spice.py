@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+import argparse
 import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -135,6 +137,70 @@ def own(corner_name: str, netlist, folder, workers: int = 1) -> Setting:
         raise BenchError(f"the netlist {netlist} is missing; run make first")
     corner = OWN_CORNERS[corner_name]
     return Setting(corner, own_header(corner), netlist, Path(folder), workers)
+
+
+# ============================================================================
+# Stimulus
+# ============================================================================
+
+def pwl(points: list) -> str:
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+# Steps given by their 50% crossing and the new level, 0 or 1, each a linear
+# ramp of `edge` from rail to rail
+def step_points(initial: int, steps: list, vdd: float, edge: float) -> list:
+    points = [(0.0, initial * vdd)]
+    level = initial
+    for time, new in sorted(steps):
+        if new != level:
+            points += [(time - edge / 2, level * vdd), (time + edge / 2, new * vdd)]
+            level = new
+    return points
+
+
+# ============================================================================
+# Command line of a bench
+# ============================================================================
+
+def bench_parser(description: str, rows: tuple, rows_note: str = "") -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", help="an own corner, such as fast_1p32V_m40C; without it, signoff's")
+    parser.add_argument("--netlist", help="extracted netlist, with --corner")
+    parser.add_argument("--folder", help="run folder, with --corner")
+    parser.add_argument("--rows", default=",".join(rows), help=f"some of {','.join(rows)}{rows_note}")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
+    return parser
+
+
+def bench_options(parser: argparse.ArgumentParser, argv, rows: tuple) -> tuple:
+    options = parser.parse_args(argv)
+    chosen = options.rows.split(",")
+    unknown = [row for row in chosen if row not in rows]
+    if unknown:
+        parser.error(f"unknown rows {' '.join(unknown)}")
+    if options.corner and not (options.netlist and options.folder):
+        parser.error("--corner needs --netlist and --folder")
+    if options.workers < 1:
+        parser.error("--workers must be at least 1")
+    return options, chosen
+
+
+def bench_setting(options) -> Setting:
+    if options.corner:
+        return own(options.corner, options.netlist, options.folder, options.workers)
+    return from_signoff(workers=options.workers)
+
+
+# Prints a bench's figures, or its error and exit status 1
+def bench_main(work, errors: tuple = (BenchError,)) -> int:
+    try:
+        lines = work()
+    except errors as error:
+        print(f"bench.py: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
 
 
 # ============================================================================

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
-import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,8 +13,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
-from spice import (BenchError, Setting, check_ports, figure, from_signoff, own,  # noqa: E402
-                   pulse_width, run_deck)
+from spice import (BenchError, Setting, bench_main, bench_options, bench_parser, bench_setting,  # noqa: E402
+                   check_ports, figure, pulse_width, pwl, run_deck)
 from waves import WaveError                                               # noqa: E402
 
 CELL        = "pgen_1"
@@ -104,10 +103,6 @@ class Clock:
     @property
     def stop(self) -> float:
         return self.first + self.high if self.held else self.window(self.cycles - 1)[1]
-
-
-def pwl(points: list) -> str:
-    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
 # ============================================================================
@@ -316,38 +311,14 @@ def summary(width: float, found: dict) -> list:
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description=f"Own rows of {CELL} driving eight {BIT} on its spine.")
-    parser.add_argument("--corner", help="an own corner, such as fast_1p32V_m40C; without it, signoff's")
-    parser.add_argument("--netlist", help=f"extracted {CELL}, with --corner")
-    parser.add_argument("--folder", help="run folder, with --corner")
+    parser = bench_parser(f"Own rows of {CELL} driving eight {BIT} on its spine.", ROWS)
     parser.add_argument("--bit-netlist", default=str(BIT_NETLIST), help=f"extracted {BIT}")
-    parser.add_argument("--rows", default=",".join(ROWS), help=f"some of {','.join(ROWS)}")
-    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
-    options = parser.parse_args(argv)
-    rows = options.rows.split(",")
-    unknown = [row for row in rows if row not in ROWS]
-    if unknown:
-        parser.error(f"unknown rows {' '.join(unknown)}")
-    if options.corner and not (options.netlist and options.folder):
-        parser.error("--corner needs --netlist and --folder")
-    if options.workers < 1:
-        parser.error("--workers must be at least 1")
-    return options, rows
+    return bench_options(parser, argv, ROWS)
 
 
 def main(argv=None) -> int:
     options, rows = arguments(sys.argv[1:] if argv is None else argv)
-    try:
-        if options.corner:
-            setting = own(options.corner, options.netlist, options.folder, options.workers)
-        else:
-            setting = from_signoff(workers=options.workers)
-        lines = measure(setting, Path(options.bit_netlist), rows)
-    except BenchError as error:
-        print(f"bench.py: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return bench_main(lambda: measure(bench_setting(options), Path(options.bit_netlist), rows), (BenchError,))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
-import argparse
 import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,8 +13,9 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
 from search import SearchError, edge                                    # noqa: E402
-from spice import (BenchError, check_ports, deck, figure, from_signoff, own, pulse_width,  # noqa: E402
-                   run_deck, transient)
+from spice import (BenchError, bench_main, bench_options, bench_parser, bench_setting, check_ports,  # noqa: E402
+                   deck, figure, pulse_width, pwl, run_deck, step_points as ramped_steps,
+                   transient)
 from waves import WaveError                                             # noqa: E402
 
 CELL   = "plsdff_1"
@@ -41,10 +41,6 @@ GROWTH      = 1.10       # setup_fall: P-to-Q may grow by 10%
 DISTURBED   = 0.10       # a held Q that moves this share of VDD has taken a new value
 
 
-def pwl(points: list) -> str:
-    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
-
-
 # Pulses given by the 50% crossing of their rise and their width between the 50% crossings
 def pulse_points(pulses: list, vdd: float, inverted: bool = False) -> list:
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
@@ -57,15 +53,8 @@ def pulse_points(pulses: list, vdd: float, inverted: bool = False) -> list:
     return points
 
 
-# Steps given by their 50% crossing and the new level, 0 or 1
 def step_points(initial: int, steps: list, vdd: float) -> list:
-    points = [(0.0, initial * vdd)]
-    level = initial
-    for time, new in sorted(steps):
-        if new != level:
-            points += [(time - EDGE / 2, level * vdd), (time + EDGE / 2, new * vdd)]
-            level = new
-    return points
+    return ramped_steps(initial, steps, vdd, EDGE)
 
 
 class Deck:
@@ -375,37 +364,13 @@ def summary(width: float, found: dict) -> list:
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description=f"Own rows of {CELL} on an ideal pulse.")
-    parser.add_argument("--corner", help="an own corner, such as fast_1p32V_m40C; without it, signoff's")
-    parser.add_argument("--netlist", help="extracted netlist, with --corner")
-    parser.add_argument("--folder", help="run folder, with --corner")
-    parser.add_argument("--rows", default=",".join(ROWS), help=f"some of {','.join(ROWS)}")
-    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
-    options = parser.parse_args(argv)
-    rows = options.rows.split(",")
-    unknown = [row for row in rows if row not in ROWS]
-    if unknown:
-        parser.error(f"unknown rows {' '.join(unknown)}")
-    if options.corner and not (options.netlist and options.folder):
-        parser.error("--corner needs --netlist and --folder")
-    if options.workers < 1:
-        parser.error("--workers must be at least 1")
-    return options, rows
+    parser = bench_parser(f"Own rows of {CELL} on an ideal pulse.", ROWS)
+    return bench_options(parser, argv, ROWS)
 
 
 def main(argv=None) -> int:
     options, rows = arguments(sys.argv[1:] if argv is None else argv)
-    try:
-        if options.corner:
-            setting = own(options.corner, options.netlist, options.folder, options.workers)
-        else:
-            setting = from_signoff(workers=options.workers)
-        lines = measure(setting, rows)
-    except (BenchError, SearchError) as error:
-        print(f"bench.py: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return bench_main(lambda: measure(bench_setting(options), rows), (BenchError, SearchError))
 
 
 if __name__ == "__main__":

@@ -67,4 +67,43 @@ void draw_frame(Cell& cell, const SliceTemplate& slice, bool implant) {
     cell.pin("VSS", Direction::inout, Use::ground, "Metal1").boxes.push_back(vss);
 }
 
+// ============================================================================
+// Decap
+// ============================================================================
+
+void draw_decap(Cell& cell, const SliceTemplate& slice, Coord gate_left, Coord gate_right) {
+    const RuleSet& rule = slice.rules;
+    Coord contact = rule["Cnt_a"], inset = rule["Cnt_c"];
+    Coord strip_margin = 20;   // pad strips 0.20 um tall, above M1.a
+    Coord middle = (gate_left + gate_right) / 2;
+    Coord left = gate_left - rule["Cnt_f"] - contact / 2, right = gate_right + rule["Cnt_f"] + contact / 2;
+    Coord activ_left = left - contact / 2 - inset, activ_right = right + contact / 2 + inset;
+    if (activ_left < slice.side_margin || activ_right > cell.width - slice.side_margin)
+        throw Error(cell.name + ": the decap reaches past the side margin");
+    cell.add("Activ.drawing", {activ_left, slice.nmos_bottom, activ_right, slice.nmos_top});
+    cell.add("Activ.drawing", {activ_left, slice.pmos_bottom, activ_right, slice.pmos_top});
+
+    // Split gates with a pad each
+    Coord low_pad = slice.tracks[slice.low_pad_track()], high_pad = slice.tracks[slice.high_pad_track()];
+    cell.add("GatPoly.drawing", {gate_left, slice.nmos_bottom - rule["Gat_c"], gate_right, low_pad + slice.pad_poly_half});
+    cell.add("GatPoly.drawing", {gate_left, high_pad - slice.pad_poly_half, gate_right, slice.pmos_top + rule["Gat_c"]});
+    cell.add("Cont.drawing", centred(middle, low_pad, contact, contact));
+    cell.add("Cont.drawing", centred(middle, high_pad, contact, contact));
+    for (Coord x : {left, right}) {
+        for (Coord y : slice.nmos_contacts) cell.add("Cont.drawing", centred(x, y, contact, contact));
+        for (Coord y : slice.pmos_contacts) cell.add("Cont.drawing", centred(x, y, contact, contact));
+    }
+
+    // VDD strip down to the N gate, VSS strip up to the P gate
+    Coord strip = contact / 2, cap = rule["M1_c1"];
+    Coord n_top = slice.nmos_contacts.back() + contact / 2 + cap;
+    Coord p_bottom = slice.pmos_contacts.front() - contact / 2 - cap;
+    cell.add("Metal1.drawing", {left - strip, low_pad - contact / 2 - strip_margin, left + strip, slice.height});
+    cell.add("Metal1.drawing", {left - strip, 0, left + strip, n_top});
+    cell.add("Metal1.drawing", {right - strip, 0, right + strip, high_pad + contact / 2 + strip_margin});
+    cell.add("Metal1.drawing", {right - strip, p_bottom, right + strip, slice.height});
+    cell.add("Metal1.drawing", {left - strip, low_pad - contact / 2 - strip_margin, middle + contact / 2 + cap, low_pad + contact / 2 + strip_margin});
+    cell.add("Metal1.drawing", {middle - contact / 2 - cap, high_pad - contact / 2 - strip_margin, right + strip, high_pad + contact / 2 + strip_margin});
+}
+
 }  // namespace ombre

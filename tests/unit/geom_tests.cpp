@@ -969,6 +969,30 @@ void test_compiler() {
         CHECK(slice.tie_half == 150 && slice.tie_implant_reach == 180 && slice.pad_poly_half == 150);
     });
 
+    // Decap fingers
+    run_kit("decap fills its gate span and keeps the side margin", [] {
+        SliceTemplate slice(*kit_rules);
+        Cell cell;
+        cell.name = "decap";
+        cell.width = 4 * slice.site_width;
+        cell.height = slice.height;
+        Coord reach = slice.side_margin + slice.rules["Cnt_c"] + slice.rules["Cnt_a"] + slice.rules["Cnt_f"];
+        draw_decap(cell, slice, reach, cell.width - reach);
+        auto activ = cell.on("Activ.drawing");
+        CHECK(activ.size() == 2);
+        for (const auto& box : activ) CHECK(box.x0 == slice.side_margin && box.x1 == cell.width - slice.side_margin);
+        auto poly = cell.on("GatPoly.drawing");
+        CHECK(poly.size() == 2);
+        for (const auto& box : poly) CHECK(box.x0 == reach && box.x1 == cell.width - reach);
+
+        Cell over;
+        over.name = "decap";
+        over.width = cell.width;
+        over.height = slice.height;
+        EXPECT_ERROR("decap: the decap reaches past the side margin", draw_decap(over, slice, reach - 5, cell.width - reach));
+        EXPECT_ERROR("decap: the decap reaches past the side margin", draw_decap(over, slice, reach, cell.width - reach + 5));
+    });
+
     run_kit("inverter island compiles", [] {
         SliceTemplate slice(*kit_rules);
         Compiled out = compile(inverter(), slice);

@@ -61,4 +61,10 @@ struct SliceTemplate {
 // Rails, wells, implant and outline of a cell of the given width.
 void draw_frame(Cell& cell, const SliceTemplate& slice, bool implant = true);
 
+// MOS decap between two contact columns: an NMOS finger with its gate on VDD
+// and a PMOS finger with its gate on VSS, both with the gate from gate_left to
+// gate_right. The N gate's pad sits on the lowest pad track and the P gate's
+// on the highest.
+void draw_decap(Cell& cell, const SliceTemplate& slice, Coord gate_left, Coord gate_right);
+
 }  // namespace ombre

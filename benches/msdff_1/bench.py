@@ -1,0 +1,440 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bench.py     msdff_1 beside the kit's scan and plain flops
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import itertools
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "common"))
+
+from search import SearchError, edge                                    # noqa: E402
+from spice import (BenchError, bench_main, bench_options, bench_parser, bench_setting, check_ports,  # noqa: E402
+                   deck, figure, kit_root, pulse_width, pwl, run_deck, step_points as ramped_steps,
+                   transient)
+from waves import WaveError                                             # noqa: E402
+
+CELL  = "msdff_1"
+PORTS = ["D", "SI", "SE", "CK", "Q", "VDD", "VSS"]
+
+PULSED_NETLIST = HERE.parent.parent / "build" / "extracted" / "plsdff_1.spice"
+PULSED_PORTS   = ["D", "SI", "SE", "P", "Pb", "Q", "VDD", "VSS"]
+
+# ============================================================================
+# Stimulus
+# ============================================================================
+
+EDGE        = 30e-12     # every input ramps linearly from rail to rail in this time
+LOAD        = 5e-15      # on every Q; the kit's Q_N stays unloaded
+RESOLUTION  = 2e-12
+ROUND_WIDTH = 3          # trial points a search round, one instance each
+
+LAUNCH      = 0.20e-9    # 50% rise of CK that loads the old value
+HIGH_TIME   = 0.50e-9
+DATA_TIME   = 0.80e-9    # 50% crossing of early data, after CK has fallen
+TEST        = 1.60e-9    # 50% rise of CK under test
+SETTLE      = 0.60e-9    # run on past the test edge and the next CK fall
+
+GROWTH      = 1.10       # setup and hold: CK-to-Q may grow by 10%
+SETUP_SPAN  = (-0.10e-9, 0.70e-9)   # D lead before the test edge: failing, passing
+HOLD_SPAN   = (-0.50e-9, 0.30e-9)   # D lag after the test edge: failing, passing
+DQ_COARSE   = 20e-12     # D arrival steps of the first D-to-Q sweep
+DQ_REACH    = (60e-12, 80e-12)   # and how far it reaches below and above the setup lead
+
+PERIOD      = 2.0e-9     # energy runs: CK period, high half the time
+WARMUP      = 2          # cycles before the energy window
+CYCLES      = 4          # cycles summed; even, so a toggling Q rises CYCLES / 2 times
+QUIET       = 0.20e-9    # the energy window opens this long before a CK rise
+
+KIT_NETLIST = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+# Clock pulses given by the 50% crossing of their rise and their high time
+def clock_points(rises: list, high: float, vdd: float) -> list:
+    if high < EDGE:
+        raise BenchError(f"a CK high time of {high * 1e12:.1f} ps is shorter than its edges")
+    points = [(0.0, 0.0)]
+    for rise in sorted(rises):
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                   (rise + high - EDGE / 2, vdd), (rise + high + EDGE / 2, 0.0)]
+    return points
+
+
+def step_points(initial: int, steps: list, vdd: float) -> list:
+    return ramped_steps(initial, steps, vdd, EDGE)
+
+
+def inverted(points: list, vdd: float) -> list:
+    return [(time, vdd - value) for time, value in points]
+
+
+# ============================================================================
+# Cells
+# ============================================================================
+
+# The kit's flops hold RESET_B high. The unselected scan input of the two
+# scan flops carries the complement of D, SCD of sg13g2_sdfrbp_1 as SI of
+# msdff_1, with SCE and SE low.
+@dataclass(frozen=True)
+class Flop:
+    name: str
+    prefix: str          # figure prefix, empty for msdff_1
+
+    def instance(self, tag: str, d: str, d_bar: str, supply: str) -> str:
+        if self.name == CELL:
+            return f"x{tag} {d} {d_bar} low ck q_{tag} {supply} vss {CELL}"
+        if self.name == "sg13g2_dfrbp_1":
+            return f"x{tag} q_{tag} qn_{tag} ck {d} high {supply} vss sg13g2_dfrbp_1"
+        if self.name == "sg13g2_sdfrbp_1":
+            return f"x{tag} q_{tag} qn_{tag} ck {d} high {d_bar} low {supply} vss sg13g2_sdfrbp_1"
+        if self.name == PULSED:
+            return f"x{tag} {d} {d_bar} low p pb q_{tag} {supply} vss {PULSED}"
+        raise BenchError(f"no flop called {self.name}")
+
+
+# plsdff_1 takes an ideal P of width W from each CK rise, and Pb its exact
+# complement, so its figures leave out the shared pgen_1.
+PULSED   = "plsdff_1"
+FLOPS    = (Flop(CELL, ""), Flop("sg13g2_sdfrbp_1", "sdfrbp_"), Flop("sg13g2_dfrbp_1", "dfrbp_"))
+COMPARED = FLOPS + (Flop(PULSED, "plsdff_"),)
+
+
+class Deck:
+    def __init__(self, flop: Flop, vdd: float, width: float | None = None):
+        self.flop, self.vdd, self.width = flop, vdd, width
+        self.lines = ["vss vss 0 0", "vlow low 0 0", f"vhigh high 0 {vdd:g}"]
+        self.probes = ["v(ck)"]
+
+    def source(self, node: str, points: list):
+        self.lines.append(f"v{node} {node} 0 {pwl(points)}")
+
+    def clock(self, rises: list, high: float = HIGH_TIME):
+        self.source("ck", clock_points(rises, high, self.vdd))
+        if self.flop.name == PULSED:
+            if self.width is None:
+                raise BenchError(f"{PULSED} needs a pulse width")
+            pulse = clock_points(rises, self.width, self.vdd)
+            self.source("p", pulse)
+            self.source("pb", inverted(pulse, self.vdd))
+
+    # One flop on its own supply source, so its charge can be read alone
+    def flop_on(self, tag: str, data: list, supply_probe: bool = False):
+        self.source(f"d_{tag}", data)
+        self.source(f"db_{tag}", inverted(data, self.vdd))
+        self.lines.append(f"vdd_{tag} vdd_{tag} 0 {self.vdd:g}")
+        self.lines.append(self.flop.instance(tag, f"d_{tag}", f"db_{tag}", f"vdd_{tag}"))
+        self.lines.append(f"c{tag} q_{tag} 0 {LOAD:g}")
+        self.probes += [f"v(d_{tag})", f"v(q_{tag})"]
+        if supply_probe:
+            self.probes.append(f"i(vdd_{tag})")
+
+    def text(self, stop: float) -> str:
+        return "\n".join(self.lines) + "\n\n" + transient(stop, 1e-12, self.probes, 5e-12)
+
+
+# ============================================================================
+# Readings
+# ============================================================================
+
+class Run:
+    def __init__(self, waves, vdd: float):
+        self.waves, self.vdd = waves, vdd
+
+    def clock_rise(self, after: float) -> float:
+        return self.need(self.waves.first_crossing("v(ck)", self.vdd / 2, "rise", after), "CK rise")
+
+    def q_crossing(self, tag: str, new: int, after: float, share: float = 0.5):
+        return self.waves.first_crossing(f"v(q_{tag})", share * self.vdd, "rise" if new else "fall", after)
+
+    def d_crossing(self, tag: str, new: int, after: float = 0.0):
+        return self.waves.first_crossing(f"v(d_{tag})", self.vdd / 2, "rise" if new else "fall", after)
+
+    # A Q that ends between the rails counts as not holding `level` here,
+    # where a search only asks which side of an edge a trial lies on.
+    def q_ends_at(self, tag: str, level: int) -> bool:
+        value = self.waves.at(f"v(q_{tag})", self.waves.end)
+        return value > 0.9 * self.vdd if level else value < 0.1 * self.vdd
+
+    # Q of `tag` took `new` at the edge `rise` within GROWTH times the
+    # nominal CK-to-Q, and ends at that rail
+    def takes(self, tag: str, new: int, rise: float, nominal: float) -> bool:
+        when = self.q_crossing(tag, new, rise)
+        return when is not None and when - rise <= GROWTH * nominal and self.q_ends_at(tag, new)
+
+    def q_final(self, tag: str) -> int:
+        value = self.waves.at(f"v(q_{tag})", self.waves.end)
+        if 0.1 * self.vdd < value < 0.9 * self.vdd:
+            raise BenchError(f"Q of {tag} ends at {value:.3f} V, between the rails")
+        return int(value > self.vdd / 2)
+
+    # Energy drawn from a flop's own supply between two times, by the
+    # trapezoid rule on the solver's time points. ngspice counts the current
+    # of a source that delivers power as negative.
+    def supply_energy(self, tag: str, start: float, stop: float) -> float:
+        name = f"i(vdd_{tag})"
+        points = [(start, self.waves.at(name, start))]
+        points += [(time, current) for time, current in zip(self.waves.time, self.waves[name]) if start < time < stop]
+        points.append((stop, self.waves.at(name, stop)))
+        charge = sum((right[0] - left[0]) * (left[1] + right[1]) / 2 for left, right in zip(points, points[1:]))
+        return -charge * self.vdd
+
+    # Supply energy a cycle over CYCLES cycles, less LOAD * VDD^2 for each
+    # rise of Q; Q must switch exactly `switches` times in the window.
+    def cycle_energy(self, tag: str, start: float, stop: float, switches: int) -> float:
+        switched = self.waves.crossings(f"v(q_{tag})", self.vdd / 2, "either", start, stop)
+        if len(switched) != switches:
+            raise BenchError(f"Q of {tag} switched {len(switched)} times in the energy window, not {switches}")
+        rises = self.waves.crossings(f"v(q_{tag})", self.vdd / 2, "rise", start, stop)
+        return (self.supply_energy(tag, start, stop) - len(rises) * LOAD * self.vdd ** 2) / CYCLES
+
+    @staticmethod
+    def need(value, what: str) -> float:
+        if value is None:
+            raise BenchError(f"no crossing found for {what}")
+        return value
+
+
+# ============================================================================
+# Rows
+# ============================================================================
+
+EDGES = {1: "rise", 0: "fall"}
+
+
+class Bench:
+    def __init__(self, setting, flop: Flop):
+        self.setting, self.flop = setting, flop
+        self.vdd = setting.corner.vdd
+        self.numbers = itertools.count(1)
+        self.kit_netlist = kit_root() / KIT_NETLIST
+        if not self.kit_netlist.is_file():
+            raise BenchError(f"the kit's netlist {self.kit_netlist} is missing")
+        self.width, includes = None, [self.kit_netlist]
+        if flop.name == PULSED:
+            if not PULSED_NETLIST.is_file():
+                raise BenchError(f"the netlist {PULSED_NETLIST} is missing; run make first")
+            check_ports(PULSED_NETLIST, PULSED, PULSED_PORTS)
+            self.width = pulse_width(setting.corner.name)
+            includes.append(PULSED_NETLIST)
+        self.includes = "".join(f".include {path}\n" for path in includes)
+
+    def run(self, kind: str, plan: Deck, stop: float) -> Run:
+        name = f"{self.flop.name}/{next(self.numbers):03d}_{kind}"
+        title = f"{self.flop.name} {kind} at {self.setting.corner.name}"
+        body = f"{self.includes}\n{plan.text(stop)}"
+        try:
+            return Run(run_deck(self.setting, name, deck(self.setting, title, body)), self.vdd)
+        except WaveError as error:
+            raise BenchError(str(error)) from None
+
+    def plan(self) -> Deck:
+        plan = Deck(self.flop, self.vdd, self.width)
+        plan.clock([LAUNCH, TEST])
+        return plan
+
+    # ---------------------------------------------------------- delay, slew
+
+    # Q holds the complement after the launch edge and takes D, which changed
+    # long before, at the test edge.
+    def timing(self) -> dict:
+        plan = self.plan()
+        for new, name in EDGES.items():
+            plan.flop_on(name, step_points(1 - new, [(DATA_TIME, new)], self.vdd))
+        run = self.run("timing", plan, TEST + SETTLE)
+        rise = run.clock_rise(TEST - EDGE)
+        found = {}
+        for new, name in EDGES.items():
+            if run.q_final(name) != new:
+                raise BenchError(f"{self.flop.name}: the flop that takes {new} ends holding {1 - new}")
+            middle = run.need(run.q_crossing(name, new, rise), f"Q {name}")
+            low = run.need(run.q_crossing(name, new, rise, 0.2), f"Q {name} at 20%")
+            high = run.need(run.q_crossing(name, new, rise, 0.8), f"Q {name} at 80%")
+            found[f"ck_to_q_{name}"] = middle - rise
+            found[f"q_slew_{name}"] = abs(high - low)
+        return found
+
+    # -------------------------------------------------------------- setup
+
+    # D takes `new` a lead before the test edge; a trial passes when Q takes
+    # it within GROWTH times the CK-to-Q of early data and ends at its rail.
+    def setup_trial(self, new: int, nominal: float):
+        def trial(leads: list) -> list:
+            plan = self.plan()
+            for index, lead in enumerate(leads):
+                plan.flop_on(f"s{index}", step_points(1 - new, [(TEST - lead, new)], self.vdd))
+            run = self.run(f"setup_{EDGES[new]}", plan, TEST + SETTLE)
+            rise = run.clock_rise(TEST - EDGE)
+            return [run.takes(f"s{index}", new, rise, nominal) for index in range(len(leads))]
+        return trial
+
+    def setup(self, new: int, nominal: float) -> float:
+        return edge(self.setup_trial(new, nominal), *SETUP_SPAN, RESOLUTION, ROUND_WIDTH)
+
+    # --------------------------------------------------------------- hold
+
+    # D holds `held` from early on and leaves it a lag after the test edge,
+    # negative when it leaves before. The flop ignores the change when Q
+    # still takes `held` within GROWTH times its CK-to-Q and ends there.
+    def hold_trial(self, held: int, nominal: float):
+        def trial(lags: list) -> list:
+            plan = self.plan()
+            for index, lag in enumerate(lags):
+                plan.flop_on(f"h{index}", step_points(1 - held, [(DATA_TIME, held), (TEST + lag, 1 - held)], self.vdd))
+            run = self.run(f"hold_{EDGES[1 - held]}", plan, TEST + SETTLE)
+            rise = run.clock_rise(TEST - EDGE)
+            return [run.takes(f"h{index}", held, rise, nominal) for index in range(len(lags))]
+        return trial
+
+    # The figure named for D's edge after the test edge: hold_fall leaves 1.
+    def hold(self, leaving: int, nominal: float) -> float:
+        return edge(self.hold_trial(1 - leaving, nominal), *HOLD_SPAN, RESOLUTION, ROUND_WIDTH)
+
+    # ----------------------------------------------------------------- dq
+
+    def dq_sweep(self, new: int, leads: list) -> dict:
+        plan = self.plan()
+        for index, lead in enumerate(leads):
+            plan.flop_on(f"q{index}", step_points(1 - new, [(TEST - lead, new)], self.vdd))
+        run = self.run(f"dq_{EDGES[new]}", plan, TEST + SETTLE)
+        rise = run.clock_rise(TEST - EDGE)
+        delays = {}
+        for index, lead in enumerate(leads):
+            data = run.d_crossing(f"q{index}", new, LAUNCH + HIGH_TIME)
+            output = run.q_crossing(f"q{index}", new, rise - EDGE)
+            if data is not None and output is not None and run.q_ends_at(f"q{index}", new):
+                delays[lead] = output - data
+        return delays
+
+    # Least D-to-Q over D arrivals: DQ_COARSE steps about the setup lead, then
+    # RESOLUTION steps about the best of them
+    def least_dq(self, new: int, setup: float) -> float:
+        coarse = self.dq_sweep(new, frange(setup - DQ_REACH[0], setup + DQ_REACH[1], DQ_COARSE))
+        if not coarse:
+            raise BenchError(f"{self.flop.name}: no D arrival near the setup lead was taken for Q {EDGES[new]}")
+        best = min(coarse, key=coarse.get)
+        fine = self.dq_sweep(new, frange(best - DQ_COARSE, best + DQ_COARSE, RESOLUTION))
+        if not fine:
+            raise BenchError(f"{self.flop.name}: the fine D-to-Q sweep took no arrival for Q {EDGES[new]}")
+        return min(fine.values())
+
+    # -------------------------------------------------------------- energy
+
+    # Supply energy a cycle over CYCLES cycles after WARMUP, D toggling
+    # once a cycle while CK is low, or held at 0 or 1. The Q load's CV^2 of
+    # each Q rise in the window is taken off, as the kit's Liberty leaves it
+    # out of internal power; leakage stays in.
+    def energy(self) -> dict:
+        plan = Deck(self.flop, self.vdd, self.width)
+        rises = [LAUNCH + index * PERIOD for index in range(WARMUP + CYCLES + 1)]
+        plan.clock(rises, PERIOD / 2)
+        toggles = [(rise + 0.75 * PERIOD, (index + 1) % 2) for index, rise in enumerate(rises)]
+        plan.flop_on("toggle", step_points(0, toggles, self.vdd), supply_probe=True)
+        start = rises[WARMUP] - QUIET
+        stop = start + CYCLES * PERIOD
+        for tag, level in (("zero", 0), ("one", 1)):
+            plan.flop_on(tag, [(0.0, level * self.vdd), (stop + QUIET, level * self.vdd)], supply_probe=True)
+        run = self.run("energy", plan, stop + QUIET)
+        switches = {"toggle": CYCLES, "zero": 0, "one": 0}
+        energies = {tag: run.cycle_energy(tag, start, stop, count) for tag, count in switches.items()}
+        return {"energy_toggle": energies["toggle"], "energy_zero": energies["zero"], "energy_one": energies["one"],
+                "energy_constant": (energies["zero"] + energies["one"]) / 2}
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def frange(start: float, stop: float, step: float) -> list:
+    count = int(round((stop - start) / step))
+    return [start + index * step for index in range(count + 1)]
+
+
+ROWS = ("timing", "setup", "hold", "dq", "energy")
+
+
+# Each phase runs its independent searches side by side, at most `workers`
+# ngspice runs at once; D-to-Q waits for the setup lead it sweeps about.
+def measure(setting, rows, flops=FLOPS) -> list:
+    check_ports(setting.netlist, CELL, PORTS)
+    benches = {flop: Bench(setting, flop) for flop in flops}
+    found = {flop: {} for flop in flops}
+
+    def phase(tasks: dict):
+        with ThreadPoolExecutor(max_workers=setting.workers) as pool:
+            futures = {key: pool.submit(task) for key, task in tasks.items()}
+            for (flop, name), future in futures.items():
+                result = future.result()
+                found[flop].update(result if isinstance(result, dict) else {name: result})
+
+    phase({(flop, "timing"): bench.timing for flop, bench in benches.items()})
+    tasks = {}
+    for flop, bench in benches.items():
+        nominal = found[flop]
+        for new, name in EDGES.items():
+            if "setup" in rows or "dq" in rows:
+                tasks[(flop, f"setup_{name}")] = partial(bench.setup, new, nominal[f"ck_to_q_{name}"])
+            if "hold" in rows:
+                tasks[(flop, f"hold_{name}")] = partial(bench.hold, new, nominal[f"ck_to_q_{EDGES[1 - new]}"])
+        if "energy" in rows:
+            tasks[(flop, "energy")] = bench.energy
+    phase(tasks)
+    if "dq" in rows:
+        phase({(flop, f"dq_{name}"): partial(bench.least_dq, new, found[flop][f"setup_{name}"])
+               for flop, bench in benches.items() for new, name in EDGES.items()})
+
+    lines = []
+    for flop in flops:
+        lines += summary(found[flop], flop.prefix)
+    by_name = {flop.name: found[flop] for flop in flops}
+    if CELL in by_name and "sg13g2_dfrbp_1" in by_name:
+        ratio = worse(by_name[CELL], "ck_to_q") / worse(by_name["sg13g2_dfrbp_1"], "ck_to_q")
+        lines.append(figure("ck_to_q_over_dfrbp", ratio))
+    return lines
+
+
+def worse(found: dict, name: str) -> float:
+    return max(found[f"{name}_rise"], found[f"{name}_fall"])
+
+
+# Figures in print order, in ps and fJ; each pair of edges gives its larger
+# one, and D-to-Q its least.
+def summary(found: dict, prefix: str = "") -> list:
+    lines = []
+    for name in ("ck_to_q", "q_slew", "setup", "hold"):
+        if f"{name}_rise" in found:
+            lines += [figure(f"{prefix}{name}_{side}", found[f"{name}_{side}"] * 1e12) for side in ("rise", "fall")]
+            lines.append(figure(f"{prefix}{name}", worse(found, name) * 1e12))
+    if "dq_rise" in found:
+        lines.append(figure(f"{prefix}dq", min(found["dq_rise"], found["dq_fall"]) * 1e12))
+    for name in ("energy_toggle", "energy_constant"):
+        if name in found:
+            lines.append(figure(f"{prefix}{name}", found[name] * 1e15))
+    return lines
+
+
+def arguments(argv):
+    parser = bench_parser(f"{CELL} beside sg13g2_sdfrbp_1 and sg13g2_dfrbp_1.", ROWS, "; timing always runs")
+    parser.add_argument("--flops", default=",".join(flop.name for flop in FLOPS),
+                        help=f"some of {','.join(flop.name for flop in COMPARED)}")
+    options, rows = bench_options(parser, argv, ROWS)
+    names = options.flops.split(",")
+    unknown = [name for name in names if name not in [flop.name for flop in COMPARED]]
+    if unknown:
+        parser.error(f"unknown flops {' '.join(unknown)}")
+    options.flops = tuple(flop for flop in COMPARED if flop.name in names)
+    return options, rows
+
+
+def main(argv=None) -> int:
+    options, rows = arguments(sys.argv[1:] if argv is None else argv)
+    return bench_main(lambda: measure(bench_setting(options), rows, options.flops), (BenchError, SearchError, WaveError))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

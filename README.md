@@ -25,8 +25,10 @@ The cells of this release are listed below. Each is drawn by its own C++ generat
 
 | Cell | Width | Sites | Devices | Ports |
 |---|---|---|---|---|
+| msdff_1 | 15.36 um | 32 | 40 MOS fingers | D, SI, SE, CK, Q, VDD, VSS |
 | pgen_1 | 23.04 um | 48 | 54 MOS fingers | CK, P, Pb, VDD, VSS |
 | plsdff_1 | 18.24 um | 38 | 43 MOS fingers | D, SI, SE, P, Pb, Q, VDD, VSS |
+| slice_cap_4 | 1.92 um | 4 | 2 MOS decap fingers | VDD, VSS |
 | slice_tap | 1.92 um | 4 | ntap, ptap, 2 MOS decap fingers | VDD, VSS |
 | slice_fill_1 | 0.48 um | 1 | none | VDD, VSS |
 | slice_fill_2 | 0.96 um | 2 | none | VDD, VSS |
@@ -53,6 +55,7 @@ Every leaf cell is a single-height cell on the site OmbreSite. The numbers below
 | Pb and P pins | x = 0.48 um and x = width - 0.48 um, the spine tracks, on any Metal2 track inside the cell |
 | Column pitch | 48 sites (23.04 um), set by pgen_1, with each plsdff_1 row padded by two slice_cap_4 and one slice_fill_2 |
 | P jog | 4.80 um of 0.26 um Metal2 across the padding of the bit row next to pgen_1, from the bit's P track to pgen_1's |
+| Clock spine of msreg8 | the right spine track of a 32-site column, on which msdff_1 has its CK pin |
 | Clock feed | Metal3, 0.20 um wide, reserved on the pgen_1 row at y = 2.70 um, over the Metal2 track of its CK pin. No leaf cell draws Metal3 |
 | Other Metal2 | at least 0.82 um in from either cell side, so the tiler's 0.26 um spine on a spine track keeps Mn.b. Only the track of a spine pin reaches the spine, and a spine net's other tracks keep this distance too |
 | Taps | an ntap under VDD and a ptap under VSS in slice_tap only, each 0.24 um (NW.e) in from the cell sides |
@@ -211,7 +214,68 @@ Each fault of the table below is a patch of tests/faults/ that the faults check 
 
 The keeper patch also takes out the compiler's refusal of an island that ends in a node with no contact, because the generator will not otherwise draw the faulty cell.
 
-## 7 Budget
+## 7 msdff_1 and the comparison
+
+msdff_1 is the master-slave flop of Fig. 1, the reference against which the pulsed bit is judged. The master latch is the tri-state complex gate G1, which makes the MUX scan and drives m0 while CK is low, with the forward inverter G2 and the clocked feedback G6. The slave latch is G3, which passes m1 to s0 while CK is high, with the forward inverter G7 and the clocked feedback G8. An output inverter drives Q from s0. One clock inverter of two fingers makes ckb, and CK drives the other clock gates itself. The devices are listed below in fingers of 0.58 um (N) and 0.90 um (P), all sg13_lv_nmos and sg13_lv_pmos of 0.13 um length.
+
+| Gate | Devices | N fingers | P fingers | Role |
+|---|---|---|---|---|
+| Clock inverter | MN0, MP0 | 2 | 2 | ckb from CK |
+| SE inverter | MN1, MP1 | 1 | 1 | SEb from SE |
+| G1 | MN2 to MN6, MP2 to MP6 | 1 each | 1 each | m0 = not (SE ? SI : D) while CK is low |
+| G2 | MN7, MP7 | 1 | 1 | m1 from m0 |
+| G6 | MN8, MN9, MP8, MP9 | 1 each | 1 each | holds m0 while CK is high |
+| G3 | MN10 to MN13, MP10 to MP13 | two legs | two legs | s0 = not m1 while CK is high |
+| G7 | MN14, MP14 | 1 | 1 | s1 from s0 |
+| G8 | MN15, MN16, MP15, MP16 | 1 each | 1 each | holds s0 while CK is low |
+| Output | MN17, MP17 | 2 | 2 | Q from s0 |
+
+The generator cells/msdff_1/msdff_1.cpp lays 40 fingers in four islands, 32 sites (15.36 um) wide, below the 16.80 um of the kit's sg13g2_sdfrbpq_1. The CK pin sits on the right spine track, x = width - 0.48 um at y = 1.34 um, which is where the Metal2 clock spine of an msreg8 column will run. Such a column has a pitch of 32 sites and needs no padding. The Verilog model cells/msdff_1/msdff_1.v is a rising-edge flop that takes SI while SE is high, and signoff's logic check holds the transistors to it.
+
+### 7.1 Bench
+
+The bench benches/msdff_1/bench.py runs msdff_1, sg13g2_sdfrbp_1 and sg13g2_dfrbp_1 in the same decks, each on its own supply, with 30 ps edges on every input and 5 fF on each Q. The kit's cells come from its SPICE netlist with RESET_B held high, and the unselected scan input of each scan flop holds the complement of D. signoff runs it at tt and ss as the bench `msdff_1`. The rows are defined as follows.
+
+| Row | Figure | Bound |
+|---|---|---|
+| ck_to_q_over_dfrbp | CK to Q of msdff_1 over that of sg13g2_dfrbp_1 in the same run, each the larger of rise and fall | at most 1.0 |
+| ck_to_q | CK's 50% rise to Q's 50% crossing, the larger of rise and fall | printed |
+| q_slew | Q from 20% to 80% of VDD, the larger of rise and fall | printed |
+| setup | the latest D change before CK rises that Q still takes with CK to Q grown by at most 10%, the larger of D rise and D fall | printed |
+| hold | the earliest D change after CK rises that Q ignores, holding its value with CK to Q grown by at most 10%, the larger of both | printed |
+| dq | the least D to Q delay over D arrivals about the setup lead | printed |
+| energy_toggle | supply energy a cycle with D toggling once a cycle, less the 5 fF load's CV squared | printed |
+| energy_constant | the same with D held, the mean of D at 0 and at 1 | printed |
+
+The bench also checks its own measure. tests/test_msdff_1_runs.py sets the CK-to-Q of sg13g2_dfrbp_1 at tt beside the kit's typ Liberty at its nearest index point, a transition of 18.6 ps and a load of 1 fF, and requires the two within 10%. In the comparison run below, the bench gave 194.5 ps rising and 172.1 ps falling, and the Liberty gives 189.9 ps and 172.3 ps, ratios of 1.024 and 0.999. The Liberty point carries 1 fF where the bench carries 5 fF, which is why the rise lies a little above it. Each figure of msdff_1 is compared once at tt with a plain deck and ngspice's `.meas`, apart from the bench's decks and crossing code.
+
+### 7.2 Comparison
+
+The option `--flops msdff_1,sg13g2_sdfrbp_1,sg13g2_dfrbp_1,plsdff_1` adds plsdff_1 to the same decks. It takes an ideal P of width W about each CK rise, 130 ps at tt and 205 ps at ss, and Pb its exact complement, so its delays run from P's rise and its energy leaves out the shared pgen_1. The figures below come from one run at each corner, `python3 benches/msdff_1/bench.py --corner CORNER --netlist build/extracted/msdff_1.spice --folder DIR --flops msdff_1,sg13g2_sdfrbp_1,sg13g2_dfrbp_1,plsdff_1 --workers 3`.
+
+| Figure | msdff_1 | plsdff_1, ideal P | sg13g2_sdfrbp_1 | sg13g2_dfrbp_1 |
+|---|---|---|---|---|
+| CK to Q, tt | 135.1 ps | 86.2 ps | 195.3 ps | 194.5 ps |
+| CK to Q, ss | 214.1 ps | 137.1 ps | 304.4 ps | 302.8 ps |
+| Setup, tt | 214.1 ps | 95.3 ps | 207.8 ps | 119.5 ps |
+| Setup, ss | 346.1 ps | 150.8 ps | 336.7 ps | 205.5 ps |
+| Hold, tt | -92.2 ps | 73.4 ps | -100.8 ps | -21.9 ps |
+| Hold, ss | -150.8 ps | 115.6 ps | -157.0 ps | -30.5 ps |
+| Least D to Q, tt | 301.3 ps | 151.0 ps | 395.6 ps | 306.8 ps |
+| Least D to Q, ss | 494.1 ps | 248.9 ps | 633.9 ps | 491.5 ps |
+| Energy, D toggling, tt | 53.0 fJ | 38.6 fJ | 55.1 fJ | 47.8 fJ |
+| Energy, D toggling, ss | 43.0 fJ | 31.5 fJ | 43.9 fJ | 38.1 fJ |
+| Energy, D held, tt | 15.8 fJ | 0.007 fJ | 19.9 fJ | 19.9 fJ |
+| Energy, D held, ss | 13.0 fJ | 0.015 fJ | 15.8 fJ | 15.8 fJ |
+| Area of the cell | 58.98 um2 | 70.04 um2 | 68.95 um2 | 52.62 um2 |
+
+Each figure is the larger of its two edges, and D to Q the least. The kit's cells stand on 3.78 um rows and ours on 3.84 um rows. The run took 136 s at tt and 138 s at ss on three workers.
+
+Two entries of plsdff_1 need the generator beside them. With ideal P the bit draws no clock energy, and pgen_1 spends 376.9 fJ at tt and 304.4 fJ at ss a cycle for eight bits (Section 6.3), 47 fJ and 38 fJ a bit. In a column of 48 sites each bit row holds 88.47 um2, and pgen_1 adds 11.06 um2 a bit, 99.5 um2 in all. The pulsed bit's hold is positive and about half of W, because the latch stays open while P is high.
+
+msdff_1's Q falls 47 ps later than it rises at tt (135.1 against 88.4 ps). Its output inverter has two N fingers where plsdff_1's has three, and a third N finger did not fit below 16.80 um with the present compiler, so msdff_1 does not yet drive as plsdff_1 does.
+
+## 8 Budget
 
 CI must end within 60 minutes on a machine with two cores. Each line below is runs times measured seconds a run, divided by the cores, with the run that measured it where one exists.
 
@@ -237,6 +301,8 @@ pgen_1's bench makes four runs at each corner. Run one row at a time with `--row
 
 That is 119 s and 129 s of processor time a corner. The tests of tests/test_pgen_1_runs.py, which run pulse and energy at tt and slow at ff, took 64 s. `signoff run signoff/ombre.toml` took 349 s whole, 252 s of it in the faults check with its eight faults.
 
+msdff_1's bench made 93 runs at tt on two workers in 180 s, about 31 for each of its three cells: one timing run, two setup and two hold searches, two D-to-Q sweeps and one energy run. The tests of tests/test_msdff_1_runs.py, which run msdff_1's rows and sg13g2_dfrbp_1's timing at tt and then the second ways, took 94 s. tests/test_decap.py runs one AC analysis for each decap cell in under a second. With the 100 s of tests/test_plsdff_1_runs.py and the 64 s of tests/test_pgen_1_runs.py, the own benches of CI take 258 s, above the 4 minutes of their line, as signoff/pending says. `signoff run signoff/ombre.toml` took 754 s whole with msdff_1 added, 389 s of it in the faults check, while other runs shared the machine.
+
 The budget lines are listed below. The installation line and the line for the project's own benches answer the second review of the plan, and characterisation is cut so that every release keeps 5 minutes in reserve. Each line is replaced by its measured time when the run named in signoff/pending under its `plan:budget` key has been made.
 
 | Step | Release 1 | Release 2 | Release 3 |
@@ -253,11 +319,11 @@ The budget lines are listed below. The installation line and the line for the pr
 
 At 2.4 s a run, 8 minutes on two cores hold about 400 transients of the size of plsdff_1.
 
-## 8 Open items
+## 9 Open items
 
 signoff/pending holds every figure not met yet and every cell, block, row and fault of the specification not built yet, each with its reason. CI prints it, and no release is cut while it holds a row. doc/design_review.rst is the project's table of the plan's review findings with the test or run that covers each.
 
-## 9 Repository
+## 10 Repository
 
 The folders follow the flow, as the table below shows.
 
@@ -271,7 +337,7 @@ The folders follow the flow, as the table below shows.
 | doc/ | datasheets and the design review table |
 | tests/ | unit tests, cases/ (inputs written here), fixtures/ (files from elsewhere) and faults/ (planted bugs) |
 
-## 10 Adding a cell
+## 11 Adding a cell
 
 A leaf cell is found by its folder, so CMake, make and the tests need no edit of their own. The steps are these.
 
