@@ -14,6 +14,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
+from readings import QRun                                                # noqa: E402
 from search import SearchError, edge                                    # noqa: E402
 from spice import (BenchError, bench_main, bench_options, bench_parser, bench_setting, check_ports,  # noqa: E402
                    deck, figure, kit_root, pulse_width, pwl, run_deck, step_points as ramped_steps,
@@ -142,36 +143,18 @@ class Deck:
 # Readings
 # ============================================================================
 
-class Run:
-    def __init__(self, waves, vdd: float):
-        self.waves, self.vdd = waves, vdd
-
+class Run(QRun):
     def clock_rise(self, after: float) -> float:
         return self.need(self.waves.first_crossing("v(ck)", self.vdd / 2, "rise", after), "CK rise")
 
-    def q_crossing(self, tag: str, new: int, after: float, share: float = 0.5):
-        return self.waves.first_crossing(f"v(q_{tag})", share * self.vdd, "rise" if new else "fall", after)
-
     def d_crossing(self, tag: str, new: int, after: float = 0.0):
         return self.waves.first_crossing(f"v(d_{tag})", self.vdd / 2, "rise" if new else "fall", after)
-
-    # A Q that ends between the rails counts as not holding `level` here,
-    # where a search only asks which side of an edge a trial lies on.
-    def q_ends_at(self, tag: str, level: int) -> bool:
-        value = self.waves.at(f"v(q_{tag})", self.waves.end)
-        return value > 0.9 * self.vdd if level else value < 0.1 * self.vdd
 
     # Q of `tag` took `new` at the edge `rise` within GROWTH times the
     # nominal CK-to-Q, and ends at that rail
     def takes(self, tag: str, new: int, rise: float, nominal: float) -> bool:
         when = self.q_crossing(tag, new, rise)
         return when is not None and when - rise <= GROWTH * nominal and self.q_ends_at(tag, new)
-
-    def q_final(self, tag: str) -> int:
-        value = self.waves.at(f"v(q_{tag})", self.waves.end)
-        if 0.1 * self.vdd < value < 0.9 * self.vdd:
-            raise BenchError(f"Q of {tag} ends at {value:.3f} V, between the rails")
-        return int(value > self.vdd / 2)
 
     # Energy drawn from a flop's own supply between two times, by the
     # trapezoid rule on the solver's time points. ngspice counts the current
@@ -192,12 +175,6 @@ class Run:
             raise BenchError(f"Q of {tag} switched {len(switched)} times in the energy window, not {switches}")
         rises = self.waves.crossings(f"v(q_{tag})", self.vdd / 2, "rise", start, stop)
         return (self.supply_energy(tag, start, stop) - len(rises) * LOAD * self.vdd ** 2) / CYCLES
-
-    @staticmethod
-    def need(value, what: str) -> float:
-        if value is None:
-            raise BenchError(f"no crossing found for {what}")
-        return value
 
 
 # ============================================================================
@@ -252,11 +229,7 @@ class Bench:
         for new, name in EDGES.items():
             if run.q_final(name) != new:
                 raise BenchError(f"{self.flop.name}: the flop that takes {new} ends holding {1 - new}")
-            middle = run.need(run.q_crossing(name, new, rise), f"Q {name}")
-            low = run.need(run.q_crossing(name, new, rise, 0.2), f"Q {name} at 20%")
-            high = run.need(run.q_crossing(name, new, rise, 0.8), f"Q {name} at 80%")
-            found[f"ck_to_q_{name}"] = middle - rise
-            found[f"q_slew_{name}"] = abs(high - low)
+            found[f"ck_to_q_{name}"], found[f"q_slew_{name}"] = run.delay_and_slew(name, new, rise)
         return found
 
     # -------------------------------------------------------------- setup

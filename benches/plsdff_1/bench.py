@@ -12,6 +12,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
+from readings import QRun                                                # noqa: E402
 from search import SearchError, edge                                    # noqa: E402
 from spice import (BenchError, bench_main, bench_options, bench_parser, bench_setting, check_ports,  # noqa: E402
                    deck, figure, pulse_width, pwl, run_deck, step_points as ramped_steps,
@@ -94,10 +95,7 @@ def data_bit(plan: Deck, tag: str, old: int, new: int, clock: str, data_time: fl
 # Readings
 # ============================================================================
 
-class Run:
-    def __init__(self, waves, vdd: float):
-        self.waves, self.vdd = waves, vdd
-
+class Run(QRun):
     def rise_of(self, clock: str, after: float) -> float:
         return self.need(self.waves.first_crossing(f"v(p_{clock})", self.vdd / 2, "rise", after), f"P {clock} rise")
 
@@ -108,28 +106,6 @@ class Run:
     # the bound of rewrite_disturb, so a glitch that turns back is caught too.
     def taken(self, tag: str, new: int, after: float) -> bool:
         return self.q_crossing(tag, new, after, DISTURBED if new else 1 - DISTURBED) is not None
-
-    def q_crossing(self, tag: str, new: int, after: float, share: float = 0.5):
-        edge_name = "rise" if new else "fall"
-        return self.waves.first_crossing(f"v(q_{tag})", share * self.vdd, edge_name, after)
-
-    # A Q that ends between the rails counts as not holding `level` here,
-    # where a search only asks which side of an edge a trial lies on.
-    def q_ends_at(self, tag: str, level: int) -> bool:
-        value = self.waves.at(f"v(q_{tag})", self.waves.end)
-        return value > 0.9 * self.vdd if level else value < 0.1 * self.vdd
-
-    def q_final(self, tag: str) -> int:
-        value = self.waves.at(f"v(q_{tag})", self.waves.end)
-        if 0.1 * self.vdd < value < 0.9 * self.vdd:
-            raise BenchError(f"Q of {tag} ends at {value:.3f} V, between the rails")
-        return int(value > self.vdd / 2)
-
-    @staticmethod
-    def need(value, what: str) -> float:
-        if value is None:
-            raise BenchError(f"no crossing found for {what}")
-        return value
 
 
 # ============================================================================
@@ -193,11 +169,7 @@ class Bench:
         for tag, new in (("rise", 1), ("fall", 0)):
             if run.q_final(tag) != new:
                 raise BenchError(f"the bit that writes {new} ends holding {1 - new}")
-            middle = run.need(run.q_crossing(tag, new, rise), f"Q {tag}")
-            low = run.need(run.q_crossing(tag, new, rise, 0.2), f"Q {tag} at 20%")
-            high = run.need(run.q_crossing(tag, new, rise, 0.8), f"Q {tag} at 80%")
-            found[f"p_to_q_{tag}"] = middle - rise
-            found[f"q_slew_{tag}"] = abs(high - low)
+            found[f"p_to_q_{tag}"], found[f"q_slew_{tag}"] = run.delay_and_slew(tag, new, rise)
 
         # Largest move of a held Q, from just before the pulse to the end of the run
         moves = []
