@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# project.py     folders and the cell list of ombre-pulse
+# project.py     folders, cell list and printed figures of ombre-pulse
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
@@ -16,3 +16,9 @@ def leaf_cells(root: Path = ROOT) -> tuple:
 
 
 CELLS = leaf_cells()
+
+
+# The "name = value" lines that a bench prints, as numbers by name
+def figures(lines) -> dict:
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from project import CASES, ROOT
+from project import CASES, ROOT, figures
 from stand_in import stand_in_ngspice
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
@@ -248,10 +248,6 @@ FOUND = {"ck_to_q_rise": 90 * PS, "ck_to_q_fall": 135 * PS, "q_slew_rise": 32 * 
 SWAPPED = dict(FOUND, ck_to_q_rise=135 * PS, ck_to_q_fall=90 * PS, q_slew_rise=35 * PS, q_slew_fall=32 * PS,
                setup_rise=214 * PS, setup_fall=211 * PS, hold_rise=-132 * PS, hold_fall=-92 * PS,
                dq_rise=310 * PS, dq_fall=301 * PS)
-
-
-def figures(lines):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
 @pytest.mark.parametrize("found", [FOUND, SWAPPED], ids=["first", "second"])

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from project import BUILD, ROOT
+from project import BUILD, ROOT, figures
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -24,10 +24,6 @@ FOLDER  = BUILD / "benches" / "msdff_1"
 LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PS      = 1e-12
 EDGES   = {1: "RISE", 0: "FALL"}
-
-
-def figures(lines) -> dict:
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
 # signoff runs the whole bench at tt and ss. Here msdff_1 runs every row and

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from project import ROOT
+from project import ROOT, figures
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -159,10 +159,6 @@ def test_charge_of_a_steady_current():
 def pulse(rises, width=150 * PS):
     return {"pulse_width": width, "width_by_crossings": width, "rises": rises, "overlap": 5 * PS, "ck_to_p": 230 * PS,
             "p_slew": 110 * PS}
-
-
-def figures(lines):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
 @pytest.mark.parametrize("counts", [(1, 2, 1), (2, 1, 1)], ids=["later", "earlier"])

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from project import BUILD, ROOT
+from project import BUILD, ROOT, figures
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -23,10 +23,6 @@ FOLDER  = BUILD / "benches" / "pgen_1"
 # Hand figures of the README's section on pgen_1, at tt
 HAND_CK_TO_P = 238.0    # ps, G7 falling into pn, then G8 rising into the loaded spine
 HAND_ENERGY  = 514.0    # fJ, VDD squared times every switched capacitance, gates at Cox (L + 2 lov)
-
-
-def figures(lines) -> dict:
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
 # A missing netlist fails here: make pytest extracts it first.

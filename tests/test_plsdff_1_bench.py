@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from project import CASES, ROOT
+from project import CASES, ROOT, figures
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -82,10 +82,6 @@ FOUND = {"write_width": 80 * PS, "p_to_q_rise": 100 * PS, "p_to_q_fall": 90 * PS
 
 SWAPPED = dict(FOUND, p_to_q_rise=90 * PS, p_to_q_fall=100 * PS, q_slew_rise=35 * PS, q_slew_fall=40 * PS,
                setup_fall_rise=70 * PS, setup_fall_fall=60 * PS, race_margin_up=0.4, race_margin_down=0.5)
-
-
-def figures(lines):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
 @pytest.mark.parametrize("found", [FOUND, SWAPPED], ids=["first", "second"])

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from project import BUILD, ROOT
+from project import BUILD, ROOT, figures
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -28,10 +28,6 @@ def spec_row(name: str) -> dict:
         rows = [row for row in tomllib.load(file)["spec"] if row["name"] == name]
     assert len(rows) == 1, f"signoff/ombre.toml has {len(rows)} spec rows named {name}"
     return rows[0]
-
-
-def figures(lines) -> dict:
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
 # A missing netlist fails here: make pytest extracts it first.
