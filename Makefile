@@ -3,23 +3,26 @@
 # ----------------------------------------------------------------------------
 PDK_ROOT  ?= /opt/pdk
 KIT       ?= $(PDK_ROOT)/ihp-sg13g2
-PYTHON    ?= python3
+BUILD     := build
 
-# GNU nproc honours OMP_NUM_THREADS, which CI sets to 1 for ngspice.
-JOBS      ?= $(shell env -u OMP_NUM_THREADS nproc)
+# The virtual environment of .ci/run, where pytest is installed, when there is one
+PYTHON    ?= $(firstword $(wildcard $(BUILD)/venv/bin/python) python3)
+
+# make -jN gives the CMake build N jobs. Otherwise every core counts, and
+# OMP_NUM_THREADS is left out because GNU nproc honours it and CI sets it to 1.
+JOBS      ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(shell env -u OMP_NUM_THREADS nproc))
 
 # Each folder cells/NAME that holds NAME.cpp is one leaf cell.
 CELLS     := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cpp))))
 EXTRACTED := msdff_1 pgen_1 plsdff_1 slice_cap_4 slice_tap
 
-BUILD     := build
 CMAKE_DIR := $(BUILD)/cmake
 PROGRAMS  := $(CELLS:%=$(CMAKE_DIR)/%) $(CMAKE_DIR)/ombre_site
 GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF       := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ombre_site.lef
 NETLISTS  := $(EXTRACTED:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all views unit pytest tests signoff check pending clean FORCE
+.PHONY: all views extracted unit pytest tests signoff check pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
@@ -52,7 +55,9 @@ $(BUILD)/lef/ombre_site.lef: $(CMAKE_DIR)/ombre_site
 	@mkdir -p $(BUILD)/lef
 	$(CMAKE_DIR)/ombre_site --kit $(KIT) --lef $@
 
-# The extracted netlists that signoff simulates, which the own benches read too.
+# The extracted netlists that signoff simulates, which the own benches read too
+extracted: $(NETLISTS)
+
 .SECONDEXPANSION:
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/ombre.toml $*
@@ -69,7 +74,7 @@ views: all
 unit: $(CMAKE_DIR)/geom_tests
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
-pytest: all $(NETLISTS)
+pytest: all extracted
 	$(PYTHON) -m pytest -q tests
 
 tests: unit pytest
@@ -84,5 +89,6 @@ pending:
 
 check: tests signoff
 
+# The virtual environment stays, since only .ci/run or the README's step makes it.
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(filter-out $(BUILD)/venv,$(wildcard $(BUILD)/*))

@@ -9,30 +9,23 @@ ombre-pulse review of the plan
 1 Scope
 =======
 
-This document is the project's own review table of the plan. It takes the
-twelve findings of the design review of the architecture, Section 1, and names
-for each the check, test or run that covers it. Where the part a finding
-concerns is not built yet, the row names the key in the pending list that holds
-it, and CI prints that list on every run.
+This document is the project's own review table of the architecture of
+ombre-pulse. It takes the twelve findings of the design review of the
+architecture, Section 1, and names for each the check, test or run that covers
+it. Where the part a finding concerns is not built yet, the row names the key
+in the pending list that holds it, and CI prints that list on every run.
 
-The geometry core, the row-cell compiler and the seven leaf cells below are
-built. Each is drawn by its own generator on the slice template of the
-architecture, Section 3.
+The geometry core, the row-cell compiler and the seven leaf cells that the
+README, Section 4, lists are built. Each is drawn by its own generator on the
+slice template of the architecture of ombre-pulse, Section 3.
 
-============  =====  ==========  ================================================
-Cell          Sites  Width (um)  Contents
-============  =====  ==========  ================================================
-msdff_1          32       15.36  Fig. 1 master-slave bit, 40 fingers
-pgen_1           48       23.04  Fig. 2 generator with G10 and G11, 54 fingers
-plsdff_1         38       18.24  Fig. 2 bit, G1 to G6, 43 fingers
-slice_cap_4       4        1.92  one NMOS and one PMOS decap finger
-slice_tap         4        1.92  ntap1, ptap1, one NMOS and one PMOS decap finger
-slice_fill_1      1        0.48  rails, NWell and pSD
-slice_fill_2      2        0.96  rails, NWell and pSD
-============  =====  ==========  ================================================
-
-The table below gives the state of the sign-off checks for those cells. The
-routed block and the Liberty come with later issues.
+The table below gives the state of the sign-off checks for those cells as the
+whole run with msdff_1 added left them, the run that the CI budget, Section 4,
+times. The routed block and the Liberty come with later issues. The pulse
+widths have been raised since that run. The own benches, run by hand at the
+new widths with the commands of the datasheet "ombre-pulse leaf cells", met
+every bound of the spec rows, and no whole run of ``signoff run`` has been made
+at the new widths.
 
 ===========================  =====  ========================================
 Check of ``signoff run``     State  Held by
@@ -77,7 +70,7 @@ key for the rest.
 |     |          | and a stale LEF passed.          | copy with its twin.          |                                            |
 +-----+----------+----------------------------------+------------------------------+--------------------------------------------+
 | 3   | serious  | Release 1 took 54 of the 60 CI   | Each line is runs times      | The one-transient run on plsdff_1 at tt    |
-|     |          | minutes, while a count of runs   | measured seconds a run over  | and ss, kept in the README.                |
+|     |          | minutes, while a count of runs   | measured seconds a run over  | and ss, kept in the CI budget, Section 2.  |
 |     |          | gave about 42 minutes of         | two cores, in every release. | ``plan:budget:characterisation``,          |
 |     |          | characterisation on two cores    | Decks measure several loads  | ``plan:budget:own_benches``,               |
 |     |          | against 15 planned. Release 2's  | or bits at once, constraints | ``plan:budget:routed``,                    |
@@ -100,7 +93,7 @@ key for the rest.
 |     |          | removed and CK high for          | for a time set by leakage    | pgen_1_keeper_rises and pgen_1_idd_hold    |
 |     |          | microseconds, the precharge node | and reads the labelled       | with CK high for 1 ms at tt and ss, and    |
 |     |          | moved less than 0.05 V at tt and | precharge node and the       | the fault pgen_1_keeper_contact_keeper,    |
-|     |          | ss. A short keeper bench reads   | supply current at the end.   | which printed 0.548 of VDD at tt.          |
+|     |          | ss. A short keeper bench reads   | supply current at the end.   | which requires pgen_1_keeper_pre to fail.  |
 |     |          | the same with and without the    |                              |                                            |
 |     |          | fault, so only LVS catches the   |                              |                                            |
 |     |          | patch.                           |                              |                                            |
@@ -126,8 +119,8 @@ key for the rest.
 | 9   | moderate | With the delay chain cut after   | The pulse width is P's high  | The spec row pgen_1_pulse_width at tt      |
 |     |          | its second inverter, N1 stays on | time integrated over the     | and ss, and the faults                     |
 |     |          | and P never rises. A trig and    | CK-high window, and each     | pgen_1_chain_cut_1_pulse_width and         |
-|     |          | targ measure then prints no      | trig or targ measure is in   | pgen_1_chain_cut_2_pulse_width, which      |
-|     |          | figure, which voids the run      | may_fail. Two faults cut the | printed 761 and 746 ps at tt.              |
+|     |          | targ measure then prints no      | trig or targ measure is in   | pgen_1_chain_cut_2_pulse_width, each of    |
+|     |          | figure, which voids the run      | may_fail. Two faults cut the | which requires that row to fail.           |
 |     |          | instead of failing it.           | chain, after the first and   |                                            |
 |     |          |                                  | after the second inverter.   |                                            |
 +-----+----------+----------------------------------+------------------------------+--------------------------------------------+
@@ -146,9 +139,9 @@ key for the rest.
 |     |          | script used a Metal2 pitch of    |                              |                                            |
 |     |          | 0.42.                            |                              |                                            |
 +-----+----------+----------------------------------+------------------------------+--------------------------------------------+
-| 12  | minor    | A kit cell's ptap pSD reaches    | N+ Activ keeps at least 0.36 | The pytest of N+ Activ distance, and       |
-|     |          | 0.18 um across the shared VSS    | um from the VSS edge. N      | signoff's abutment check.                  |
-|     |          | edge, so an N+ Activ closer than | Activ under a gate starts    |                                            |
+| 12  | minor    | A kit cell's ptap pSD reaches    | N+ Activ keeps at least 0.36 | The pytests of N+ Activ distance, which    |
+|     |          | 0.18 um across the shared VSS    | um from the VSS edge. N      | hold the least over the built cells equal  |
+|     |          | edge, so an N+ Activ closer than | Activ under a gate starts    | to 0.48 um, and signoff's abutment check.  |
 |     |          | 0.36 um to that edge breaks      | 0.48 um above it, because    |                                            |
 |     |          | pSD.d.                           | pSD.j keeps an NFET gate     |                                            |
 |     |          |                                  | 0.30 um from that pSD.       |                                            |
@@ -157,8 +150,8 @@ key for the rest.
 3 Cases of the second review
 ============================
 
-The second review of the plan adds three cases, which the table below lists
-with what the project does about each.
+The second review of the architecture of ombre-pulse adds three cases, which
+the table below lists with what the project does about each.
 
 +------+----------------------------------------------+----------------------------------------------+
 | Case | Failing case                                 | What the project does                        |
@@ -189,13 +182,13 @@ with what the project does about each.
 |      | bench have no line.                          | lines are in the table below.                |
 +------+----------------------------------------------+----------------------------------------------+
 
-The README keeps the budget table, Section 8, with the new lines. Each line
-there is a budget, and the runs named by the ``plan:budget`` keys of the
+The CI budget, Section 1, keeps the budget table with the new lines. Each
+line there is a budget, and the runs named by the ``plan:budget`` keys of the
 pending list replace each line with its measured time. With 14 minutes of
 characterisation in Releases 2 and 3 the totals would be 59 and 61 minutes, so
 that line is 8 minutes in every release. It holds only if the registers and
-macros are characterised bit-parallel, as the architecture, Section 11,
-requires.
+macros are characterised bit-parallel, as the architecture of ombre-pulse,
+Section 11, requires.
 
 4 Faults of the first landing
 =============================
@@ -214,8 +207,10 @@ pytest cases.
 |     |                                        | /usr/local/bin, /usr/bin and /bin.                       |
 +-----+----------------------------------------+----------------------------------------------------------+
 | 2   | The own N+ check held 0.36 um while N  | ``test_nplus_below_the_template_least_fails`` with       |
-|     | Activ must start 0.48 um above the VSS | N Activ at 0.475 um, and tests/cases/views/expected.json |
-|     | edge for pSD.j.                        | holding 480 nm.                                          |
+|     | Activ must start 0.48 um above the VSS | N Activ at 0.475 um, and                                 |
+|     | edge for pSD.j.                        | ``test_nplus_clearance_is_the_template_value``, which    |
+|     |                                        | holds the least clearance of the built cells equal to    |
+|     |                                        | the 480 nm of tests/cases/views/expected.json.           |
 +-----+----------------------------------------+----------------------------------------------------------+
 | 3   | A layer properties file that put       | "two layers on one number and datatype throw", "layer    |
 |     | Cont.drawing on 8/0 was taken, and     | given twice with two pairs throws", "kit copy with       |
@@ -237,11 +232,11 @@ pytest cases.
 |     | bench's three limits passed every      | throw", the jog and track cases with their messages, and |
 |     | test.                                  | the four limit cases of tests/test_budget.py.            |
 +-----+----------------------------------------+----------------------------------------------------------+
-| 7   | The CI build ran on one core, because  | The Makefile takes the core count with OMP_NUM_THREADS   |
-|     | nproc honours OMP_NUM_THREADS.         | unset.                                                   |
+| 7   | The CI build ran on one core, because  | ``test_build_takes_every_core_with_one_ngspice_thread``, |
+|     | nproc honours OMP_NUM_THREADS.         | a dry run of make with OMP_NUM_THREADS at 1.             |
 +-----+----------------------------------------+----------------------------------------------------------+
-| 8   | Every view hung on one build stamp.    | Each view depends on its own program, which CMake        |
-|     |                                        | relinks only when its sources change.                    |
+| 8   | Every view hung on one build stamp.    | ``test_new_program_remakes_its_own_views_alone``, a dry  |
+|     |                                        | run of make after one program is made newer.             |
 +-----+----------------------------------------+----------------------------------------------------------+
 | 9   | Stale comments, and ``--help`` failed. | The ``*_help`` ctest tests of every program.             |
 +-----+----------------------------------------+----------------------------------------------------------+
@@ -251,10 +246,11 @@ pytest cases.
 |     | against Mn.b of 0.21 um.               |                                                          |
 +-----+----------------------------------------+----------------------------------------------------------+
 
-Faults 7 and 8 are properties of the build, and no test case holds them. Fault
-10 was found while mending the others. The compiler now moves a cell's columns
+Faults 7 and 8 were held by tests only from the second landing on. Fault 10
+was found while mending the others. The compiler now moves a cell's columns
 right and widens the cell until every other net's Metal2 keeps the keepout,
-which shifted the devices of plsdff_1 by 10 nm and left its width at 22 sites.
+which shifted the devices of the first plsdff_1 by 10 nm and kept that cell's
+width of 22 sites. The re-sized plsdff_1 of Section 5 is 38 sites wide.
 
 5 Findings after the first cells
 ================================
@@ -272,7 +268,8 @@ probe of the first plsdff_1. The table below names what covers each.
 +-----+----------+----------------------------------+--------------------------------------------------+
 | 14  | moderate | D had to settle before P rose,   | The stretch row dq and the printed row           |
 |     |          | so the latch's transparency went | setup_fall. D must still settle before P rises,  |
-|     |          | unused.                          | as the README, Section 5, shows.                 |
+|     |          | unused.                          | as the datasheet "ombre-pulse leaf cells",       |
+|     |          |                                  | Section 2.7, shows.                              |
 +-----+----------+----------------------------------+--------------------------------------------------+
 | 15  | moderate | Q slewed 2.2 to 2.8 times slower | The spec row q_slew at tt and ss.                |
 |     |          | than the kit's flops.            |                                                  |
@@ -289,8 +286,8 @@ looked 9 ps faster at tt, and test_p_to_q_and_slew_by_meas caught the gap.
 6 Findings of the second cells
 ==============================
 
-Building pgen_1, msdff_1 and slice_cap_4 showed the faults of the plan below. The table names what
-covers each.
+Building pgen_1, msdff_1 and slice_cap_4 showed the faults of the architecture
+of ombre-pulse below. The table names what covers each.
 
 +-----+----------+----------------------------------+--------------------------------------------------+
 | No. | Severity | Failing case                     | Covered by                                       |
@@ -324,30 +321,108 @@ covers each.
 |     |          | specification allows.            |                                                  |
 +-----+----------+----------------------------------+--------------------------------------------------+
 | 21  | moderate | msdff_1's Q falls 47 ps later    | The printed rows ck_to_q and q_slew of msdff_1,  |
-|     |          | than it rises at tt. Its output  | and the README's comparison, which give both     |
-|     |          | has two N fingers where          | edges.                                           |
+|     |          | than it rises at tt. Its output  | and the comparison of the datasheet "ombre-pulse |
+|     |          | has two N fingers where          | leaf cells", Section 4.7, which give both edges. |
 |     |          | plsdff_1's has three, and a      |                                                  |
 |     |          | third does not fit below 16.80   |                                                  |
 |     |          | um.                              |                                                  |
 +-----+----------+----------------------------------+--------------------------------------------------+
 
-The overlap at tt, 0.128 of W against a bound of 0.15, is the least margin of
+The overlap at tt, 0.1228 of W against a bound of 0.15 in the run of the
+datasheet "ombre-pulse leaf cells", Section 3.6, is the least margin of
 pgen_1's rows. Faster P edges from a wider G8 would lengthen the pulse past its
 bound at ss unless the loop is shortened too, which needs more sites.
 
 7 Not covered
 =============
 
-This table does not cover what the design review of the architecture, Section 2,
-leaves unshown. The race of two pulsed stages at tt is left to the race-margin
+This table does not cover what the design review of the architecture,
+Section 2, leaves unshown. The race of two pulsed stages at tt is left to the race-margin
 benches, and how OpenROAD treats a CLASS BLOCK that carries a SITE inside
 hybrid rows is left to ``plan:block:routed_macros``. The run time of signoff's
 own re-simulation is left to ``plan:budget:signoff``. LVS holds plsdff_1 to
 its hand-written schematic, but no run compares that schematic with Fig. 2, and
 the Fig. 3 topology waits for plpsdff_1.
 
-No figure of pulse width, race margin, setup, hold, keeper drift or supply noise
-is given here. Each comes from the bench that its pending row names, after
-extraction. The paper's 130 nm figures are context and are not compared. A
-fault of the signoff command itself is not covered here and would stand as a
-``tool:`` row of the pending list.
+The figures in the tables above are those of the studies, runs and faults
+that each row names. The measured rows of each built cell stand in the
+datasheet "ombre-pulse leaf cells" with the runs that made them. No figure of
+a register's setup, hold or race margin, or of supply noise, is given yet.
+Each comes from the bench that its pending row names, after extraction. The
+paper's 130 nm figures are context and are not compared. A fault of the
+signoff command itself is not covered here and would stand as a ``tool:`` row
+of the pending list.
+
+8 Faults of the second landing
+==============================
+
+The table below names, for each fault found in the second landing, the case
+that now fails when the fault comes back.
+
++------------------------------------------+------------------------------------------------------------+
+| Fault                                    | Case that fails when it comes back                         |
++==========================================+============================================================+
+| The pgen_1 bench passed a run whose CK   | tests/test_pgen_1_bench.py: test_flat_run_is_refused, for  |
+| never rose, and printed its keeper and   | each of the pulse, slow, energy and keeper runs, with      |
+| supply rows.                             | test_flat_p_is_refused and                                 |
+|                                          | test_p_must_rise_while_ck_is_high                          |
++------------------------------------------+------------------------------------------------------------+
+| A generator replaced a named pipe, a     | the ctest cases NAME_lef_fifo, NAME_gds_folder,            |
+| device, a folder or a link given as an   | NAME_lef_link and NAME_gds_dangling of every generator and |
+| output.                                  | of ombre_site, and the geom_tests cases of an output that  |
+|                                          | is not a regular file                                      |
++------------------------------------------+------------------------------------------------------------+
+| keeper_rises, the keeper's tail window   | test_keeper_counts_every_rise_after_the_first,             |
+| and overlap_share were reached by no     | test_idd_hold_is_the_last_10_us and                        |
+| test.                                    | test_overlap_share_is_over_w                               |
++------------------------------------------+------------------------------------------------------------+
+| The delay guard of the budget measure    | tests/test_budget.py: test_delay_not_above_zero_fails      |
+| could go unnoticed.                      |                                                            |
++------------------------------------------+------------------------------------------------------------+
+| The fatal-line scan of the ngspice log,  | tests/test_bench_common.py: test_failed_run_fails,         |
+| and repeated time rows in a wave file.   | test_aborted_transient_fails and                           |
+|                                          | test_garbled_waveforms_fail[repeated_time]                 |
++------------------------------------------+------------------------------------------------------------+
+| check_ports refused a continued or       | test_legal_subcircuit_lines_pass,                          |
+| upper-case subcircuit line, and a folder | test_continued_ports_are_all_checked,                      |
+| that is a file gave a traceback.         | test_run_folder_that_is_a_file_fails and                   |
+|                                          | test_folder_that_is_a_file_is_refused                      |
++------------------------------------------+------------------------------------------------------------+
+| The budget measure and the benches took  | test_refused_corner_lists_the_corners and                  |
+| different corner names.                  | test_corners_are_the_liberty_names                         |
++------------------------------------------+------------------------------------------------------------+
+| The core count came from bare nproc      | tests/test_makefile.py:                                    |
+| under OMP_NUM_THREADS=1.                 | test_build_takes_every_core_with_one_ngspice_thread        |
++------------------------------------------+------------------------------------------------------------+
+| make -jN left the CMake build on every   | test_build_takes_the_jobs_of_make                          |
+| core.                                    |                                                            |
++------------------------------------------+------------------------------------------------------------+
+| Every view depended on all generators.   | test_new_program_remakes_its_own_views_alone and           |
+|                                          | test_new_site_program_remakes_the_site_alone               |
++------------------------------------------+------------------------------------------------------------+
+| An N+ clearance of 470 or 360 nm in the  | tests/test_views.py:                                       |
+| expected template passed.                | test_nplus_clearance_is_the_template_value                 |
++------------------------------------------+------------------------------------------------------------+
+| No target built the netlists that the    | test_extracted_builds_every_netlist_the_benches_read and   |
+| benches read.                            | test_pytest_extracts_first                                 |
++------------------------------------------+------------------------------------------------------------+
+| make pytest used a python3 without       | test_tests_run_in_the_virtual_environment_where_it_exists  |
+| pytest.                                  |                                                            |
++------------------------------------------+------------------------------------------------------------+
+| The second ways read the bench's GROWTH, | test_setup_fall_by_meas, test_setup_by_meas,               |
+| so GROWTH = 1.30 passed every test, and  | test_hold_by_meas,                                         |
+| a D-to-Q sweep cut short passed too.     | test_setup_lead_is_where_p_to_q_has_grown_10_percent,      |
+|                                          | test_d_to_q_is_the_least_over_the_whole_sweep and          |
+|                                          | test_dq_by_meas at 2%                                      |
++------------------------------------------+------------------------------------------------------------+
+| The rule that gives W from the write     | test_typical_pulse_width_follows_from_the_write_width      |
+| width was held by no test, and the file  |                                                            |
+| disagreed with it.                       |                                                            |
++------------------------------------------+------------------------------------------------------------+
+| Two runs tests each carried a reader of  | tests/test_project.py: the cases of project.measures, with |
+| the .meas log.                           | test_missing_or_garbled_log_fails                          |
++------------------------------------------+------------------------------------------------------------+
+| The pgen_1 fault figures could not be    | Dropped. The datasheet "ombre-pulse leaf cells", Section   |
+| reproduced.                              | 3.8, names the entry and the check that catches each       |
+|                                          | fault.                                                     |
++------------------------------------------+------------------------------------------------------------+

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# conftest.py     fixtures shared by the view and generator tests
+# conftest.py     fixtures shared by the test files
 # ----------------------------------------------------------------------------
 import json
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -71,3 +72,13 @@ def kit():
     if not folder.is_dir():
         pytest.fail(f"no kit folder {folder}")
     return folder
+
+
+# Kit with the model sections and .spiceinit of a bench, all empty
+@pytest.fixture
+def stub_kit(tmp_path):
+    folder = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (folder / "models").mkdir(parents=True)
+    shutil.copyfile(CASES / "spiceinit_stub", folder / ".spiceinit")
+    shutil.copyfile(CASES / "cornerMOSlv_stub.lib", folder / "models" / "cornerMOSlv.lib")
+    return tmp_path / "pdk"

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# project.py     folders, cell list and printed figures of ombre-pulse
+# project.py     folders, cell list and readers of run output
 # ----------------------------------------------------------------------------
+import math
+import re
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -18,7 +20,134 @@ def leaf_cells(root: Path = ROOT) -> tuple:
 CELLS = leaf_cells()
 
 
+# ============================================================================
+# Printed figures
+# ============================================================================
+
 # The "name = value" lines that a bench prints, as numbers by name
 def figures(lines) -> dict:
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
+
+# ============================================================================
+# Logs of ngspice's .meas
+# ============================================================================
+
+class MeasureError(Exception):
+    pass
+
+
+MEASURED = "Measurements for Transient Analysis"
+
+
+# Results of the .meas lines in an ngspice log, by name. ngspice prints no
+# value for a measure it could not take, so such a name is absent here.
+def measures(log) -> dict:
+    try:
+        lines = Path(log).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {log}: {error.strerror}") from None
+    heads = [number for number, line in enumerate(lines) if line.strip() == MEASURED]
+    if len(heads) != 1:
+        raise MeasureError(f"{log} holds {len(heads)} sections '{MEASURED}', not one")
+    found = {}
+    for number, line in enumerate(lines[heads[0] + 1:], heads[0] + 2):
+        match = re.match(r"(\w+)\s+=\s+(\S+)", line)
+        if not match:
+            continue
+        name = match[1].lower()
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{log}:{number}: {name} is '{match[2]}', not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{log}:{number}: {name} is not finite")
+        if name in found:
+            raise MeasureError(f"{log}:{number}: {name} is given twice")
+        found[name] = value
+    return found
+
+
+# ============================================================================
+# Sources of a plain deck
+# ============================================================================
+
+def pwl(points: list) -> str:
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+# Levels 0 or 1 that change at the 50% times given, each by a linear ramp of
+# `edge` from rail to rail
+def steps(initial: int, changes: list, vdd: float, edge: float) -> list:
+    points, level = [(0.0, initial * vdd)], initial
+    for time, new in sorted(changes):
+        if new != level:
+            points += [(time - edge / 2, level * vdd), (time + edge / 2, new * vdd)]
+            level = new
+    return points
+
+
+# ============================================================================
+# Stand-in runs of a bench's deck
+# ============================================================================
+
+# The sources, instances, stop time and probes of a bench's deck, read back
+# from its text, so that a test can give the cells' outputs itself
+class DeckText:
+    def __init__(self, text: str):
+        self.sources, self.instances, self.probes, self.stop = {}, {}, [], None
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) >= 4 and words[0].lower().startswith("v") and words[2] == "0":
+                self.sources[words[1]] = self.points(line.split(None, 3)[3])
+            elif words and words[0].lower().startswith("x"):
+                self.instances[words[0][1:]] = words[1:-1]
+            elif words[:1] == [".tran"]:
+                self.stop = float(words[2])
+            elif words[:1] == ["wrdata"]:
+                self.probes = words[2:]
+        if self.stop is None or not self.probes:
+            raise ValueError("the deck has no .tran or no wrdata line")
+
+    @staticmethod
+    def points(value: str) -> list:
+        if not value.startswith("pwl("):
+            return [(0.0, float(value))]
+        numbers = [float(word) for word in value[4:-1].split()]
+        return list(zip(numbers[::2], numbers[1::2]))
+
+    def level(self, node: str, time: float) -> float:
+        points = self.sources[node]
+        for (before, low), (after, high) in zip(points, points[1:]):
+            if before <= time <= after and after > before:
+                return low + (high - low) * (time - before) / (after - before)
+        return points[0][1] if time < points[0][0] else points[-1][1]
+
+    # First time after `after` at which a source passes `level`, either way
+    def crossing(self, node: str, level: float, after: float = 0.0):
+        points = self.sources[node]
+        for (before, low), (later, high) in zip(points, points[1:]):
+            if later > after and min(low, high) < level <= max(low, high) and later > before:
+                when = before + (level - low) / (high - low) * (later - before)
+                if when >= after:
+                    return when
+        return None
+
+    # Columns of the probes every `step`; `outputs` gives a wave, a function
+    # of time, for each probed node that no source drives
+    def columns(self, outputs: dict, step: float = 1e-12) -> tuple:
+        waves = []
+        for probe in self.probes:
+            node = probe[2:-1]
+            waves.append(outputs[node] if node in outputs else (lambda time, node=node: self.level(node, time)))
+        times = [index * step for index in range(int(round(self.stop / step)) + 1)]
+        return ["time"] + self.probes, [[time] + [wave(time) for wave in waves] for time in times]
+
+
+# A node that moves from `start` to `end`, crossing halfway at `middle`, by a
+# linear ramp of `span`
+def transition(start: float, end: float, middle: float, span: float = 20e-12):
+    def wave(time: float) -> float:
+        share = min(max((time - middle) / span + 0.5, 0.0), 1.0)
+        return start + (end - start) * share
+    return wave

@@ -85,6 +85,7 @@ def test_missing_column_is_named(ramp):
     ("no_time.txt",   "the first column is not time"),
     ("twice.txt",     "a column name appears twice"),
     ("one_row.txt",   "fewer than two time points"),
+    ("repeated_time.txt", "time does not rise"),
 ])
 def test_garbled_waveforms_fail(name, message):
     with pytest.raises(WaveError, match=message):
@@ -200,8 +201,42 @@ def test_own_corner_is_known(tmp_path):
     assert "mos_ff" in setting.header and ".temp -40" in setting.header and ".param vdd=1.32" in setting.header
     with pytest.raises(spice.BenchError, match="no corner nokit_corner"):
         spice.own("nokit_corner", netlist, tmp_path)
-    with pytest.raises(spice.BenchError, match="is missing; run make first"):
+    with pytest.raises(spice.BenchError, match="is missing; run make extracted"):
         spice.own("fast_1p32V_m40C", tmp_path / "absent.spice", tmp_path)
+
+
+# Short process names are refused, with the Liberty names in the message
+@pytest.mark.parametrize("name", ["tt", "ss", "ff", "typ_1p20V_25c"])
+def test_refused_corner_lists_the_corners(tmp_path, name):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    with pytest.raises(spice.BenchError) as refused:
+        spice.own(name, netlist, tmp_path)
+    assert str(refused.value) == (f"no corner {name}; the corners are "
+                                  "typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C")
+
+
+# ============================================================================
+# Run folders
+# ============================================================================
+
+def test_run_folder_that_is_a_file_fails(tmp_path):
+    netlist, taken = tmp_path / "cells.spice", tmp_path / "taken"
+    netlist.write_text("")
+    taken.write_text("")
+    with pytest.raises(spice.BenchError, match="the run folder .*taken is a file"):
+        spice.own("typ_1p20V_25C", netlist, taken)
+    with pytest.raises(spice.BenchError, match="the run folder .*taken is a file"):
+        spice.from_signoff(signoff_environment(tmp_path, SIGNOFF_DIR=str(taken)))
+
+
+def test_run_folder_under_a_file_fails(tmp_path, stub_kit, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(stub_kit))
+    taken = tmp_path / "taken"
+    taken.write_text("")
+    setting = spice.Setting(spice.OWN_CORNERS["typ_1p20V_25C"], "", tmp_path / "cells.spice", taken / "runs")
+    with pytest.raises(spice.BenchError, match="cannot make the run folder .*taken/runs/deck"):
+        spice.execute(setting, "deck", "* deck\n")
 
 
 def test_figure_refuses_nan():
@@ -226,13 +261,36 @@ def test_run_reads_the_waveforms(tmp_path, monkeypatch):
 @pytest.mark.parametrize("code, log, waves, message", [
     (1, "done",                     "ramp.txt", "ngspice exited with 1"),
     (0, "Error: no such vector q",  "ramp.txt", "ngspice reported 'Error: no such vector q'"),
+    (0, "run stopped: FATAL fault", "ramp.txt", "ngspice reported 'run stopped: FATAL fault'"),
     (0, "done",                     None,       "cannot read"),
     (0, "done",                     "word.txt", "a value is not a number"),
+    (0, "done",                     "repeated_time.txt", "time does not rise"),
 ])
 def test_failed_run_fails(tmp_path, monkeypatch, code, log, waves, message):
     setting = stand_in(tmp_path, monkeypatch, code, log, WAVES / waves if waves else None)
     with pytest.raises(spice.BenchError, match=message):
         spice.run_deck(setting, "bad", "* deck\n")
+
+
+# The log of a real ngspice run on this machine whose time step failed, which
+# exited 0. Good waves here leave the log as the only sign.
+def test_aborted_transient_fails(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, 0, "done", WAVES / "ramp.txt", CASES / "ngspice_timestep.out")
+    setting = spice.from_signoff(signoff_environment(tmp_path))
+    with pytest.raises(spice.BenchError, match="ngspice reported 'doAnalyses: TRAN:  Timestep too small"):
+        spice.run_deck(setting, "aborted", "* deck\n")
+
+
+@pytest.mark.parametrize("log, found", [
+    ("Note: Dynamic gmin stepping completed\nngspice-45 done\n", None),
+    ("  error: no such vector v(q)\n",                             "error: no such vector v(q)"),
+    ("Warning: a fatal model parameter\n",                         "Warning: a fatal model parameter"),
+    ("run simulation(s) aborted\n",                                "run simulation(s) aborted"),
+    ("Error: measure  q_late  : no crossing\n",                    None),
+    ("Error: measure  q_early  : no crossing\n",                   "Error: measure  q_early  : no crossing"),
+])
+def test_failure_lines_of_a_log(log, found):
+    assert spice.failure_line(log, ("q_late",)) == found
 
 
 # ============================================================================
@@ -256,6 +314,24 @@ def test_netlist_ports_in_order(tmp_path):
         spice.check_ports(other, "plsdff_1", BIT_PORTS)
     with pytest.raises(spice.BenchError, match="cannot read the netlist"):
         spice.check_ports(tmp_path / "absent.spice", "plsdff_1", BIT_PORTS)
+
+
+# SPICE names are case-insensitive, and a card goes on over lines that begin with +
+@pytest.mark.parametrize("name", ["plsdff_1_continued.spice", "plsdff_1_upper.spice", "plsdff_1_params.spice"])
+def test_legal_subcircuit_lines_pass(name):
+    spice.check_ports(CASES / name, "plsdff_1", BIT_PORTS)
+
+
+def test_continued_ports_are_all_checked():
+    with pytest.raises(spice.BenchError, match="has the ports D SI SE P Pb Q VDD, not"):
+        spice.check_ports(CASES / "plsdff_1_continued_short.spice", "plsdff_1", BIT_PORTS)
+
+
+def test_upper_case_ports_in_the_wrong_order_fail(tmp_path):
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(".SUBCKT PLSDFF_1 D SI SE PB P Q VDD VSS\n.ENDS\n")
+    with pytest.raises(spice.BenchError, match="has the ports D SI SE PB P"):
+        spice.check_ports(swapped, "plsdff_1", BIT_PORTS)
 
 
 @pytest.mark.parametrize("text, message", [

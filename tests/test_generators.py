@@ -93,7 +93,7 @@ def test_lef_onto_a_folder_leaves_no_new_gds(built, kit, tmp_path):
     folder.mkdir()
     result = run(built.program("plsdff_1"), "--kit", kit, "--gds", gds, "--lef", folder)
     assert result.returncode == 1
-    assert "Is a directory" in result.stderr
+    assert "is a directory, not a regular file, so nothing is written" in result.stderr
     assert sorted(path.name for path in tmp_path.iterdir()) == ["folder"]
     assert list(folder.iterdir()) == []
 
@@ -113,7 +113,7 @@ def test_site_onto_a_folder_writes_nothing(built, kit, tmp_path):
     folder.mkdir()
     result = run(built.program("ombre_site"), "--kit", kit, "--lef", folder)
     assert result.returncode == 1
-    assert "Is a directory" in result.stderr
+    assert "is a directory, not a regular file, so nothing is written" in result.stderr
     assert sorted(path.name for path in tmp_path.iterdir()) == ["folder"]
 
 

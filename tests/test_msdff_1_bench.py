@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from project import CASES, ROOT, figures
+from project import CASES, ROOT, DeckText, figures, transition
 from stand_in import stand_in_ngspice
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
@@ -21,8 +21,9 @@ bench = importlib.util.module_from_spec(specification)
 sys.modules[specification.name] = bench
 specification.loader.exec_module(bench)
 
-PS  = 1e-12
-VDD = 1.2
+PS     = 1e-12
+VDD    = 1.2
+WITHIN = 2 * PS     # every search stops this close to its edge
 
 
 def flat(points):
@@ -186,13 +187,13 @@ def test_bad_command_line_is_refused(argv, message, capsys):
 # Readings
 # ============================================================================
 
-# Q rises through mid-rail at 210 ps, 110 ps after a CK edge at 100 ps
+# Q rises through mid-rail at 210 ps, 110 ps after a CK edge at 100 ps, so
+# it is taken at a nominal CK to Q of 100 ps grown by 10%.
 def test_capture_just_inside_and_just_past_the_growth_limit():
     run = sampled({"v(q_a)": ramp(180 * PS, 60 * PS)})
-    nominal = 110 * PS / bench.GROWTH
-    assert run.takes("a", 1, 100 * PS, nominal * 1.005)
-    assert not run.takes("a", 1, 100 * PS, nominal * 0.995)
-    assert not run.takes("a", 0, 100 * PS, nominal)
+    assert run.takes("a", 1, 100 * PS, 100.5 * PS)
+    assert not run.takes("a", 1, 100 * PS, 99.5 * PS)
+    assert not run.takes("a", 0, 100 * PS, 100 * PS)
 
 
 def test_capture_must_end_near_its_rail():
@@ -269,3 +270,71 @@ def test_kit_figures_carry_their_prefix():
 
 def test_summary_prints_only_what_was_found():
     assert figures(bench.summary({"dq_rise": 301 * PS, "dq_fall": 300 * PS})) == {"dq": pytest.approx(300)}
+
+
+# ============================================================================
+# Searches and sweeps on stand-in runs
+# ============================================================================
+
+# A bench of msdff_1 whose runs come from `outputs` in place of ngspice: it
+# reads the deck back and gives the wave of each flop's Q from its D.
+def stand_in_bench(monkeypatch, tmp_path, outputs):
+    def run(self, kind, plan, stop):
+        text = DeckText(plan.text(stop))
+        waves = {next(node for node in nodes if node.startswith("q_")): outputs(text, nodes[0])
+                 for nodes in text.instances.values()}
+        return bench.Run(Waves(*text.columns(waves)), self.vdd)
+    monkeypatch.setattr(bench.Bench, "run", run)
+    setting = spice.Setting(spice.OWN_CORNERS["typ_1p20V_25C"], "* typ\n", tmp_path / "cells.spice", tmp_path)
+    return bench.Bench(setting, bench.FLOPS[0])
+
+
+def levels(plan: DeckText, data: str) -> tuple:
+    return int(plan.level(data, 0.0) > VDD / 2), int(plan.level(data, plan.stop) > VDD / 2)
+
+
+def clock_edge(plan: DeckText) -> float:
+    return plan.crossing("ck", VDD / 2, bench.TEST - bench.EDGE)
+
+
+# CK to Q is 100 ps for D that leads the edge by 250 ps or more, and grows by
+# half of every picosecond less, so it reaches 110 ps at a lead of 230 ps.
+@pytest.mark.parametrize("new", [1, 0])
+def test_setup_is_where_ck_to_q_has_grown_10_percent(monkeypatch, tmp_path, kit, new):
+    def outputs(plan, data):
+        old, taken = levels(plan, data)
+        rise = clock_edge(plan)
+        lead = rise - plan.crossing(data, VDD / 2)
+        return transition(old * VDD, taken * VDD, rise + 100 * PS + max(0.0, 250 * PS - lead) / 2)
+    flop = stand_in_bench(monkeypatch, tmp_path, outputs)
+    assert flop.setup_trial(new, 100 * PS)([229 * PS, 231 * PS]) == [False, True]
+    assert 230 * PS - 0.01 * PS <= flop.setup(new, 100 * PS) <= 230 * PS + WITHIN
+
+
+# D that leaves its value `lag` after the edge slows Q by half of every
+# picosecond before -50 ps, so CK to Q reaches 110 ps at a lag of -70 ps.
+@pytest.mark.parametrize("leaving", [1, 0])
+def test_hold_is_where_ck_to_q_has_grown_10_percent(monkeypatch, tmp_path, kit, leaving):
+    def outputs(plan, data):
+        rise = clock_edge(plan)
+        lag = plan.crossing(data, VDD / 2, bench.DATA_TIME + bench.EDGE) - rise
+        held = 1 - leaving
+        return transition(leaving * VDD, held * VDD, rise + 100 * PS + max(0.0, -50 * PS - lag) / 2)
+    flop = stand_in_bench(monkeypatch, tmp_path, outputs)
+    assert flop.hold_trial(1 - leaving, 100 * PS)([-71 * PS, -69 * PS]) == [False, True]
+    assert -70 * PS - 0.01 * PS <= flop.hold(leaving, 100 * PS) <= -70 * PS + WITHIN
+
+
+# D-to-Q is least, `least` ps, for D that leads the edge by 50 ps less than
+# the setup lead, and grows by half of every picosecond away from it.
+@pytest.mark.parametrize("new, least", [(1, 300), (0, 310)])
+def test_d_to_q_is_the_least_about_the_setup_lead(monkeypatch, tmp_path, kit, new, least):
+    setup = 200 * PS
+
+    def outputs(plan, data):
+        old, taken = levels(plan, data)
+        arrival = plan.crossing(data, VDD / 2)
+        lead = clock_edge(plan) - arrival
+        return transition(old * VDD, taken * VDD, arrival + least * PS + abs(lead - (setup - 50 * PS)) / 2)
+    flop = stand_in_bench(monkeypatch, tmp_path, outputs)
+    assert flop.least_dq(new, setup) == pytest.approx(least * PS, abs=0.01 * PS)

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from project import BUILD, ROOT, figures
+from project import BUILD, ROOT, figures, measures, pwl, steps
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -24,6 +24,24 @@ FOLDER  = BUILD / "benches" / "msdff_1"
 LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PS      = 1e-12
 EDGES   = {1: "RISE", 0: "FALL"}
+
+# The second ways and the Liberty check state their own stimulus and limits,
+# so that a changed bench constant fails the comparison.
+EDGE    = 30 * PS      # rail to rail, every source
+LOAD    = 5e-15        # every Q
+LAUNCH  = 200 * PS     # 50% rise, old value
+HIGH    = 500 * PS
+DATA_AT = 800 * PS     # early D, after CK has fallen
+TEST_AT = 1600 * PS    # 50% rise under test
+SETTLE  = 600 * PS
+GROWTH  = 1.10         # setup and hold, CK-to-Q growth
+BEYOND  = 6 * PS       # past an edge, three 2 ps steps
+DQ_SPAN = 50 * PS      # D-to-Q leads about the setup lead
+DQ_STEP = 5 * PS
+PERIOD  = 2000 * PS    # energy, CK high half of it
+WARMUP  = 2            # cycles before the window
+CYCLES  = 4
+QUIET   = 200 * PS     # window start before a CK rise
 
 
 # signoff runs the whole bench at tt and ss. Here msdff_1 runs every row and
@@ -83,7 +101,7 @@ def test_dfrbp_ck_to_q_beside_the_kit_liberty(typical, kit):
                   "input_threshold_pct_rise": 50, "output_threshold_pct_rise": 50}
     for name, value in thresholds.items():
         assert float(re.search(rf"\b{name}\s*:\s*([0-9.]+)", text)[1]) == value
-    transition, load = 0.6 * bench.EDGE * 1e9, bench.LOAD * 1e12
+    transition, load = 0.6 * EDGE * 1e9, LOAD * 1e12
     tables = clock_to_q(text, "sg13g2_dfrbp_1")
     for kind, edge_name in (("cell_rise", "rise"), ("cell_fall", "fall")):
         transitions, loads, values = tables[kind]
@@ -103,37 +121,39 @@ def test_ck_to_q_under_dfrbp(typical):
 # Second ways at tt
 # ============================================================================
 
+# CK pulses given by their 50% rise and their high time
+def clock_pulses(rises: list, high: float, vdd: float) -> list:
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (rise + high - EDGE / 2, vdd),
+                   (rise + high + EDGE / 2, 0.0)]
+    return points
+
+
 # One plain deck of msdff_1 with its own sources and ngspice's .meas, apart
 # from the bench's decks and crossings. Each flop i takes D from its list
 # of steps, SI the complement, and SE low.
-def plain(setting, name: str, steps: list, stop: float, measures: str, clock=None) -> dict:
+def plain(setting, name: str, changes: list, stop: float, probes: str, clock=None) -> dict:
     vdd = setting.corner.vdd
-    clock = clock or bench.clock_points([bench.LAUNCH, bench.TEST], bench.HIGH_TIME, vdd)
-    lines = [f"vss vss 0 0\nvlow low 0 0\nvck ck 0 {bench.pwl(clock)}"]
-    for index, (initial, changes) in enumerate(steps):
-        data = bench.step_points(initial, changes, vdd)
+    clock = clock or clock_pulses([LAUNCH, TEST_AT], HIGH, vdd)
+    lines = [f"vss vss 0 0\nvlow low 0 0\nvck ck 0 {pwl(clock)}"]
+    for index, (initial, times) in enumerate(changes):
+        data = steps(initial, times, vdd, EDGE)
         data.append((max(stop, data[-1][0]) + 1e-9, data[-1][1]))
-        lines += [f"vd{index} d{index} 0 {bench.pwl(data)}",
-                  f"vdb{index} db{index} 0 {bench.pwl([(time, vdd - value) for time, value in data])}",
+        lines += [f"vd{index} d{index} 0 {pwl(data)}",
+                  f"vdb{index} db{index} 0 {pwl([(time, vdd - value) for time, value in data])}",
                   f"vdd{index} vdd{index} 0 {vdd:g}",
                   f"x{index} d{index} db{index} low ck q{index} vdd{index} vss msdff_1",
-                  f"cq{index} q{index} 0 5f"]
-    body = "\n".join(lines) + f"\n.tran 1p {stop:g} 0 5p\n{measures}\n.control\nset num_threads=1\nrun\nquit\n.endc\n"
+                  f"cq{index} q{index} 0 {LOAD:g}"]
+    body = "\n".join(lines) + f"\n.tran 1p {stop:g} 0 5p\n{probes}\n.control\nset num_threads=1\nrun\nquit\n.endc\n"
     text = spice.deck(setting, f"msdff_1 second way {name}", body)
-    may_fail = tuple(f"{kind}{index}" for kind in ("m", "low", "high") for index in range(len(steps)))
-    log = (spice.execute(setting, f"second_{name}", text, may_fail) / "ngspice.log").read_text()
-    found = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*(\S+)", log, re.M):
-        try:
-            found[match[1]] = float(match[2])
-        except ValueError:
-            pass
-    return found
+    may_fail = tuple(f"{kind}{index}" for kind in ("m", "low", "high") for index in range(len(changes)))
+    return measures(spice.execute(setting, f"second_{name}", text, may_fail) / "ngspice.log")
 
 
 def delay_measures(index: int, new: int) -> str:
-    edge_name, after = EDGES[new], bench.TEST - bench.EDGE
-    stop = bench.TEST + bench.SETTLE
+    edge_name, after = EDGES[new], TEST_AT - EDGE
+    stop = TEST_AT + SETTLE
     return (f".meas tran m{index} TRIG v(ck) VAL='vdd/2' RISE=2 TARG v(q{index}) VAL='vdd/2' {edge_name}=1 TD={after:g}\n"
             f".meas tran low{index} WHEN v(q{index})='0.2*vdd' {edge_name}=1 TD={after:g}\n"
             f".meas tran high{index} WHEN v(q{index})='0.8*vdd' {edge_name}=1 TD={after:g}\n"
@@ -150,55 +170,55 @@ def captured(run: dict, index: int, new: int, limit: float, vdd: float) -> bool:
 def test_ck_to_q_and_slew_by_meas(typical, new):
     setting, found = typical
     name = "rise" if new else "fall"
-    run = plain(setting, f"delay_{name}", [(1 - new, [(bench.DATA_TIME, new)])], bench.TEST + bench.SETTLE,
-                delay_measures(0, new))
+    run = plain(setting, f"delay_{name}", [(1 - new, [(DATA_AT, new)])], TEST_AT + SETTLE, delay_measures(0, new))
     assert run["m0"] == pytest.approx(found[f"ck_to_q_{name}"] * PS, rel=0.03)
     assert abs(run["high0"] - run["low0"]) == pytest.approx(found[f"q_slew_{name}"] * PS, rel=0.05)
 
 
-# D at the setup lead keeps CK to Q within 10% growth; 6 ps later it does not.
+# D at the setup lead keeps CK to Q within GROWTH, and BEYOND later it does not.
 @pytest.mark.parametrize("new", [1, 0])
 def test_setup_by_meas(typical, new):
     setting, found = typical
     name, vdd = ("rise" if new else "fall"), setting.corner.vdd
     lead = found[f"setup_{name}"] * PS
-    steps = [(1 - new, [(bench.TEST - lead, new)]), (1 - new, [(bench.TEST - lead + 6 * PS, new)])]
-    measures = delay_measures(0, new) + "\n" + delay_measures(1, new)
-    run = plain(setting, f"setup_{name}", steps, bench.TEST + bench.SETTLE, measures)
-    limit = bench.GROWTH * found[f"ck_to_q_{name}"] * PS
+    changes = [(1 - new, [(TEST_AT - lead, new)]), (1 - new, [(TEST_AT - lead + BEYOND, new)])]
+    probes = delay_measures(0, new) + "\n" + delay_measures(1, new)
+    run = plain(setting, f"setup_{name}", changes, TEST_AT + SETTLE, probes)
+    limit = GROWTH * found[f"ck_to_q_{name}"] * PS
     assert captured(run, 0, new, limit * 1.01, vdd)
     assert not captured(run, 1, new, limit, vdd)
 
 
-# D leaving at the hold lag is ignored; leaving 6 ps sooner it is not.
+# D leaving at the hold lag is ignored, and leaving BEYOND sooner it is not.
 @pytest.mark.parametrize("leaving", [1, 0])
 def test_hold_by_meas(typical, leaving):
     setting, found = typical
     held, vdd = 1 - leaving, setting.corner.vdd
     lag = found[f"hold_{'rise' if leaving else 'fall'}"] * PS
-    steps = [(leaving, [(bench.DATA_TIME, held), (bench.TEST + lag, leaving)]),
-             (leaving, [(bench.DATA_TIME, held), (bench.TEST + lag - 6 * PS, leaving)])]
-    run = plain(setting, f"hold_{leaving}", steps, bench.TEST + bench.SETTLE,
-                delay_measures(0, held) + "\n" + delay_measures(1, held))
-    limit = bench.GROWTH * found[f"ck_to_q_{'rise' if held else 'fall'}"] * PS
+    changes = [(leaving, [(DATA_AT, held), (TEST_AT + lag, leaving)]),
+               (leaving, [(DATA_AT, held), (TEST_AT + lag - BEYOND, leaving)])]
+    probes = delay_measures(0, held) + "\n" + delay_measures(1, held)
+    run = plain(setting, f"hold_{leaving}", changes, TEST_AT + SETTLE, probes)
+    limit = GROWTH * found[f"ck_to_q_{'rise' if held else 'fall'}"] * PS
     assert captured(run, 0, held, limit * 1.01, vdd)
     assert not captured(run, 1, held, limit, vdd)
 
 
-# The least D to Q from TRIG and TARG over arrivals 5 ps apart about each
-# setup lead, both edges, the two decks side by side
+# The least D to Q from TRIG and TARG over leads DQ_STEP apart within
+# DQ_SPAN of each setup lead, both edges, the two decks side by side
 def test_dq_by_meas(typical):
     setting, found = typical
-    vdd, stop = setting.corner.vdd, bench.TEST + bench.SETTLE
+    vdd, stop = setting.corner.vdd, TEST_AT + SETTLE
 
     def sweep(new: int) -> list:
         name = "rise" if new else "fall"
-        leads = bench.frange(found[f"setup_{name}"] * PS - 50 * PS, found[f"setup_{name}"] * PS + 50 * PS, 5 * PS)
-        steps = [(1 - new, [(bench.TEST - lead, new)]) for lead in leads]
-        measures = "\n".join(f".meas tran m{index} TRIG v(d{index}) VAL='vdd/2' {EDGES[new]}=1 "
-                             f"TARG v(q{index}) VAL='vdd/2' {EDGES[new]}=1 TD={bench.LAUNCH + bench.HIGH_TIME:g}\n"
-                             f".meas tran end{index} FIND v(q{index}) AT={stop:g}" for index in range(len(leads)))
-        run = plain(setting, f"dq_{name}", steps, stop, measures)
+        count = int(round(2 * DQ_SPAN / DQ_STEP))
+        leads = [found[f"setup_{name}"] * PS - DQ_SPAN + index * DQ_STEP for index in range(count + 1)]
+        changes = [(1 - new, [(TEST_AT - lead, new)]) for lead in leads]
+        probes = "\n".join(f".meas tran m{index} TRIG v(d{index}) VAL='vdd/2' {EDGES[new]}=1 "
+                           f"TARG v(q{index}) VAL='vdd/2' {EDGES[new]}=1 TD={LAUNCH + HIGH:g}\n"
+                           f".meas tran end{index} FIND v(q{index}) AT={stop:g}" for index in range(len(leads)))
+        run = plain(setting, f"dq_{name}", changes, stop, probes)
         return [run[f"m{index}"] for index in range(len(leads)) if captured(run, index, new, 1.0, vdd)]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -212,16 +232,15 @@ def test_dq_by_meas(typical):
 def test_energy_by_meas(typical):
     setting, found = typical
     vdd = setting.corner.vdd
-    rises = [bench.LAUNCH + index * bench.PERIOD for index in range(bench.WARMUP + bench.CYCLES + 1)]
-    start = rises[bench.WARMUP] - bench.QUIET
-    stop = start + bench.CYCLES * bench.PERIOD
-    toggles = [(rise + 0.75 * bench.PERIOD, (index + 1) % 2) for index, rise in enumerate(rises)]
-    steps = [(0, toggles), (0, []), (1, [])]
-    measures = "\n".join(f".meas tran charge{index} INTEG i(vdd{index}) FROM={start:g} TO={stop:g}" for index in range(3))
-    clock = bench.clock_points(rises, bench.PERIOD / 2, vdd)
-    run = plain(setting, "energy", steps, stop + bench.QUIET, measures, clock=clock)
+    rises = [LAUNCH + index * PERIOD for index in range(WARMUP + CYCLES + 1)]
+    start = rises[WARMUP] - QUIET
+    stop = start + CYCLES * PERIOD
+    toggles = [(rise + 0.75 * PERIOD, (index + 1) % 2) for index, rise in enumerate(rises)]
+    changes = [(0, toggles), (0, []), (1, [])]
+    probes = "\n".join(f".meas tran charge{index} INTEG i(vdd{index}) FROM={start:g} TO={stop:g}" for index in range(3))
+    run = plain(setting, "energy", changes, stop + QUIET, probes, clock=clock_pulses(rises, PERIOD / 2, vdd))
     energy = [-run[f"charge{index}"] * vdd for index in range(3)]
-    toggle = (energy[0] - bench.CYCLES / 2 * bench.LOAD * vdd ** 2) / bench.CYCLES
-    constant = (energy[1] + energy[2]) / 2 / bench.CYCLES
+    toggle = (energy[0] - CYCLES / 2 * LOAD * vdd ** 2) / CYCLES
+    constant = (energy[1] + energy[2]) / 2 / CYCLES
     assert toggle == pytest.approx(found["energy_toggle"] * 1e-15, rel=0.02)
     assert constant == pytest.approx(found["energy_constant"] * 1e-15, rel=0.02)

@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_project.py     the one list of cells and its readers
+# test_project.py     cell list and run-output readers
 # ----------------------------------------------------------------------------
 import tomllib
 
-from project import CELLS, ROOT, leaf_cells
+import pytest
+
+from project import CASES, CELLS, ROOT, MeasureError, leaf_cells, measures, steps
 
 
 def signoff_cells():
@@ -22,3 +24,34 @@ def test_leaf_cells_are_folders_with_their_generator(tmp_path):
     (tmp_path / "cells" / "nand2_1" / "nand2_1.cpp").write_text("")
     (tmp_path / "cells" / "notes" / "inv_1.cpp").write_text("")
     assert leaf_cells(tmp_path) == ("inv_1", "nand2_1")
+
+
+# ============================================================================
+# .meas logs
+# ============================================================================
+
+# Lines above the section, such as "TEMP = 25", are not measures, and a
+# measure that failed has no value line.
+def test_measures_are_read_from_their_section_alone():
+    assert measures(CASES / "meas" / "taken.out") == {"delay": pytest.approx(8.094238e-11),
+                                                      "low": pytest.approx(7.62193e-10),
+                                                      "qmin": pytest.approx(-4.327679e-02)}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("garbled.out",    "garbled.out:23: low is '7.62.193e-10', not a number"),
+    ("not_finite.out", "not_finite.out:23: low is not finite"),
+    ("twice.out",      "twice.out:24: delay is given twice"),
+    ("no_section.out", "holds 0 sections"),
+    ("missing.out",    "cannot read .*missing.out"),
+])
+def test_missing_or_garbled_log_fails(log, message):
+    with pytest.raises(MeasureError, match=message):
+        measures(CASES / "meas" / log)
+
+
+def test_steps_ramp_about_their_50_percent_times():
+    points = steps(0, [(500e-12, 1), (900e-12, 0), (950e-12, 0)], 1.2, 30e-12)
+    assert [time * 1e12 for time, _ in points] == pytest.approx([0, 485, 515, 885, 915])
+    assert [value for _, value in points] == [0.0, 0.0, 1.2, 1.2, 0.0]
+    assert steps(1, [(500e-12, 1)], 1.2, 30e-12) == [(0.0, 1.2)]

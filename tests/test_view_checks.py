@@ -9,8 +9,8 @@ from layout_reader import View, histogram, label_histogram, outline, read_gds, r
 from lef_reader import LefError, read_lef
 from project import CASES, CELLS, ROOT, leaf_cells
 from shapes import LAYERS, Box, ViewError, bounding_box, to_nm
-from view_checks import (metal_problems, nplus_clearance, nplus_problems, pin_access_problems, pin_shape_problems,
-                         spine_keepout_problems, uncovered)
+from view_checks import (least_nplus_clearance, metal_problems, nplus_clearance, nplus_problems, pin_access_problems,
+                         pin_shape_problems, spine_keepout_problems, uncovered)
 
 LEF = CASES / "lef"
 VIEWS = CASES / "views"
@@ -195,6 +195,31 @@ def test_nplus_below_the_template_least_fails(cell, problems):
 def test_nplus_clearance_wants_an_outline():
     with pytest.raises(ViewError, match="no_outline has 0 prBoundary shapes"):
         nplus_clearance(NPLUS["no_outline"])
+
+
+@pytest.mark.parametrize("cells", [
+    ("template_limit", "inside_the_limit", "fill_only"),
+    ("fill_only", "inside_the_limit", "template_limit"),
+])
+def test_least_nplus_clearance_in_either_order(cells):
+    assert least_nplus_clearance(NPLUS[cell] for cell in cells) == 475
+
+
+@pytest.mark.parametrize("cells", [("template_limit", "clear_at_limit"), ("clear_at_limit", "template_limit")])
+def test_least_nplus_clearance_takes_the_lower_cell(cells):
+    assert least_nplus_clearance(NPLUS[cell] for cell in cells) == 360
+
+
+def test_least_nplus_clearance_wants_some_nplus():
+    with pytest.raises(ViewError, match=r"no view holds N\+ Activ"):
+        least_nplus_clearance([NPLUS["fill_only"], NPLUS["implant_in_two"]])
+    with pytest.raises(ViewError, match=r"no view holds N\+ Activ"):
+        least_nplus_clearance([])
+
+
+def test_least_nplus_clearance_wants_every_outline():
+    with pytest.raises(ViewError, match="no_outline has 0 prBoundary shapes"):
+        least_nplus_clearance([NPLUS["template_limit"], NPLUS["no_outline"]])
 
 
 # ============================================================================

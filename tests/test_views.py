@@ -9,7 +9,8 @@ from layout_reader import label_histogram, outline
 from lef_reader import read_lef
 from project import BUILD, CELLS, ROOT
 from shapes import LAYERS, Box, bounding_box
-from view_checks import metal_problems, nplus_problems, pin_access_problems, pin_shape_problems, spine_keepout_problems
+from view_checks import (least_nplus_clearance, metal_problems, nplus_problems, pin_access_problems, pin_shape_problems,
+                         spine_keepout_problems)
 
 each_cell = pytest.mark.parametrize("cell", CELLS)
 
@@ -64,6 +65,10 @@ def test_rails_and_nwell(cell, built, expected):
 @each_cell
 def test_nplus_clear_of_the_vss_edge(cell, built, expected):
     assert nplus_problems(built.gds(cell), expected["slice"]["nplus_clearance"]) == []
+
+
+def test_nplus_clearance_is_the_template_value(built, expected):
+    assert least_nplus_clearance(built.gds(cell) for cell in CELLS) == expected["slice"]["nplus_clearance"]
 
 
 # ============================================================================

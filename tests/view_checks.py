@@ -5,7 +5,7 @@ from __future__ import annotations
 
 from layout_reader import View, outline
 from lef_reader import Macro
-from shapes import LAYERS, ROUTING, Box
+from shapes import LAYERS, ROUTING, Box, ViewError
 
 # ============================================================================
 # Pins and metal
@@ -98,6 +98,15 @@ def nplus_clearance(view: View, area: Box | None = None) -> int | None:
         if uncovered_length(across, covered) > 0:
             return low - area.y0
     return None
+
+
+# The least clearance over the views that hold N+ at all. The slice template
+# fixes it, so it is compared exactly; a bound alone passes any lower value.
+def least_nplus_clearance(views) -> int:
+    found = [clearance for view in views if (clearance := nplus_clearance(view)) is not None]
+    if not found:
+        raise ViewError("no view holds N+ Activ")
+    return min(found)
 
 
 def nplus_problems(view: View, least: int) -> list:

@@ -18,13 +18,18 @@ CELL     = "plsdff_1"
 PORTS    = ["D", "SI", "SE", "P", "Pb", "Q", "VDD", "VSS"]
 KIT_NAME = "ihp-sg13g2"
 
+sys.path.insert(0, str(ROOT / "benches" / "common"))
+
+from spice import OWN_CORNERS, BenchError, check_ports   # noqa: E402
+
 # ============================================================================
 # Corners
 # ============================================================================
 CORNERS = {
-    "tt": {"section": "mos_tt", "vdd": 1.20, "temperature": 25.0},
-    "ss": {"section": "mos_ss", "vdd": 1.08, "temperature": 125.0},
+    name: {"section": f"mos_{corner.process}", "vdd": corner.vdd, "temperature": corner.temp}
+    for name, corner in OWN_CORNERS.items()
 }
+SIGNOFF_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
 # ============================================================================
 # Log contents
@@ -41,14 +46,10 @@ SIMULATOR_TIMES = {
 }
 TEMPERATURE = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
-# Agreement of the two Q delays; a doubled delay or a wrong edge is far outside.
+# A doubled delay or a delay to the wrong edge lies far outside this agreement.
 DELAY_AGREEMENT       = 0.15
 Q_FINAL_HIGH          = 0.9
 TEMPERATURE_TOLERANCE = 0.01
-
-
-class BenchError(Exception):
-    pass
 
 
 # ============================================================================
@@ -74,14 +75,8 @@ def library_sections(library):
 def check_netlist(netlist):
     path = Path(netlist)
     if not path.is_file():
-        raise BenchError(f"netlist missing: {netlist}; run `signoff extract signoff/ombre.toml {CELL}` first")
-
-    header = re.search(rf"^\s*\.subckt\s+{CELL}\s+(.*)$", path.read_text(errors="replace"), re.M | re.I)
-    if header is None:
-        raise BenchError(f"netlist {netlist} holds no .subckt {CELL}")
-    ports = header.group(1).split()
-    if [port.upper() for port in ports] != [port.upper() for port in PORTS]:
-        raise BenchError(f"netlist {netlist}: ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+        raise BenchError(f"netlist missing: {netlist}; run make extracted")
+    check_ports(path, CELL, PORTS)
     return path.resolve()
 
 
@@ -190,18 +185,22 @@ def ngspice_version(ngspice):
 
 
 def prepare_folder(folder, corner, netlist, kit, template):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit["spiceinit"], folder / ".spiceinit")
-
     settings = CORNERS[corner]
-    deck = folder / DECK.name
-    deck.write_text(fill_deck(template, {
+    text = fill_deck(template, {
+        "CORNER":      corner,
         "LIBRARY":     kit["library"],
         "SECTION":     settings["section"],
         "NETLIST":     netlist,
         "VDD":         f"{settings['vdd']:.2f}",
         "TEMPERATURE": f"{settings['temperature']:g}",
-    }))
+    })
+    deck = folder / DECK.name
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(kit["spiceinit"], folder / ".spiceinit")
+        deck.write_text(text)
+    except OSError as error:
+        raise BenchError(f"cannot make the run folder {folder}: {error.strerror}") from None
     return deck
 
 
@@ -248,12 +247,12 @@ def core_count():
 def format_report(header, rows):
     lines = [f"{key:<9} {value}" for key, value in header]
     lines.append("")
-    lines.append(f"{'corner':<7} {'run':>3} {'wall_s':>8} {'cpu_s':>8} {'tran_s':>8} {'analysis_s':>10} "
+    lines.append(f"{'corner':<15} {'run':>3} {'wall_s':>8} {'cpu_s':>8} {'tran_s':>8} {'analysis_s':>10} "
                  f"{'q_rise_ps':>9} {'q_fall_ps':>9} {'rise_20_80_ps':>13} {'fall_20_80_ps':>13} "
                  f"{'q_final_v':>9}")
     for row in rows:
         measures = row["measures"]
-        lines.append(f"{row['corner']:<7} {row['run']:>3} {row['wall']:>8.3f} {row['cpu']:>8.3f} "
+        lines.append(f"{row['corner']:<15} {row['run']:>3} {row['wall']:>8.3f} {row['cpu']:>8.3f} "
                      f"{row['times']['transient']:>8.3f} {row['times']['analysis']:>10.3f} "
                      f"{measures['q_rise_delay'] * 1e12:>9.1f} {measures['q_fall_delay'] * 1e12:>9.1f} "
                      f"{crossing_delay(measures, 'rise') * 1e12:>13.1f} "
@@ -261,10 +260,10 @@ def format_report(header, rows):
                      f"{measures['q_final']:>9.3f}")
 
     lines.append("")
-    lines.append(f"{'corner':<7} {'runs':>4} {'median_wall_s':>13} {'median_tran_s':>13}")
+    lines.append(f"{'corner':<15} {'runs':>4} {'median_wall_s':>13} {'median_tran_s':>13}")
     for corner in dict.fromkeys(row["corner"] for row in rows):
         mine = [row for row in rows if row["corner"] == corner]
-        lines.append(f"{corner:<7} {len(mine):>4} "
+        lines.append(f"{corner:<15} {len(mine):>4} "
                      f"{statistics.median(row['wall'] for row in mine):>13.3f} "
                      f"{statistics.median(row['times']['transient'] for row in mine):>13.3f}")
     return "\n".join(lines) + "\n"
@@ -276,7 +275,8 @@ def format_report(header, rows):
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Seconds of one ngspice transient on the extracted plsdff_1.")
     parser.add_argument("--netlist", required=True, help="extracted netlist, flat .subckt plsdff_1")
-    parser.add_argument("--corner",  choices=["tt", "ss", "both"], default="both")
+    parser.add_argument("--corner",  default=",".join(SIGNOFF_CORNERS),
+                        help=f"some of {','.join(CORNERS)}, by default {','.join(SIGNOFF_CORNERS)}")
     parser.add_argument("--runs",    type=int, default=1, help="transients per corner")
     parser.add_argument("--out",     help="file for the text report")
     parser.add_argument("--folder",  default=str(ROOT / "build" / "budget"), help="run folder")
@@ -284,12 +284,18 @@ def arguments(argv):
     options = parser.parse_args(argv)
     if options.runs < 1:
         parser.error("--runs must be at least 1")
+    options.corners = options.corner.split(",")
+    unknown = [name for name in options.corners if name not in CORNERS]
+    if unknown:
+        parser.error(f"no corner {' '.join(unknown)}; the corners are {', '.join(CORNERS)}")
+    if len(set(options.corners)) != len(options.corners):
+        parser.error(f"a corner is named twice in {options.corner}")
     return options
 
 
 def measure(options, command):
     pdk_root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    corners  = ["tt", "ss"] if options.corner == "both" else [options.corner]
+    corners  = options.corners
 
     netlist = check_netlist(options.netlist)
     kit     = kit_files(pdk_root)

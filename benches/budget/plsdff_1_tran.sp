@@ -1,3 +1,4 @@
+plsdff_1 budget transient at @CORNER@
 * ----------------------------------------------------------------------------
 * plsdff_1_tran.sp     one extracted plsdff_1 transient at a corner
 * ----------------------------------------------------------------------------

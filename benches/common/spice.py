@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import itertools
 import os
 import re
 import shutil
@@ -65,7 +66,7 @@ def own_header(corner: Corner) -> str:
 # Cell inputs
 # ============================================================================
 
-# The pulse width W of a corner, which the bit's rows assume and pgen_1 must give
+# Pulse width W of a corner
 def pulse_width(corner: str, table_path: Path = WIDTHS) -> float:
     try:
         with open(table_path, "rb") as file:
@@ -80,16 +81,32 @@ def pulse_width(corner: str, table_path: Path = WIDTHS) -> float:
     return value * 1e-12
 
 
+# Cards of a netlist, continuation lines joined and comment lines dropped
+def cards(text: str) -> list:
+    found = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and found:
+            found[-1] += " " + stripped[1:]
+        else:
+            found.append(stripped)
+    return found
+
+
+# SPICE names are case-insensitive, and a subcircuit's parameters follow its ports.
 def check_ports(netlist: Path, cell: str, ports: list):
     try:
         text = Path(netlist).read_text(errors="replace")
     except OSError as error:
         raise BenchError(f"cannot read the netlist {netlist}: {error.strerror}") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            if [word.upper() for word in words[2:]] != [port.upper() for port in ports]:
-                raise BenchError(f"{netlist}: {cell} has the ports {' '.join(words[2:])}, not {' '.join(ports)}")
+    for card in cards(text):
+        words = card.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            found = list(itertools.takewhile(lambda word: "=" not in word and word.lower() != "params:", words[2:]))
+            if [word.upper() for word in found] != [port.upper() for port in ports]:
+                raise BenchError(f"{netlist}: {cell} has the ports {' '.join(found)}, not {' '.join(ports)}")
             return
     raise BenchError(f"{netlist} holds no .subckt {cell}")
 
@@ -126,17 +143,28 @@ def from_signoff(environment=None, workers: int = 1) -> Setting:
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"signoff's file {path} is missing")
-    return Setting(corner, header.read_text(), netlist, Path(environment["SIGNOFF_DIR"]), workers)
+    return Setting(corner, header.read_text(), netlist, run_folder(environment["SIGNOFF_DIR"]), workers)
+
+
+def own_corner(corner_name: str) -> Corner:
+    if corner_name not in OWN_CORNERS:
+        raise BenchError(f"no corner {corner_name}; the corners are {', '.join(OWN_CORNERS)}")
+    return OWN_CORNERS[corner_name]
 
 
 def own(corner_name: str, netlist, folder, workers: int = 1) -> Setting:
-    if corner_name not in OWN_CORNERS:
-        raise BenchError(f"no corner {corner_name}; the corners are {', '.join(OWN_CORNERS)}")
+    corner = own_corner(corner_name)
     netlist = Path(netlist)
     if not netlist.is_file():
-        raise BenchError(f"the netlist {netlist} is missing; run make first")
-    corner = OWN_CORNERS[corner_name]
-    return Setting(corner, own_header(corner), netlist, Path(folder), workers)
+        raise BenchError(f"the netlist {netlist} is missing; run make extracted")
+    return Setting(corner, own_header(corner), netlist, run_folder(folder), workers)
+
+
+def run_folder(folder) -> Path:
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise BenchError(f"the run folder {folder} is a file")
+    return folder
 
 
 # ============================================================================
@@ -147,8 +175,7 @@ def pwl(points: list) -> str:
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-# Steps given by their 50% crossing and the new level, 0 or 1, each a linear
-# ramp of `edge` from rail to rail
+# Steps by 50% crossing and new level, ramps of `edge` rail to rail
 def step_points(initial: int, steps: list, vdd: float, edge: float) -> list:
     points = [(0.0, initial * vdd)]
     level = initial
@@ -192,7 +219,7 @@ def bench_setting(options) -> Setting:
     return from_signoff(workers=options.workers)
 
 
-# Prints a bench's figures, or its error and exit status 1
+# Figures, or the error and status 1
 def bench_main(work, errors: tuple = (BenchError,)) -> int:
     try:
         lines = work()
@@ -207,9 +234,15 @@ def bench_main(work, errors: tuple = (BenchError,)) -> int:
 # Decks and runs
 # ============================================================================
 
-def transient(stop: float, step: float, probes: list, largest_step: float = 2e-12) -> str:
+# Stop time as the .tran card gives it, to six digits
+def written_stop(stop: float) -> float:
+    return float(f"{stop:g}")
+
+
+def transient(stop: float, step: float, probes: list, largest_step: float = 2e-12, options: tuple = ()) -> str:
     names = " ".join(probes)
-    return (f".tran {step:g} {stop:g} 0 {largest_step:g}\n"
+    return ("".join(f".option {option}\n" for option in options) +
+            f".tran {step:g} {written_stop(stop):g} 0 {largest_step:g}\n"
             ".control\n"
             "set num_threads=1\n"
             "set wr_singlescale\n"
@@ -220,26 +253,46 @@ def transient(stop: float, step: float, probes: list, largest_step: float = 2e-1
             ".endc\n")
 
 
-def deck(setting: Setting, title: str, body: str) -> str:
+def deck(setting: Setting, title: str, body: str, includes: tuple = ()) -> str:
+    netlists = "".join(f".include {Path(netlist).resolve()}\n" for netlist in (setting.netlist, *includes))
     return (f"* {title}\n"
             f"{setting.header.rstrip()}\n"
-            f".include {setting.netlist.resolve()}\n\n"
+            f"{netlists}\n"
             f"{body.rstrip()}\n"
             ".end\n")
+
+
+# ngspice ends a transient that fails its time step with status 0, and wrdata
+# then writes the part that ran, so these lines fail the run.
+FATAL_LINES = ("fatal", "timestep too small", "simulation(s) aborted")
+
+
+def failure_line(log: str, may_fail: tuple = ()) -> str | None:
+    for line in log.splitlines():
+        failed = re.match(r"\s*error:\s*measure\s+(\S+)", line, re.I)
+        if failed and failed[1].lower() in may_fail:
+            continue
+        lowered = line.lower()
+        if lowered.lstrip().startswith("error") or any(words in lowered for words in FATAL_LINES):
+            return line.strip()
+    return None
 
 
 # Each deck runs alone in its own folder, with the kit's .spiceinit beside it
 # and one thread, and leaves its log there.
 def execute(setting: Setting, name: str, text: str, may_fail: tuple = ()) -> Path:
-    folder = setting.folder / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise BenchError(f"the kit's {spiceinit} is missing")
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
+    folder = setting.folder / name
+    try:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copyfile(spiceinit, folder / ".spiceinit")
+        (folder / "deck.sp").write_text(text)
+    except OSError as error:
+        raise BenchError(f"cannot make the run folder {folder}: {error.strerror}") from None
 
     environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK=KIT, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
@@ -250,13 +303,9 @@ def execute(setting: Setting, name: str, text: str, may_fail: tuple = ()) -> Pat
             raise BenchError(f"ngspice cannot start: {error}") from None
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {folder / 'deck.sp'}")
-    logged = (folder / "ngspice.log").read_text(errors="replace")
-    for line in logged.splitlines():
-        failed = re.match(r"\s*error:\s*measure\s+(\S+)", line, re.I)
-        if failed and failed[1].lower() in may_fail:
-            continue
-        if line.lower().lstrip().startswith("error") or "fatal" in line.lower():
-            raise BenchError(f"ngspice reported '{line.strip()}' on {folder / 'deck.sp'}")
+    failed = failure_line((folder / "ngspice.log").read_text(errors="replace"), may_fail)
+    if failed is not None:
+        raise BenchError(f"ngspice reported '{failed}' on {folder / 'deck.sp'}")
     return folder
 
 

@@ -14,7 +14,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
-from spice import BenchError, check_ports, execute, figure, kit_root, own   # noqa: E402
+from spice import BenchError, check_ports, deck, execute, figure, kit_root, own   # noqa: E402
 
 CELLS     = ("slice_cap_4", "slice_tap")
 PORTS     = ["VDD", "VSS"]
@@ -76,15 +76,13 @@ def hand_capacitance(schematic: Path, cell: str) -> float:
 # Small-signal capacitance between the rails at VDD, from the imaginary part
 # of the supply current at one low frequency
 def ac_deck(setting, cell: str) -> str:
-    return (f"* {cell} decap at {setting.corner.name}\n"
-            f"{setting.header.rstrip()}\n"
-            f".include {setting.netlist.resolve()}\n\n"
-            f"vdd vdd 0 dc {setting.corner.vdd:g} ac 1\n"
-            f"xcell vdd 0 {cell}\n"
-            f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
-            ".control\nset num_threads=1\nrun\n"
-            f"let farads = -imag(i(vdd)) / (2 * pi * {FREQUENCY:g})\n"
-            "print farads\nquit\n.endc\n.end\n")
+    return deck(setting, f"{cell} decap at {setting.corner.name}",
+                f"vdd vdd 0 dc {setting.corner.vdd:g} ac 1\n"
+                f"xcell vdd 0 {cell}\n"
+                f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
+                ".control\nset num_threads=1\nrun\n"
+                f"let farads = -imag(i(vdd)) / (2 * pi * {FREQUENCY:g})\n"
+                "print farads\nquit\n.endc\n")
 
 
 def read_farads(log: str) -> float:

@@ -28,35 +28,35 @@ PULSED_NETLIST = HERE.parent.parent / "build" / "extracted" / "plsdff_1.spice"
 PULSED_PORTS   = ["D", "SI", "SE", "P", "Pb", "Q", "VDD", "VSS"]
 
 # ============================================================================
-# Stimulus
+# Stimulus and limits
 # ============================================================================
 
-EDGE        = 30e-12     # every input ramps linearly from rail to rail in this time
-LOAD        = 5e-15      # on every Q; the kit's Q_N stays unloaded
+EDGE        = 30e-12     # rail to rail, every input
+LOAD        = 5e-15      # every Q, Q_N unloaded
 RESOLUTION  = 2e-12
-ROUND_WIDTH = 3          # trial points a search round, one instance each
+ROUND_WIDTH = 3          # trial points a search round
 
-LAUNCH      = 0.20e-9    # 50% rise of CK that loads the old value
+LAUNCH      = 0.20e-9    # 50% rise, old value
 HIGH_TIME   = 0.50e-9
-DATA_TIME   = 0.80e-9    # 50% crossing of early data, after CK has fallen
-TEST        = 1.60e-9    # 50% rise of CK under test
-SETTLE      = 0.60e-9    # run on past the test edge and the next CK fall
+DATA_TIME   = 0.80e-9    # early D, after CK falls
+TEST        = 1.60e-9    # 50% rise under test
+SETTLE      = 0.60e-9    # past the next CK fall
 
-GROWTH      = 1.10       # setup and hold: CK-to-Q may grow by 10%
-SETUP_SPAN  = (-0.10e-9, 0.70e-9)   # D lead before the test edge: failing, passing
-HOLD_SPAN   = (-0.50e-9, 0.30e-9)   # D lag after the test edge: failing, passing
-DQ_COARSE   = 20e-12     # D arrival steps of the first D-to-Q sweep
-DQ_REACH    = (60e-12, 80e-12)   # and how far it reaches below and above the setup lead
+GROWTH      = 1.10       # setup and hold, CK-to-Q growth
+SETUP_SPAN  = (-0.10e-9, 0.70e-9)   # D lead, failing and passing
+HOLD_SPAN   = (-0.50e-9, 0.30e-9)   # D lag, failing and passing
+DQ_COARSE   = 20e-12     # first D-to-Q sweep step
+DQ_REACH    = (60e-12, 80e-12)      # below and above the setup lead
 
-PERIOD      = 2.0e-9     # energy runs: CK period, high half the time
-WARMUP      = 2          # cycles before the energy window
-CYCLES      = 4          # cycles summed; even, so a toggling Q rises CYCLES / 2 times
-QUIET       = 0.20e-9    # the energy window opens this long before a CK rise
+PERIOD      = 2.0e-9     # energy, CK high half of it
+WARMUP      = 2          # cycles before the window
+CYCLES      = 4          # even, so Q rises CYCLES / 2 times
+QUIET       = 0.20e-9    # window start before a CK rise
 
 KIT_NETLIST = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
-# Clock pulses given by the 50% crossing of their rise and their high time
+# CK pulses by 50% rise and high time
 def clock_points(rises: list, high: float, vdd: float) -> list:
     if high < EDGE:
         raise BenchError(f"a CK high time of {high * 1e12:.1f} ps is shorter than its edges")
@@ -79,13 +79,12 @@ def inverted(points: list, vdd: float) -> list:
 # Cells
 # ============================================================================
 
-# The kit's flops hold RESET_B high. The unselected scan input of the two
-# scan flops carries the complement of D, SCD of sg13g2_sdfrbp_1 as SI of
-# msdff_1, with SCE and SE low.
+# The unselected scan input of a scan flop carries the complement of D, the
+# slower case. The kit's flops hold RESET_B high.
 @dataclass(frozen=True)
 class Flop:
     name: str
-    prefix: str          # figure prefix, empty for msdff_1
+    prefix: str          # empty for msdff_1
 
     def instance(self, tag: str, d: str, d_bar: str, supply: str) -> str:
         if self.name == CELL:
@@ -100,7 +99,7 @@ class Flop:
 
 
 # plsdff_1 takes an ideal P of width W from each CK rise, and Pb its exact
-# complement, so its figures leave out the shared pgen_1.
+# complement, so that its figures leave out the shared pgen_1.
 PULSED   = "plsdff_1"
 FLOPS    = (Flop(CELL, ""), Flop("sg13g2_sdfrbp_1", "sdfrbp_"), Flop("sg13g2_dfrbp_1", "dfrbp_"))
 COMPARED = FLOPS + (Flop(PULSED, "plsdff_"),)
@@ -124,7 +123,7 @@ class Deck:
             self.source("p", pulse)
             self.source("pb", inverted(pulse, self.vdd))
 
-    # One flop on its own supply source, so its charge can be read alone
+    # Own supply a flop, for its charge
     def flop_on(self, tag: str, data: list, supply_probe: bool = False):
         self.source(f"d_{tag}", data)
         self.source(f"db_{tag}", inverted(data, self.vdd))
@@ -150,15 +149,13 @@ class Run(QRun):
     def d_crossing(self, tag: str, new: int, after: float = 0.0):
         return self.waves.first_crossing(f"v(d_{tag})", self.vdd / 2, "rise" if new else "fall", after)
 
-    # Q of `tag` took `new` at the edge `rise` within GROWTH times the
-    # nominal CK-to-Q, and ends at that rail
+    # Taken within GROWTH and held at the rail
     def takes(self, tag: str, new: int, rise: float, nominal: float) -> bool:
         when = self.q_crossing(tag, new, rise)
         return when is not None and when - rise <= GROWTH * nominal and self.q_ends_at(tag, new)
 
-    # Energy drawn from a flop's own supply between two times, by the
-    # trapezoid rule on the solver's time points. ngspice counts the current
-    # of a source that delivers power as negative.
+    # Trapezoids on the solver's points. ngspice counts the current of a
+    # source that delivers power as negative.
     def supply_energy(self, tag: str, start: float, stop: float) -> float:
         name = f"i(vdd_{tag})"
         points = [(start, self.waves.at(name, start))]
@@ -167,8 +164,7 @@ class Run(QRun):
         charge = sum((right[0] - left[0]) * (left[1] + right[1]) / 2 for left, right in zip(points, points[1:]))
         return -charge * self.vdd
 
-    # Supply energy a cycle over CYCLES cycles, less LOAD * VDD^2 for each
-    # rise of Q; Q must switch exactly `switches` times in the window.
+    # A cycle, less LOAD * VDD^2 a Q rise
     def cycle_energy(self, tag: str, start: float, stop: float, switches: int) -> float:
         switched = self.waves.crossings(f"v(q_{tag})", self.vdd / 2, "either", start, stop)
         if len(switched) != switches:
@@ -217,8 +213,7 @@ class Bench:
 
     # ---------------------------------------------------------- delay, slew
 
-    # Q holds the complement after the launch edge and takes D, which changed
-    # long before, at the test edge.
+    # Early D, taken at the test edge
     def timing(self) -> dict:
         plan = self.plan()
         for new, name in EDGES.items():
@@ -234,8 +229,7 @@ class Bench:
 
     # -------------------------------------------------------------- setup
 
-    # D takes `new` a lead before the test edge; a trial passes when Q takes
-    # it within GROWTH times the CK-to-Q of early data and ends at its rail.
+    # D `lead` before the test edge
     def setup_trial(self, new: int, nominal: float):
         def trial(leads: list) -> list:
             plan = self.plan()
@@ -251,9 +245,7 @@ class Bench:
 
     # --------------------------------------------------------------- hold
 
-    # D holds `held` from early on and leaves it a lag after the test edge,
-    # negative when it leaves before. The flop ignores the change when Q
-    # still takes `held` within GROWTH times its CK-to-Q and ends there.
+    # D leaves `held` a lag after the test edge, negative before it
     def hold_trial(self, held: int, nominal: float):
         def trial(lags: list) -> list:
             plan = self.plan()
@@ -264,7 +256,7 @@ class Bench:
             return [run.takes(f"h{index}", held, rise, nominal) for index in range(len(lags))]
         return trial
 
-    # The figure named for D's edge after the test edge: hold_fall leaves 1.
+    # Named for D's edge after the test edge, so hold_fall leaves 1
     def hold(self, leaving: int, nominal: float) -> float:
         return edge(self.hold_trial(1 - leaving, nominal), *HOLD_SPAN, RESOLUTION, ROUND_WIDTH)
 
@@ -284,8 +276,7 @@ class Bench:
                 delays[lead] = output - data
         return delays
 
-    # Least D-to-Q over D arrivals: DQ_COARSE steps about the setup lead, then
-    # RESOLUTION steps about the best of them
+    # DQ_COARSE steps about the setup lead, then RESOLUTION steps about the best
     def least_dq(self, new: int, setup: float) -> float:
         coarse = self.dq_sweep(new, frange(setup - DQ_REACH[0], setup + DQ_REACH[1], DQ_COARSE))
         if not coarse:
@@ -298,10 +289,9 @@ class Bench:
 
     # -------------------------------------------------------------- energy
 
-    # Supply energy a cycle over CYCLES cycles after WARMUP, D toggling
-    # once a cycle while CK is low, or held at 0 or 1. The Q load's CV^2 of
-    # each Q rise in the window is taken off, as the kit's Liberty leaves it
-    # out of internal power; leakage stays in.
+    # D toggling once a cycle while CK is low, or held at 0 and at 1. The
+    # load's CV^2 of each Q rise is taken off, as the kit's Liberty leaves it
+    # out of internal power, and leakage stays in.
     def energy(self) -> dict:
         plan = Deck(self.flop, self.vdd, self.width)
         rises = [LAUNCH + index * PERIOD for index in range(WARMUP + CYCLES + 1)]
@@ -331,8 +321,8 @@ def frange(start: float, stop: float, step: float) -> list:
 ROWS = ("timing", "setup", "hold", "dq", "energy")
 
 
-# Each phase runs its independent searches side by side, at most `workers`
-# ngspice runs at once; D-to-Q waits for the setup lead it sweeps about.
+# Phases of searches side by side. D-to-Q waits for the setup lead that it
+# sweeps about.
 def measure(setting, rows, flops=FLOPS) -> list:
     check_ports(setting.netlist, CELL, PORTS)
     benches = {flop: Bench(setting, flop) for flop in flops}
@@ -375,8 +365,8 @@ def worse(found: dict, name: str) -> float:
     return max(found[f"{name}_rise"], found[f"{name}_fall"])
 
 
-# Figures in print order, in ps and fJ; each pair of edges gives its larger
-# one, and D-to-Q its least.
+# Figures in print order, in ps and fJ, each pair with its larger edge and
+# D-to-Q with its least
 def summary(found: dict, prefix: str = "") -> list:
     lines = []
     for name in ("ck_to_q", "q_slew", "setup", "hold"):

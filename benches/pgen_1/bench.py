@@ -14,7 +14,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
 from spice import (BenchError, Setting, bench_main, bench_options, bench_parser, bench_setting,  # noqa: E402
-                   check_ports, figure, pulse_width, pwl, run_deck)
+                   check_ports, deck, figure, pulse_width, pwl, run_deck, transient, written_stop)
 from waves import WaveError                                               # noqa: E402
 
 CELL        = "pgen_1"
@@ -56,11 +56,12 @@ BRANCH       = {"p": (SPINE_R + JOG_R, SPINE_C + JOG_C), "pb": (SPINE_R, SPINE_C
 # Clock
 # ============================================================================
 
-EDGE      = 30e-12     # CK rail to rail, and D and SI of the judged bit
-LOAD      = 5e-15      # on each bit's Q
-SLOW_EDGE = 0.75e-9    # CK rail to rail for single_pulse: 0.45 ns from 20% to 80%
-HOLD      = 1e-3       # CK high in the keeper run
-HOLD_STEPS = 5000      # largest step of the keeper run is HOLD over this
+EDGE       = 30e-12     # CK rail to rail, and D and SI of the judged bit
+LOAD       = 5e-15      # on each bit's Q
+SLOW_EDGE  = 0.75e-9    # CK rail to rail for single_pulse, 0.45 ns from 20% to 80%
+HOLD       = 1e-3       # CK high in the keeper run
+HOLD_STEPS = 5000       # largest step of the keeper run is HOLD over this
+TAIL       = 0.01       # idd_hold over this share of the hold, the last 10 us
 
 
 @dataclass
@@ -87,7 +88,7 @@ class Clock:
     def fall(self, cycle: int) -> float:
         return self.rise(cycle) + self.high
 
-    # From half a low time before a rise to half a low time after its fall
+    # Half a low time either side of the high time
     def window(self, cycle: int) -> tuple:
         return self.rise(cycle) - self.low / 2, self.fall(cycle) + self.low / 2
 
@@ -109,14 +110,14 @@ class Clock:
 # Decks
 # ============================================================================
 
-PROBES = ["v(ck)", "v(pu)", "v(pbu)", "v(qfar)", "i(vgen)", "i(vbit)"]
+PROBES = ["v(ck)", "v(pu)", "v(pbu)", "v(qfar)", "i(vgen)", "i(vbit)", "v(xgen.pre)"]
 
 
 # Eight bits hang on two branches of the spine, the four of each branch lumped
 # at its far end, which is the worse case. The up branch's far bit is judged
 # and follows `data` on D, with SI at its complement. pgen_1 and the bits have
 # supplies of their own, so that the generator's energy stands apart.
-def body(vdd: float, clock: Clock, data: list, largest: float, options: str = "") -> str:
+def body(vdd: float, clock: Clock, data: list, largest: float, options: tuple = ()) -> str:
     lines = [f"vgen vddg 0 {vdd:g}", f"vbit vddb 0 {vdd:g}", "vlow low 0 0", f"vhigh high 0 {vdd:g}",
              f"vck ck 0 {pwl(clock.points(vdd))}",
              f"xgen ck p0 pb0 vddg 0 {CELL}"]
@@ -133,12 +134,7 @@ def body(vdd: float, clock: Clock, data: list, largest: float, options: str = ""
     lines.append(f"xfard low high low pd pbd qfard vddb 0 {BIT}")
     lines.append(f"cqfar qfar 0 {LOAD:g}")
     lines.append(f"cqfard qfard 0 {LOAD:g}")
-    if options:
-        lines.append(options)
-    lines += [f".tran 1p {clock.stop:g} 0 {largest:g}",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata waves.txt {' '.join(PROBES + ['v(xgen.pre)'])}", "quit", ".endc"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + transient(clock.stop, 1e-12, PROBES, largest, options)
 
 
 class Bench:
@@ -146,13 +142,14 @@ class Bench:
         self.setting, self.bit_netlist, self.width = setting, bit_netlist, width
         self.vdd = setting.corner.vdd
 
-    def run(self, name: str, text: str):
-        deck = (f"* {CELL} {name} at {self.setting.corner.name}\n{self.setting.header.rstrip()}\n"
-                f".include {self.setting.netlist.resolve()}\n.include {self.bit_netlist.resolve()}\n\n{text}.end\n")
+    def run(self, name: str, clock: Clock, text: str):
+        title = f"{CELL} {name} at {self.setting.corner.name}"
         try:
-            return run_deck(self.setting, name, deck)
+            waves = run_deck(self.setting, name, deck(self.setting, title, text, (self.bit_netlist,)))
+            reached(waves, clock, self.vdd, name)
         except WaveError as error:
             raise BenchError(f"{name}: {error}") from None
+        return waves
 
     # ------------------------------------------------------------- pulses
 
@@ -162,39 +159,51 @@ class Bench:
         first, second = clock.window(0)[1], clock.window(1)[1]
         data = [(0, 0), (first - EDGE / 2, 0), (first + EDGE / 2, self.vdd),
                 (second - EDGE / 2, self.vdd), (second + EDGE / 2, 0)]
-        waves = self.run(name, body(self.vdd, clock, data, 5e-12))
+        waves = self.run(name, clock, body(self.vdd, clock, data, 5e-12))
         found = [pulse_figures(waves, clock, cycle, self.vdd) for cycle in range(clock.cycles)]
         ends = [waves.at("v(qfar)", min(clock.window(cycle)[1], waves.end)) for cycle in range(clock.cycles)]
         return found, captured(ends[1], ends[2], self.vdd), waves
 
-    # Energy drawn by pgen_1 over the last CK cycle, with D constant
+    # Last CK cycle, D constant
     def energy(self) -> float:
         clock = Clock()
-        waves = self.run("energy", body(self.vdd, clock, [(0, 0)], 2e-12))
-        start, stop = clock.window(clock.cycles - 1)
-        return charge(waves, "i(vgen)", start, min(stop, waves.end)) * self.vdd
+        waves = self.run("energy", clock, body(self.vdd, clock, [(0, 0)], 2e-12))
+        return cycle_energy(waves, clock, self.vdd)
 
-    # CK rises once and stays high. The largest step is a fraction of the hold,
-    # and the step control still shortens it at a late second pulse. Gear
-    # integration, because trapezoidal steps this long ring in the supply
-    # currents. The supply current is the charge of the last 1% of the hold
-    # over its time.
+    # The largest step is a fraction of the hold, and the step control still
+    # shortens it at a late second pulse. Gear integration, because
+    # trapezoidal steps this long ring in the supply currents.
     def keeper(self) -> dict:
         clock = Clock(high=HOLD, cycles=1, held=True)
-        waves = self.run("keeper", body(self.vdd, clock, [(0, 0)], HOLD / HOLD_STEPS, ".option method=gear"))
-        rises = waves.crossings("v(pu)", self.vdd / 2, "rise", clock.first - clock.ramp)
-        tail = waves.end - 0.01 * HOLD
-        return {"keeper_pre": waves.at("v(xgen.pre)", waves.end) / self.vdd,
-                "keeper_rises": float(max(0, len(rises) - 1)),
-                "idd_hold": charge(waves, "i(vgen)", tail, waves.end) / (waves.end - tail)}
+        waves = self.run("keeper", clock, body(self.vdd, clock, [(0, 0)], HOLD / HOLD_STEPS, ("method=gear",)))
+        return keeper_figures(waves, clock, self.vdd)
 
 
 # ============================================================================
 # Figures
 # ============================================================================
 
+# A flat run, where CK or P never crosses mid-rail, would give figures of zero
+# that pass their bounds. The run must reach its stop, CK must make every edge
+# of its clock, and P must rise in a CK-high time, before a figure is read.
+def reached(waves, clock: Clock, vdd: float, name: str):
+    stop = written_stop(clock.stop)
+    if waves.end < stop * (1 - 1e-9):
+        raise BenchError(f"{name}: the run ends at {waves.end:.9g} s, before its stop at {stop:.9g} s")
+    half = vdd / 2
+    rises = len(waves.crossings("v(ck)", half, "rise"))
+    falls = len(waves.crossings("v(ck)", half, "fall"))
+    wanted = 0 if clock.held else clock.cycles
+    if rises != clock.cycles or falls != wanted:
+        raise BenchError(f"{name}: CK rose {rises} and fell {falls} times, not {clock.cycles} and {wanted}, "
+                         "so the stimulus did not reach the cell")
+    highs = [(clock.rise(cycle), clock.fall(cycle)) for cycle in range(clock.cycles)]
+    if not any(waves.first_crossing("v(pu)", half, "rise", start, stop) is not None for start, stop in highs):
+        raise BenchError(f"{name}: P never rose while CK was high, so no pulse reached the far bit")
+
+
 # P's high time over the CK-high window, so a figure comes out whatever the
-# pulse does; its 50% crossings give the second way of the same width.
+# pulse does. Its 50% crossings give the second way of the same width.
 def pulse_figures(waves, clock: Clock, cycle: int, vdd: float) -> dict:
     half = vdd / 2
     rise, fall = clock.rise(cycle), clock.fall(cycle)
@@ -210,7 +219,7 @@ def pulse_figures(waves, clock: Clock, cycle: int, vdd: float) -> dict:
             "ck_to_p": p_rise - waves.first_crossing("v(ck)", half, "rise", start, stop) if p_rise is not None else None}
 
 
-# The slower of P's first rise and first fall in the window, from 20% to 80% of VDD
+# Slower of P's first rise and fall, 20% to 80%
 def slew(waves, name: str, vdd: float, start: float, stop: float) -> float | None:
     low, high = 0.2 * vdd, 0.8 * vdd
     rise_low = waves.first_crossing(name, low, "rise", start, stop)
@@ -222,7 +231,7 @@ def slew(waves, name: str, vdd: float, start: float, stop: float) -> float | Non
     return max(rise_high - rise_low, fall_low - fall_high)
 
 
-# Q within 10% of its rail after the write of 1 and after the write of 0
+# Q within 10% of its rail after each write
 def captured(after_one: float, after_zero: float, vdd: float) -> bool:
     return after_one > 0.9 * vdd and after_zero < 0.1 * vdd
 
@@ -240,14 +249,28 @@ def same_side(waves, start: float, stop: float, level: float) -> float:
     return total
 
 
-# Charge drawn from a supply source between two times; ngspice's current of a
-# source is positive into its plus node, so the drawn charge is its negative.
+# ngspice's current of a source is positive into its plus node, so the
+# charge drawn from a supply is the negative of its integral.
 def charge(waves, current: str, start: float, stop: float) -> float:
     if stop <= start:
         raise BenchError(f"the window for {current} ends before it starts")
     points = [start] + [time for time in waves.time if start < time < stop] + [stop]
     return -sum((waves.at(current, left) + waves.at(current, right)) / 2 * (right - left)
                 for left, right in zip(points, points[1:]))
+
+
+def cycle_energy(waves, clock: Clock, vdd: float) -> float:
+    start, stop = clock.window(clock.cycles - 1)
+    return charge(waves, "i(vgen)", start, min(stop, waves.end)) * vdd
+
+
+# Rises of P after the first, and the supply current of the hold's tail
+def keeper_figures(waves, clock: Clock, vdd: float) -> dict:
+    rises = waves.crossings("v(pu)", vdd / 2, "rise", clock.first - clock.ramp)
+    tail = waves.end - TAIL * HOLD
+    return {"keeper_pre": waves.at("v(xgen.pre)", waves.end) / vdd,
+            "keeper_rises": float(len(rises) - 1),
+            "idd_hold": charge(waves, "i(vgen)", tail, waves.end) / (waves.end - tail)}
 
 
 # ============================================================================
@@ -260,7 +283,7 @@ ROWS = ("pulse", "slow", "energy", "keeper")
 def measure(setting: Setting, bit_netlist: Path, rows) -> list:
     check_ports(setting.netlist, CELL, PORTS)
     if not bit_netlist.is_file():
-        raise BenchError(f"the netlist {bit_netlist} is missing; run make first")
+        raise BenchError(f"the netlist {bit_netlist} is missing; run make extracted")
     check_ports(bit_netlist, BIT, BIT_PORTS)
     width = pulse_width(setting.corner.name)
     bench = Bench(setting, bit_netlist, width)
@@ -280,7 +303,7 @@ def measure(setting: Setting, bit_netlist: Path, rows) -> list:
     return summary(width, found)
 
 
-# The second pulse is judged, so the first has settled the spine and the bits.
+# The second pulse is judged, after the first has settled the spine and the bits.
 def summary(width: float, found: dict) -> list:
     lines = [figure("pulse_width_w", width * 1e12)]
     if "pulse" in found:

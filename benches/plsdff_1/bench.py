@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import itertools
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,26 +24,46 @@ CELL   = "plsdff_1"
 PORTS  = ["D", "SI", "SE", "P", "Pb", "Q", "VDD", "VSS"]
 
 # ============================================================================
-# Stimulus
+# Stimulus and limits
 # ============================================================================
 
-EDGE        = 30e-12     # every input ramps linearly from rail to rail in this time
-LOAD        = 5e-15      # on every Q that the rows judge
+EDGE        = 30e-12     # rail to rail, every input
+LOAD        = 5e-15      # every judged Q
 RESOLUTION  = 2e-12
-ROUND_WIDTH = 3          # trial points a search round, one instance each
+ROUND_WIDTH = 3          # trial points a search round
 
-INIT_PULSE  = 0.05e-9    # 50% rise of the pulse that sets the held value
+INIT_PULSE  = 0.05e-9    # 50% rise, held value
 INIT_WIDTH  = 250e-12
-DATA_TIME   = 0.45e-9    # 50% crossing of D ahead of the test pulse
-TEST_PULSE  = 0.70e-9    # 50% rise of the pulse under test
-SETTLE      = 0.45e-9    # run on after the test pulse falls
-SHAPE_STEP  = 5e-12      # sampling of a recorded Q that drives a copy
+DATA_TIME   = 0.45e-9    # 50% crossing of early D
+TEST_PULSE  = 0.70e-9    # 50% rise, pulse under test
+SETTLE      = 0.45e-9    # after the test pulse
+SHAPE_STEP  = 5e-12      # recorded Q that drives a copy
 
-GROWTH      = 1.10       # setup_fall: P-to-Q may grow by 10%
-DISTURBED   = 0.10       # a held Q that moves this share of VDD has taken a new value
+GROWTH      = 1.10       # setup_fall, P-to-Q growth
+DISTURBED   = 0.10       # share of VDD, held Q taken
+
+# ============================================================================
+# Pulse width rule
+# ============================================================================
+
+WRITE_SHARE = 0.65       # W rule, write width over this
+WIDTH_STEP  = 5e-12      # and rounded up to this
 
 
-# Pulses given by the 50% crossing of their rise and their width between the 50% crossings
+# W of a write width. The quotient is rounded to a millionth of a step
+# first, so that a write width of whole steps is not pushed up one step by
+# its last bit.
+def rule_width(write_width: float) -> float:
+    if not write_width > 0:
+        raise BenchError(f"a write width of {write_width * 1e12:.1f} ps gives no pulse width")
+    return math.ceil(round(write_width / WRITE_SHARE / WIDTH_STEP, 6)) * WIDTH_STEP
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+# Pulses by 50% rise and 50% width
 def pulse_points(pulses: list, vdd: float, inverted: bool = False) -> list:
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
     points = [(0.0, low)]
@@ -82,8 +103,7 @@ class Deck:
         return "\n".join(self.lines) + "\n\n" + transient(stop, 1e-12, self.probes, 5e-12)
 
 
-# A bit that holds `old` after the first pulse and sees `new` on D before the
-# test pulse. SI holds the complement of `new`, the slower case, because the
+# SI holds the complement of `new`, the slower case, because the
 # unselected leg's PMOS then works against the write.
 def data_bit(plan: Deck, tag: str, old: int, new: int, clock: str, data_time: float = DATA_TIME):
     plan.source(f"d_{tag}", step_points(old, [(data_time, new)], plan.vdd))
@@ -102,8 +122,8 @@ class Run(QRun):
     def fall_of(self, clock: str, after: float) -> float:
         return self.need(self.waves.first_crossing(f"v(p_{clock})", self.vdd / 2, "fall", after), f"P {clock} fall")
 
-    # A held Q counts as taken once it moves DISTURBED of VDD towards `new`,
-    # the bound of rewrite_disturb, so a glitch that turns back is caught too.
+    # A held Q is taken at DISTURBED of VDD, the bound of rewrite_disturb,
+    # so that a glitch which turns back counts too.
     def taken(self, tag: str, new: int, after: float) -> bool:
         return self.q_crossing(tag, new, after, DISTURBED if new else 1 - DISTURBED) is not None
 
@@ -118,7 +138,7 @@ class Bench:
         self.vdd = setting.corner.vdd
         self.numbers = itertools.count(1)
 
-    # One deck at a time here; independent rows run side by side in measure().
+    # Rows run side by side in measure(), each deck alone here
     def runs(self, decks: dict) -> dict:
         try:
             return {name: Run(run_deck(self.setting, name, text), self.vdd) for name, text in decks.items()}
@@ -133,8 +153,7 @@ class Bench:
 
     # -------------------------------------------------------------- write width
 
-    # The narrowest pulse after which Q has crossed mid-rail before P falls, for
-    # a write of 1 and of 0. One trial point is one pulse and two bits.
+    # One pulse and two bits a trial point
     def write_trial(self, widths: list) -> list:
         plan = Deck(self.vdd)
         for index, width in enumerate(widths):
@@ -148,6 +167,7 @@ class Bench:
             rise = run.rise_of(f"w{index}", TEST_PULSE - EDGE)
             fall = run.fall_of(f"w{index}", rise)
             written = [run.q_crossing(f"{tag}{index}", new, rise) for tag, new in (("one", 1), ("zero", 0))]
+            # Both values written before P falls
             outcomes.append(all(when is not None and when <= fall for when in written))
         return outcomes
 
@@ -171,7 +191,7 @@ class Bench:
                 raise BenchError(f"the bit that writes {new} ends holding {1 - new}")
             found[f"p_to_q_{tag}"], found[f"q_slew_{tag}"] = run.delay_and_slew(tag, new, rise)
 
-        # Largest move of a held Q, from just before the pulse to the end of the run
+        # Held Q, just before P to the end
         moves = []
         for tag, held in (("keep1", 1), ("keep0", 0)):
             low, high = run.waves.extreme(f"v(q_{tag})", TEST_PULSE - EDGE, run.waves.end)
@@ -181,8 +201,7 @@ class Bench:
 
     # --------------------------------------------------------------- setup
 
-    # D changes `lead` before P's 50% fall; it passes when Q takes it within
-    # GROWTH times the P-to-Q of early data.
+    # D `lead` before P's 50% fall
     def setup_trial(self, new: int, nominal: float):
         def trial(leads: list) -> list:
             plan = Deck(self.vdd)
@@ -227,10 +246,7 @@ class Bench:
 
     # --------------------------------------------------------------- race
 
-    # Two bits on one pulse, Q of the first on SI of the second with SE high.
-    # The chain run gives Q of the first; the trials drive copies of the second
-    # with that waveform moved earlier, and the margin is the largest move after
-    # which the second has not taken the new value.
+    # Q of the first bit on SI of the second, SE high
     def chain(self):
         plan = Deck(self.vdd)
         plan.clock("c", [(INIT_PULSE, INIT_WIDTH), (TEST_PULSE, self.width)])
@@ -249,7 +265,7 @@ class Bench:
         shift = edge(self.race_trial(new, shape, start), moved - rise + 50e-12, -self.width, RESOLUTION, ROUND_WIDTH)
         return shift / self.width
 
-    # Each copy's SI follows the recorded Q, moved `shift` earlier.
+    # Copies of the second bit, SI on the recorded Q moved `shift` earlier
     def race_trial(self, new: int, shape: list, start: float):
         held = (1 - new) * self.vdd
 
@@ -288,7 +304,7 @@ def measure(setting, rows) -> list:
     timing = bench.timing() if {"timing", "setup"} & set(rows) else None
     chain = bench.chain() if "race" in rows else None
 
-    # Independent searches side by side, each on its own decks
+    # Searches side by side
     tasks = {}
     if "write" in rows:
         tasks["write_width"] = lambda: bench.write_width()
@@ -313,7 +329,7 @@ def measure(setting, rows) -> list:
     return lines + summary(width, found)
 
 
-# Figures in print order; each pair of edges gives its worse one too.
+# Figures in print order, each pair with its worse edge
 def summary(width: float, found: dict) -> list:
     lines = []
     if "write_width" in found:

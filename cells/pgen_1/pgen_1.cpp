@@ -7,60 +7,59 @@ using namespace ombre;
 
 namespace {
 
-// Metal2 track indices
-constexpr int nmos_contact_track = 1;
-constexpr int pad_low            = 2;
-constexpr int pad_middle         = 3;
-constexpr int pad_high           = 4;
-constexpr int pmos_low_track     = 5;
-constexpr int pmos_contact_track = 6;
+// Least that fits
+constexpr int column_pitch_sites = 48;
 
 Cell make(const SliceTemplate& slice) {
-    RowCell spec;
-    spec.name = "pgen_1";
+    RowCell row;
+    row.name = "pgen_1";
 
-    // G11, the Pb driver: six N fingers on pc, five P fingers on pre and one on CK
-    spec.islands.push_back({{{"Pb", "Pb"}, {"VSS", "VDD"}, {"Pb", "Pb"}, {"VSS", "VDD"}, {"Pb", "Pb"}, {"VSS", "VDD"}, {"Pb", "Pb"}},
-                            {{"pc", pad_low, "pre"}, {"pc", pad_low, "pre"}, {"pc", pad_low, "pre"},
-                             {"pc", pad_low, "pre"}, {"pc", pad_low, "pre"}, {"pc", pad_low, "CK"}}});
+    // G11, Pb driver
+    row.islands.push_back({{{"Pb", "Pb"}, {"VSS", "VDD"}, kept_apart("Pb"), {"VSS", "VDD"}, kept_apart("Pb"), {"VSS", "VDD"},
+                            kept_apart("Pb")},
+                           {{"pc", slice.low_pad_track, "pre"}, {"pc", slice.low_pad_track, "pre"},
+                            {"pc", slice.low_pad_track, "pre"}, {"pc", slice.low_pad_track, "pre"},
+                            {"pc", slice.low_pad_track, "pre"}, {"pc", slice.low_pad_track, "CK"}}});
 
-    // G7, NAND of CK and pre: two N legs, two P fingers on CK and five on pre, the last three P-only
-    spec.islands.push_back({{{"pn", "pn"}, {"", "VDD"}, {"VSS", "pn"}, {"", "VDD"}, {"pn", "pn"}, {"", "VDD"}, {"", "pn"}, {"", "VDD"}},
-                            {{"CK", pad_high}, {"pre", pad_high}, {"pre", pad_high}, {"CK", pad_high},
-                             {"", pad_low, "pre"}, {"", pad_low, "pre"}, {"", pad_low, "pre"}}});
+    // G7, CK and pre NAND
+    row.islands.push_back({{{"pn", "pn"}, {"", "VDD"}, {"VSS", "pn"}, {"", "VDD"}, {"pn", "pn"}, {"", "VDD"}, {"", "pn"}, {"", "VDD"}},
+                           {{"CK", slice.high_pad_track}, {"pre", slice.high_pad_track}, {"pre", slice.high_pad_track},
+                            {"CK", slice.high_pad_track}, {"", slice.low_pad_track, "pre"}, {"", slice.low_pad_track, "pre"},
+                            {"", slice.low_pad_track, "pre"}}});
 
-    // The chain's first inverter on two fingers, P1 over N2, then N3, whose drain contact on pre ends the island
-    spec.islands.push_back({{{"VSS", "VDD"}, {"d1", "d1"}, {"VSS", "VDD"}, {"", "pre"}, {"pre", ""}},
-                            {{"pc", pad_low}, {"pc", pad_low}, {"CK", pad_high}, {"preb", pad_low, ""}}});
+    // Chain's first inverter, P1 over N2, N3. N3's drain contact on pre ends the island.
+    row.islands.push_back({{{"VSS", "VDD"}, {"d1", "d1"}, {"VSS", "VDD"}, {"", "pre"}, {"pre", ""}},
+                           {{"pc", slice.low_pad_track}, {"pc", slice.low_pad_track}, {"CK", slice.high_pad_track},
+                            {"preb", slice.low_pad_track, ""}}});
 
-    // G9, then N1 on N-only split gates, then the chain's second inverter on two fingers
-    spec.islands.push_back({{{"preb", "preb"}, {"VSS", "VDD"}, {"pre", ""}, {"VSS", "VDD"}, {"fb", "fb"}, {"VSS", "VDD"}},
-                            {{"pre", pad_high}, {"fb", pad_low, ""}, {"fb", pad_low, ""}, {"d1", pad_high}, {"d1", pad_high}}});
+    // G9, N1, second chain inverter
+    row.islands.push_back({{{"preb", "preb"}, {"VSS", "VDD"}, {"pre", ""}, {"VSS", "VDD"}, {"fb", "fb"}, {"VSS", "VDD"}},
+                           {{"pre", slice.high_pad_track}, {"fb", slice.low_pad_track, ""}, {"fb", slice.low_pad_track, ""},
+                            {"d1", slice.high_pad_track}, {"d1", slice.high_pad_track}}});
 
-    // G10, the copy of G8 that feeds the chain, on five fingers, then G8, the P driver
-    spec.islands.push_back({{{"pc", "pc"}, {"VSS", "VDD"}, {"pc", "pc"}, {"VSS", "VDD"}, {"pc", "pc"}, {"VSS", "VDD"}, {"P", "P"}, {"VSS", "VDD"}, {"P", "P"}},
-                            {{"pn", pad_middle}, {"pn", pad_middle}, {"pn", pad_middle}, {"pn", pad_middle}, {"pn", pad_middle},
-                             {"pn", pad_middle}, {"pn", pad_middle}, {"pn", pad_middle}}});
+    // G10 for the chain, G8
+    row.islands.push_back({{{"pc", "pc"}, {"VSS", "VDD"}, kept_apart("pc"), {"VSS", "VDD"}, {"pc", "pc"}, {"VSS", "VDD"},
+                            {"P", "P"}, {"VSS", "VDD"}, {"P", "P"}},
+                           {{"pn", slice.middle_pad_track}, {"pn", slice.middle_pad_track}, {"pn", slice.middle_pad_track},
+                            {"pn", slice.middle_pad_track}, {"pn", slice.middle_pad_track}, {"pn", slice.middle_pad_track},
+                            {"pn", slice.middle_pad_track}, {"pn", slice.middle_pad_track}}});
 
-    // pc, pn and Pb reach a track from each diffusion, so most of their nodes keep Metal1 clear of the pads
-    spec.routes = {{"Pb", nmos_contact_track}, {"preb", nmos_contact_track},
-                   {"pc", pad_low},
-                   {"pn", pad_middle},
-                   {"pre", pad_high},
-                   {"CK", pmos_low_track}, {"fb", pmos_low_track},
-                   {"Pb", pmos_contact_track}, {"pn", pmos_contact_track}, {"d1", pmos_contact_track}, {"P", pmos_contact_track},
-                   {"pc", nmos_contact_track}, {"pc", pmos_low_track}};
-    spec.apart = {{0, 4}, {0, 8}, {0, 12}, {4, 4}};
+    // pc, pn and Pb reach a track from each diffusion, so most of their nodes keep Metal1 clear of the pads.
+    row.routes = {{"Pb", slice.n_contact_track}, {"preb", slice.n_contact_track},
+                  {"pc", slice.low_pad_track},
+                  {"pn", slice.middle_pad_track},
+                  {"pre", slice.high_pad_track},
+                  {"CK", slice.p_low_track}, {"fb", slice.p_low_track},
+                  {"Pb", slice.p_high_track}, {"pn", slice.p_high_track}, {"d1", slice.p_high_track}, {"P", slice.p_high_track},
+                  {"pc", slice.n_contact_track}, {"pc", slice.p_low_track}};
 
-    // The precharge node carries a label, so a bench can probe it under a layout fault.
-    spec.labels = {"pre"};
+    // A bench probes pre by this label under a layout fault.
+    row.labels = {"pre"};
 
-    // The least that fits, which sets the column pitch
-    spec.sites = 48;
-
-    // Pb and P on the spine tracks, one site in from each side
-    spec.pins = {{"Pb", Direction::output, 1}, {"CK", Direction::input, 6}, {"P", Direction::output, -1}};
-    return compile(spec, slice).cell;
+    row.sites = column_pitch_sites;
+    row.pins = {{"Pb", Direction::output, slice.left_spine_site}, {"CK", Direction::input, 6},
+                {"P", Direction::output, slice.right_spine_site}};
+    return compile(row, slice).cell;
 }
 
 }  // namespace

@@ -8,17 +8,10 @@ using namespace ombre;
 namespace {
 
 Cell make(const SliceTemplate& slice) {
-    const RuleSet& rule = slice.rules;
-    Cell cell;
-    cell.name = "slice_cap_4";
-    cell.site = slice.site_name;
-    cell.width = 4 * slice.site_width;
-    cell.height = slice.height;
-    draw_frame(cell, slice);
+    Cell cell = slice_cell(slice, "slice_cap_4", 4);
 
-    // The longest gate whose diffusion keeps the side margin
-    Coord contact = rule["Cnt_a"];
-    Coord reach = slice.side_margin + rule["Cnt_c"] + contact + rule["Cnt_f"];
+    // Longest gate whose diffusion keeps the side margin
+    Coord reach = slice.side_margin + slice.sizes.activ_past_contact + slice.sizes.contact_from_gate;
     draw_decap(cell, slice, reach, cell.width - reach);
     return cell;
 }

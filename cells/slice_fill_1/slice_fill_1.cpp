@@ -7,15 +7,7 @@ using namespace ombre;
 
 namespace {
 
-Cell make(const SliceTemplate& slice) {
-    Cell cell;
-    cell.name = "slice_fill_1";
-    cell.site = slice.site_name;
-    cell.width = 1 * slice.site_width;
-    cell.height = slice.height;
-    draw_frame(cell, slice);
-    return cell;
-}
+Cell make(const SliceTemplate& slice) { return slice_cell(slice, "slice_fill_1", 1); }
 
 }  // namespace
 

@@ -7,15 +7,7 @@ using namespace ombre;
 
 namespace {
 
-Cell make(const SliceTemplate& slice) {
-    Cell cell;
-    cell.name = "slice_fill_2";
-    cell.site = slice.site_name;
-    cell.width = 2 * slice.site_width;
-    cell.height = slice.height;
-    draw_frame(cell, slice);
-    return cell;
-}
+Cell make(const SliceTemplate& slice) { return slice_cell(slice, "slice_fill_2", 2); }
 
 }  // namespace
 

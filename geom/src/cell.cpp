@@ -52,14 +52,13 @@ namespace {
 
 std::string reason() { return std::strerror(errno); }
 
-// The directory entry that a path names, as the file system sees it: the
-// device and inode of its folder and its own name, so that a.gds, ./a.gds and
-// a path through a linked folder compare equal.
+// A path's folder is compared by device and inode, so that a.gds, ./a.gds and
+// a path through a linked folder name one entry.
 struct Entry {
-    bool found = false;        // the folder could be looked up
+    bool found = false;        // folder looked up
     dev_t device = 0;
     ino_t inode = 0;
-    std::string name;          // the file name, or the whole path if the folder was not found
+    std::string name;          // else the whole path
 
     bool operator==(const Entry& other) const {
         return found == other.found && device == other.device && inode == other.inode && name == other.name;
@@ -72,7 +71,7 @@ Entry entry_of(const std::string& path) {
     std::string name = given.filename().string();
     std::string folder = given.parent_path().empty() ? std::string(".") : given.parent_path().string();
     if (name.empty() || name == "." || name == "..") {
-        folder = path;  // a path that names a folder itself
+        folder = path;  // a folder itself
         name.clear();
     }
     Entry entry;
@@ -89,19 +88,17 @@ Entry entry_of(const std::string& path) {
     return entry;
 }
 
-// One path of the set: its text, its temporary and the old file kept aside.
+// One output
 struct Target {
     std::string path;
     const std::string* text = nullptr;
     Entry entry;
     std::string temporary;     // empty until made
-    std::string kept;          // the old file under another name, empty when there was none
+    std::string kept;          // old file, set aside
     bool moved = false;
 };
 
-// A free name beside path: path + suffix, then path + suffix + ".1" and so on,
-// never one of the targets. make() creates it and returns false with errno
-// EEXIST when the name is taken.
+// Free name beside a path
 template <typename Make>
 std::string free_name(const std::string& path, const std::string& suffix, const std::vector<Target>& targets, Make make) {
     for (int count = 0; count < 1000; ++count) {
@@ -130,7 +127,7 @@ bool write_all(int file, const std::string& text) {
     return true;
 }
 
-// A copy of the old file, where a second link to it cannot be made.
+// Copy when linking fails
 bool copy_file(const std::string& from, const std::string& to) {
     std::ifstream in(from, std::ios::binary);
     if (!in) return false;
@@ -154,7 +151,7 @@ bool copy_file(const std::string& from, const std::string& to) {
     return written;
 }
 
-// Removes every temporary and puts each moved path back; returns what could not be put back.
+// Rollback, with its troubles
 std::string undo(std::vector<Target>& targets) {
     std::string trouble;
     for (auto target = targets.rbegin(); target != targets.rend(); ++target) {
@@ -172,11 +169,41 @@ std::string undo(std::vector<Target>& targets) {
     return trouble;
 }
 
+// ----------------------------------------------------------- special files
+
+std::string kind_of(const std::string& path, mode_t mode) {
+    if (S_ISDIR(mode)) return "a directory";
+    if (S_ISFIFO(mode)) return "a named pipe";
+    if (S_ISCHR(mode)) return "a character device";
+    if (S_ISBLK(mode)) return "a block device";
+    if (S_ISSOCK(mode)) return "a socket";
+    if (S_ISLNK(mode)) {
+        std::error_code failed;
+        std::string target = std::filesystem::read_symlink(path, failed).string();
+        return failed ? "a symbolic link" : "a symbolic link to " + target;
+    }
+    return "of another kind";
+}
+
+// Only a free name or a regular file is written. A pipe, device, folder or link
+// is refused, because a rename would put a regular file in its place.
+std::string refusal(const std::string& path) {
+    struct stat info {};
+    if (lstat(path.c_str(), &info) != 0)
+        return errno == ENOENT ? std::string() : "cannot look up the output " + path + ": " + reason();
+    if (S_ISREG(info.st_mode)) return {};
+    return "the output " + path + " is " + kind_of(path, info.st_mode) + ", not a regular file, so nothing is written";
+}
+
 }  // namespace
 
 void write_file(const std::string& path, const std::string& text) { write_files({{path, text}}); }
 
 void write_files(const std::vector<std::pair<std::string, std::string>>& files) {
+    write_files(files, [](const std::string& from, const std::string& to) { return ::rename(from.c_str(), to.c_str()); });
+}
+
+void write_files(const std::vector<std::pair<std::string, std::string>>& files, const Move& move) {
     std::vector<Target> targets;
     for (const auto& [path, text] : files) {
         Target target;
@@ -188,6 +215,12 @@ void write_files(const std::vector<std::pair<std::string, std::string>>& files) 
                 throw Error("the output file " + other.path + " is given twice" +
                             (other.path == path ? std::string() : " (also as " + path + ")"));
         targets.push_back(target);
+    }
+
+    // Special files refused
+    for (const auto& target : targets) {
+        std::string why = refusal(target.path);
+        if (!why.empty()) throw Error(why);
     }
 
     // Temporary files first
@@ -219,15 +252,15 @@ void write_files(const std::vector<std::pair<std::string, std::string>>& files) 
             return copy_file(target.path, name);
         });
         if (target.kept.empty()) {
-            std::string why = reason();
+            std::string failure = reason();
             undo(targets);
-            throw Error("cannot keep the old " + target.path + " aside: " + why);
+            throw Error("cannot keep the old " + target.path + " aside: " + failure);
         }
     }
 
     // Moves into place
     for (auto& target : targets) {
-        if (::rename(target.temporary.c_str(), target.path.c_str()) != 0) {
+        if (move(target.temporary, target.path) != 0) {
             std::string why = reason();
             std::string trouble = undo(targets);
             throw Error("cannot move the new file to " + target.path + ": " + why + trouble);

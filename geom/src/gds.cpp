@@ -56,7 +56,7 @@ public:
         return out;
     }
 
-    // GDSII reals are excess-64 base-16 with a 56-bit mantissa.
+    // Excess-64 base-16, 56-bit mantissa
     static std::string real8(double value) {
         std::string out(8, '\0');
         if (value == 0) return out;
@@ -84,7 +84,7 @@ private:
     std::string bytes_;
 };
 
-// A fixed stamp keeps two builds of one source equal byte for byte.
+// Fixed stamp for equal rebuilds
 const std::string stamp = Stream::int2({2000, 1, 1, 0, 0, 0, 2000, 1, 1, 0, 0, 0});
 
 void check_name(const std::string& name, const std::string& what) {
@@ -94,7 +94,7 @@ void check_name(const std::string& name, const std::string& what) {
             throw Error(what + " '" + name + "' has a character that GDS names do not take");
 }
 
-// A layer the kit has but the core does not list would slip past LayerMap::read's check.
+// A layer of the kit that the core does not list would slip past LayerMap::read.
 const Layer& drawn(const LayerMap& layers, const Cell& cell, const std::string& name) {
     const Layer& found = layers.at(name);
     const auto& listed = drawn_layers();
@@ -174,7 +174,7 @@ std::string gds_bytes(const Library& library, const LayerMap& layers) {
                 throw Error(cell.name + ": the placement of " + placement.cell + " is off the 5 nm grid");
             out.record(sref);
             out.record(sname, Stream::text(placement.cell));
-            // GDS reflects about the x axis before it turns: a mirror in x is a reflection and a half turn.
+            // GDS reflects about the x axis before it turns, so a mirror in x is a reflection and a half turn.
             bool reflect = placement.mirror_x != placement.mirror_y;
             bool half_turn = placement.mirror_x;
             if (reflect || half_turn) {

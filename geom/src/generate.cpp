@@ -37,7 +37,7 @@ CommandLine::CommandLine(int argc, char** argv, std::string summary, std::vector
         }
         auto known = std::find_if(options_.begin(), options_.end(), [&](const Option& option) { return option.name == word; });
         if (known == options_.end()) refuse("unknown option " + word);
-        // A value that looks like an option means the value was left out.
+        // A value like an option means none was given.
         if (at + 1 >= argc || std::string(argv[at + 1]).rfind("--", 0) == 0) refuse("the option " + word + " needs a value");
         if (values_.count(word)) refuse("the option " + word + " is given twice");
         values_[word] = argv[++at];

@@ -21,7 +21,7 @@ std::string slurp(const std::string& path, const std::string& what) {
     return text.str();
 }
 
-// GDS keeps layer and datatype in a signed 16-bit word.
+// Signed 16-bit in GDS
 int layer_number(long value, const std::string& where, const std::string& name) {
     if (value < 0 || value > 32767) throw Error(where + ": layer " + name + " has a number beyond the GDS range");
     return static_cast<int>(value);
@@ -63,7 +63,7 @@ LayerMap LayerMap::read(const std::string& kit_root) {
 LayerMap LayerMap::from_files(const std::string& properties_path, const std::string& stream_map_path,
                               const std::vector<std::string>& needed) {
     LayerMap map;
-    std::map<std::pair<int, int>, std::string> named;  // each number and datatype to its one name
+    std::map<std::pair<int, int>, std::string> named;  // number and datatype to name
     auto pair_text = [](const Layer& layer) { return std::to_string(layer.number) + "/" + std::to_string(layer.datatype); };
 
     // Layer properties
@@ -81,7 +81,7 @@ LayerMap LayerMap::from_files(const std::string& properties_path, const std::str
             throw Error(properties_path + ": layer " + name + " has an unreadable source '" + where + "'");
         Layer layer{layer_number(numbers[1], properties_path, name), layer_number(numbers[2], properties_path, name), name};
 
-        // One pair a name, one name a pair
+        // Unique names and pairs
         auto given = map.layers_.find(name);
         if (given != map.layers_.end() && !(given->second == layer))
             throw Error(properties_path + ": layer " + name + " is given twice, as " + pair_text(given->second) +
@@ -95,7 +95,7 @@ LayerMap LayerMap::from_files(const std::string& properties_path, const std::str
     for (const auto& name : needed)
         if (!map.has(name)) throw Error(properties_path + " has no layer " + name + ", which the core draws");
 
-    // Stream map: each metal and via must agree with the properties file.
+    // Stream map against the properties
     std::istringstream lines(slurp(stream_map_path, "stream layer map"));
     std::string line;
     std::size_t checked = 0;

@@ -78,7 +78,7 @@ std::string lef_text(const Cell& cell, const std::string& generator) {
         out += "    END\n  END " + pin.name + "\n";
     }
 
-    // Obstructions: all metal that no pin covers.
+    // Metal that no pin covers
     std::string obstructions;
     for (const auto& metal : routing_metals) {
         std::vector<Box> covered;

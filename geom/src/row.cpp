@@ -4,7 +4,6 @@
 #include "ombre/row.hpp"
 
 #include <algorithm>
-#include <cmath>
 #include <functional>
 #include <map>
 #include <optional>
@@ -15,64 +14,13 @@ namespace ombre {
 
 bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
 
+Node kept_apart(const std::string& net) { return {net, net, true}; }
+
 namespace {
 
-// ============================================================================
-// Drawing sizes
-// ============================================================================
-
-// M2.c1, Metal2 endcap enclosure of Via1: the kit's deck checks 0.05 um, and
-// sg13g2_tech_default.json does not list it.
-constexpr Coord metal2_via1_endcap = 50;
-
-// Node-to-gate pitches round up to whole 10 nm, so the columns of a cell stay
-// on a 10 nm grid when the first one is.
-constexpr Coord pitch_step = 10;
-
+// Pins counted from the right side sit this far out while the width is still
+// unknown, so that they cannot move a track's left end.
 constexpr Coord far_right = 1'000'000'000;
-
-Coord up_to(Coord value, Coord step) { return (value + step - 1) / step * step; }
-
-// Least length of a strip of the given width whose area keeps an area rule.
-Coord least_length(const RuleSet& rules, const std::string& area_rule, Coord width) {
-    auto area = static_cast<Coord>(std::llround(rules.value(area_rule) * 1e6));  // um2 to nm2
-    return (area + width - 1) / width;
-}
-
-struct Sizes {
-    explicit Sizes(const RuleSet& rules) {
-        Coord contact = rules["Cnt_a"], via = rules["V1_a"];
-        contact_cover = contact / 2 + rules["M1_c1"];
-        activ_past_contact = contact / 2 + rules["Cnt_c"];
-        via_metal1_width = via + 2 * rules["V1_c"];
-        via_metal1_height = via + 2 * rules["V1_c1"];
-        via_metal1_reach = via_metal1_height / 2;
-        via_metal2_reach = via / 2 + metal2_via1_endcap;
-        signal_half = via_metal1_width / 2;
-        supply_half = rules["M1_a"] / 2;
-        jog_half = rules["M1_a"] / 2;
-        pad_metal_half = up_to((least_length(rules, "M1_d", 2 * signal_half) + 1) / 2, grid_nm);
-        metal_least = up_to(least_length(rules, "M1_d", 2 * signal_half), grid_nm);
-        track_half = rules["Mn_a"] / 2;
-        track_least = up_to(least_length(rules, "Mn_d", rules["Mn_a"]), grid_nm);
-        pin_access = rules["Mn_a"];
-    }
-
-    Coord contact_cover;       // Metal1 along a column past a contact's centre: Cnt.a / 2 + M1.c1
-    Coord activ_past_contact;  // Activ past a contact's centre: Cnt.a / 2 + Cnt.c
-    Coord via_metal1_width;    // Metal1 pad of a via across its column: V1.a + 2 V1.c
-    Coord via_metal1_height;   // and along it: V1.a + 2 V1.c1
-    Coord via_metal1_reach;    // Metal1 along a column past a via's centre: V1.a / 2 + V1.c1
-    Coord via_metal2_reach;    // Metal2 along a track past a via's centre: V1.a / 2 + M2.c1
-    Coord signal_half;         // half width of a signal or gate column, as wide as a via's pad
-    Coord supply_half;         // half width of a supply column: M1.a / 2
-    Coord jog_half;            // half width of a jog: M1.a / 2
-    Coord pad_metal_half;      // half height of a gate pad's Metal1, so a lone pad keeps M1.d
-    Coord metal_least;         // least height of a signal column's Metal1, so it keeps M1.d
-    Coord track_half;          // half width of a Metal2 track: Mn.a / 2
-    Coord track_least;         // least length of a track, so it keeps Mn.d
-    Coord pin_access;          // side of a pin's square access on its track: Mn.a
-};
 
 // ============================================================================
 // Columns
@@ -82,10 +30,10 @@ struct Span {
     Coord bottom, top;
 };
 
-// Two spans closer than space, or overlapping
+// Closer than space, or overlapping
 bool closer_than(const Span& a, const Span& b, Coord space) { return a.bottom < b.top + space && b.bottom < a.top + space; }
 
-// The Metal1 of one net in a column, and the tracks its vias reach
+// Net Metal1 in a column
 struct Piece {
     std::string net;
     Span span;
@@ -105,16 +53,14 @@ struct Column {
 
 class Compiler {
 public:
-    Compiler(const RowCell& spec, const SliceTemplate& slice)
-        : spec_(spec), slice_(slice), rules_(slice.rules), size_(slice.rules),
-          spine_keepout_(slice.site_width + slice.spine_width / 2 + slice.rules["Mn_b"]) {
-        for (const auto& route : spec.routes) {
+    Compiler(const RowCell& row, const SliceTemplate& slice)
+        : row_(row), slice_(slice), rules_(slice.rules), size_(slice.sizes) {
+        for (const auto& route : row.routes) {
             if (route.track >= static_cast<int>(slice.tracks.size()))
-                throw Error(spec.name + ": net " + route.net + " names track " + std::to_string(route.track) + ", which the template lacks");
+                throw Error(row.name + ": net " + route.net + " names track " + std::to_string(route.track) + ", which the template lacks");
             if (route.track >= 0) tracks_[route.net].push_back(route.track);
         }
-        for (const auto& entry : spec.no_vias) no_via_.insert({entry.island, entry.column, entry.net});
-        for (const auto& entry : spec.apart) apart_.insert({entry.island, entry.column});
+        for (const auto& entry : row.no_vias) no_via_.insert({entry.island, entry.column, entry.net});
     }
 
     Compiled run() {
@@ -124,7 +70,7 @@ public:
         place();
 
         Compiled out;
-        out.cell.name = spec_.name;
+        out.cell.name = row_.name;
         out.cell.site = slice_.site_name;
         out.cell.height = slice_.height;
         out.cell.width = width();
@@ -140,35 +86,36 @@ private:
     // ------------------------------------------------------------------ checks
 
     void check_islands() {
-        if (spec_.islands.empty()) throw Error(spec_.name + " has no island");
-        for (std::size_t at = 0; at < spec_.islands.size(); ++at) {
-            const auto& island = spec_.islands[at];
+        if (row_.islands.empty()) throw Error(row_.name + " has no island");
+        for (std::size_t at = 0; at < row_.islands.size(); ++at) {
+            const auto& island = row_.islands[at];
             if (island.gates.empty() || island.nodes.size() != island.gates.size() + 1)
-                throw Error(spec_.name + ": island " + std::to_string(at) + " needs one node more than gates");
+                throw Error(row_.name + ": island " + std::to_string(at) + " needs one node more than gates");
             for (const auto& gate : island.gates) {
                 if (!slice_.is_pad_track(gate.pad_track))
-                    throw Error(spec_.name + ": the pad of gate " + gate.net + " is not on a pad track");
-                if (gate.split && gate.pad_track != slice_.low_pad_track())
-                    throw Error(spec_.name + ": the N pad of split gate " + gate.net + " is not on the lowest pad track");
+                    throw Error(row_.name + ": the pad of gate " + gate.net + " is not on a pad track");
+                if (gate.split && gate.pad_track != slice_.low_pad_track)
+                    throw Error(row_.name + ": the N pad of split gate " + gate.net + " is not on the lowest pad track");
                 if (gate.split && gate.net.empty() && gate.pmos_net.empty())
-                    throw Error(spec_.name + ": a split gate of island " + std::to_string(at) + " has no poly on either side");
+                    throw Error(row_.name + ": a split gate of island " + std::to_string(at) + " has no poly on either side");
                 if (gate.split && gate.pmos_net == gate.net)
-                    throw Error(spec_.name + ": split gate " + gate.net + " has one net on both sides");
+                    throw Error(row_.name + ": split gate " + gate.net + " has one net on both sides");
             }
             for (const auto* end : {&island.nodes.front(), &island.nodes.back()})
                 if (end->nmos.empty() && end->pmos.empty())
-                    throw Error(spec_.name + ": island " + std::to_string(at) + " ends in a node with no contact");
+                    throw Error(row_.name + ": island " + std::to_string(at) + " ends in a node with no contact");
         }
     }
 
     void check_apart() const {
-        for (const auto& entry : spec_.apart) {
-            bool node = entry.island >= 0 && entry.island < static_cast<int>(spec_.islands.size()) && entry.column % 2 == 0 &&
-                        entry.column >= 0 && entry.column / 2 < static_cast<int>(spec_.islands[entry.island].nodes.size());
-            const Node* found = node ? &spec_.islands[entry.island].nodes[entry.column / 2] : nullptr;
-            if (!found || found->nmos.empty() || found->nmos != found->pmos || is_supply(found->nmos))
-                throw Error(spec_.name + ": column " + std::to_string(entry.column) + " of island " + std::to_string(entry.island) +
-                            " is no node with one signal net on both sides, so it cannot be kept apart");
+        for (std::size_t at = 0; at < row_.islands.size(); ++at) {
+            const auto& nodes = row_.islands[at].nodes;
+            for (std::size_t index = 0; index < nodes.size(); ++index) {
+                const Node& node = nodes[index];
+                if (node.apart && (node.nmos.empty() || node.nmos != node.pmos || is_supply(node.nmos)))
+                    throw Error(row_.name + ": node " + std::to_string(index) + " of island " + std::to_string(at) +
+                                " has no one signal net on both sides, so it cannot be kept apart");
+            }
         }
     }
 
@@ -178,9 +125,7 @@ private:
         return found == tracks_.end() ? none : found->second;
     }
 
-    // A piece takes a via on each of its net's tracks that it already spans,
-    // or else on the nearest one, and grows to reach it. A piece that spans two
-    // tracks of one net joins them.
+    // Vias of a piece
     Piece connect(int island, int column, const std::string& net, Span span) const {
         Piece piece{net, span, {}};
         if (is_supply(net) || no_via_.count({island, column, net})) return piece;
@@ -204,8 +149,8 @@ private:
         Span nmos_cover{slice_.nmos_contacts.front() - size_.contact_cover, slice_.nmos_contacts.back() + size_.contact_cover};
         Span pmos_cover{slice_.pmos_contacts.front() - size_.contact_cover, slice_.pmos_contacts.back() + size_.contact_cover};
 
-        for (int at = 0; at < static_cast<int>(spec_.islands.size()); ++at) {
-            const auto& island = spec_.islands[at];
+        for (int at = 0; at < static_cast<int>(row_.islands.size()); ++at) {
+            const auto& island = row_.islands[at];
             for (int index = 0; index < static_cast<int>(island.nodes.size() + island.gates.size()); ++index) {
                 Column column;
                 column.island = at;
@@ -216,12 +161,12 @@ private:
                     if (!gate.net.empty())
                         column.metal.push_back(connect(at, index, gate.net, pad_span(gate.pad_track)));
                     if (gate.split && !gate.pmos_net.empty())
-                        column.metal.push_back(connect(at, index, gate.pmos_net, pad_span(slice_.high_pad_track())));
+                        column.metal.push_back(connect(at, index, gate.pmos_net, pad_span(slice_.high_pad_track)));
                 } else {
                     const auto& node = island.nodes[index / 2];
                     Span nmos_metal{is_supply(node.nmos) ? 0 : nmos_cover.bottom, nmos_cover.top};
                     Span pmos_metal{pmos_cover.bottom, is_supply(node.pmos) ? slice_.height : pmos_cover.top};
-                    if (!node.nmos.empty() && node.nmos == node.pmos && !is_supply(node.nmos) && !apart_.count({at, index})) {
+                    if (!node.nmos.empty() && node.nmos == node.pmos && !is_supply(node.nmos) && !node.apart) {
                         column.metal.push_back(connect(at, index, node.nmos, {nmos_metal.bottom, pmos_metal.top}));
                     } else {
                         if (!node.nmos.empty()) column.metal.push_back(connect(at, index, node.nmos, nmos_metal));
@@ -233,18 +178,18 @@ private:
         }
 
         // Jog ends on columns
-        for (const auto& jog : spec_.jogs) {
-            if (jog.from_column >= jog.to_column) throw Error(spec_.name + ": the jog of " + jog.net + " must run left to right");
+        for (const auto& jog : row_.jogs) {
+            if (jog.from_column >= jog.to_column) throw Error(row_.name + ": the jog of " + jog.net + " must run left to right");
             for (int index : {jog.from_column, jog.to_column}) {
                 Column& column = find(jog.island, index);
                 auto owned = std::find_if(column.metal.begin(), column.metal.end(), [&](auto& piece) { return piece.net == jog.net; });
                 if (owned == column.metal.end())
-                    throw Error(spec_.name + ": the jog of " + jog.net + " ends on a column that does not carry it");
+                    throw Error(row_.name + ": the jog of " + jog.net + " ends on a column that does not carry it");
                 extend(owned->span, jog.y, size_.jog_half);
             }
         }
 
-        // Short node metal grows towards its rail until it keeps M1.d
+        // Short node metal grows
         for (auto& column : columns_) {
             if (column.gate) continue;
             for (auto& piece : column.metal) {
@@ -252,34 +197,34 @@ private:
                 if (piece.span.top < slice_.height / 2) piece.span.bottom = piece.span.top - size_.metal_least;
                 else piece.span.top = piece.span.bottom + size_.metal_least;
                 if (piece.span.bottom < slice_.rail_half + rules_["M1_b"] || piece.span.top > slice_.height - slice_.rail_half - rules_["M1_b"])
-                    throw Error(spec_.name + ": the Metal1 of " + piece.net + " cannot keep M1.d without nearing a rail");
+                    throw Error(row_.name + ": the Metal1 of " + piece.net + " cannot keep M1.d without nearing a rail");
             }
         }
 
-        // Jogs against the columns they cross
-        for (const auto& jog : spec_.jogs) {
+        // Jogs across other columns
+        for (const auto& jog : row_.jogs) {
             Span reach{jog.y - size_.jog_half, jog.y + size_.jog_half};
             for (const auto& column : columns_) {
                 if (column.island != jog.island || column.index <= jog.from_column || column.index >= jog.to_column) continue;
                 for (const auto& piece : column.metal)
                     if (piece.net != jog.net && closer_than(piece.span, reach, rules_["M1_b"]))
-                        throw Error(spec_.name + ": the jog of " + jog.net + " crosses the Metal1 of " + piece.net);
+                        throw Error(row_.name + ": the jog of " + jog.net + " crosses the Metal1 of " + piece.net);
             }
         }
 
-        // Metal of two nets in one column
+        // Two nets in one column
         for (const auto& column : columns_)
             for (std::size_t a = 0; a < column.metal.size(); ++a)
                 for (std::size_t b = a + 1; b < column.metal.size(); ++b)
                     if (column.metal[a].net != column.metal[b].net &&
                         closer_than(column.metal[a].span, column.metal[b].span, rules_["M1_b"]))
-                        throw Error(spec_.name + ": " + column.metal[a].net + " and " + column.metal[b].net +
+                        throw Error(row_.name + ": " + column.metal[a].net + " and " + column.metal[b].net +
                                     " meet in Metal1 in one column of island " + std::to_string(column.island));
 
         check_track_joins();
     }
 
-    // Every track of a net has a via, and columns that reach two of them join all.
+    // Net tracks reached and joined
     void check_track_joins() const {
         for (const auto& [net, tracks] : tracks_) {
             std::map<int, int> group;
@@ -295,10 +240,10 @@ private:
                 }
             for (int track : tracks)
                 if (!reached.count(track))
-                    throw Error(spec_.name + ": net " + net + " has a track but no via on track " + std::to_string(track));
+                    throw Error(row_.name + ": net " + net + " has a track but no via on track " + std::to_string(track));
             for (int track : tracks)
                 if (root(track) != root(tracks.front()))
-                    throw Error(spec_.name + ": no column joins the tracks of net " + net);
+                    throw Error(row_.name + ": no column joins the tracks of net " + net);
         }
     }
 
@@ -315,77 +260,66 @@ private:
     Column& find(int island, int index) {
         for (auto& column : columns_)
             if (column.island == island && column.index == index) return column;
-        throw Error(spec_.name + ": no column " + std::to_string(index) + " in island " + std::to_string(island));
+        throw Error(row_.name + ": no column " + std::to_string(index) + " in island " + std::to_string(island));
     }
 
     // ---------------------------------------------------------------- placing
 
-    // Centre to centre from a node to its neighbouring gate. The gate's poly keeps
-    // Cnt.f from the node's contacts; where Metal1 of two nets would sit side by
-    // side, the columns keep M1.b instead.
+    // Node to gate. Where Metal1 of two nets would sit side by side, the Metal1
+    // pitch replaces the poly one.
     Coord node_gate_pitch(const Column& node, const Column& gate) const {
-        Coord poly_clear = up_to(rules_["Gat_a"] / 2 + rules_["Cnt_f"] + rules_["Cnt_a"] / 2, pitch_step);
-        Coord metal_clear = size_.signal_half + rules_["M1_b"] + size_.signal_half;
         for (const auto& piece : node.metal)
             for (const auto& other : gate.metal)
-                if (piece.net != other.net && closer_than(piece.span, other.span, rules_["M1_b"])) return metal_clear;
-        return poly_clear;
+                if (piece.net != other.net && closer_than(piece.span, other.span, rules_["M1_b"])) return size_.metal_pitch;
+        return size_.node_gate_pitch;
     }
 
     void place() {
-        Coord x = spec_.left;
-        Coord island_pitch = 2 * size_.activ_past_contact + rules_["Act_b"];  // Activ of two islands keeps Act.b
+        Coord x = row_.first_node_x.value_or(slice_.first_node_x);
         for (std::size_t at = 0; at < columns_.size(); ++at) {
             if (at > 0) {
                 const Column& before = columns_[at - 1];
                 Column& here = columns_[at];
-                if (here.island != before.island) x += island_pitch;
+                if (here.island != before.island) x += size_.island_pitch;
                 else x += here.gate ? node_gate_pitch(before, here) : node_gate_pitch(here, before);
             }
             columns_[at].x = x;
         }
 
-        // Shift right until the Metal2 of other nets clears the left spine. The
-        // width is not known yet, so pins counted from the right edge are put far
-        // off, where they cannot move a track's left end.
-        Coord least = spine_keepout_;
-        for (const auto& route : spec_.routes)
+        // Clear of the left spine
+        Coord least = slice_.spine_keepout;
+        for (const auto& route : row_.routes)
             if (route.track >= 0 && !left_spine_track(route) && !vias_of(route.net, route.track).empty())
                 least = std::min(least, track_span(route.net, route.track, far_right).bottom);
-        Coord shift = up_to(spine_keepout_ - least, pitch_step);
+        Coord shift = up_to(slice_.spine_keepout - least, pitch_step);
         for (auto& column : columns_) column.x += shift;
     }
 
     Coord width() const {
         Coord right = columns_.back().x + size_.activ_past_contact + slice_.side_margin;
 
-        // Metal2 of every net but the right spine's keeps clear of that spine
-        for (const auto& route : spec_.routes)
+        // Clear of the right spine
+        for (const auto& route : row_.routes)
             if (route.track >= 0 && !right_spine_track(route) && !vias_of(route.net, route.track).empty())
-                right = std::max(right, track_span(route.net, route.track, 0).top + spine_keepout_);
+                right = std::max(right, track_span(route.net, route.track, 0).top + slice_.spine_keepout);
 
         int sites = static_cast<int>((right + slice_.site_width - 1) / slice_.site_width);
-        if (spec_.sites) {
-            if (spec_.sites < sites) throw Error(spec_.name + " needs " + std::to_string(sites) + " sites, not " + std::to_string(spec_.sites));
-            sites = spec_.sites;
+        if (row_.sites) {
+            if (row_.sites < sites) throw Error(row_.name + " needs " + std::to_string(sites) + " sites, not " + std::to_string(row_.sites));
+            sites = row_.sites;
         }
         return sites * slice_.site_width;
     }
 
-    // A spine net has its pin on the spine track one site in from a side, and
-    // only the Metal2 track of that pin may reach the spine. Other tracks of the
-    // net keep the keepout, because the spine would meet them Mn.b short.
-    bool left_spine_track(const NetRoute& route) const {
-        return spine_pin_track(route, 1);
-    }
+    // Only the track of a spine pin reaches the spine. The net's other tracks keep
+    // the keepout too, because the spine would meet them Mn.b short.
+    bool left_spine_track(const NetRoute& route) const { return spine_pin_track(route, slice_.left_spine_site); }
 
-    bool right_spine_track(const NetRoute& route) const {
-        return spine_pin_track(route, -1);
-    }
+    bool right_spine_track(const NetRoute& route) const { return spine_pin_track(route, slice_.right_spine_site); }
 
     bool spine_pin_track(const NetRoute& route, int site_offset) const {
-        bool spine = std::any_of(spec_.pins.begin(), spec_.pins.end(),
-                                 [&](const PinSpec& pin) { return pin.net == route.net && pin.site_offset == site_offset; });
+        bool spine = std::any_of(row_.pins.begin(), row_.pins.end(),
+                                 [&](const RowPin& pin) { return pin.net == route.net && pin.site_offset == site_offset; });
         return spine && tracks_of(route.net).front() == route.track;
     }
 
@@ -397,22 +331,20 @@ private:
         return xs;
     }
 
-    // Extent of a net's Metal2 along one of its tracks: over its vias there and,
-    // on the net's first track, its pin squares, grown at both ends to the least
-    // length that Mn.d allows.
+    // Track span, grown to Mn.d
     Span track_span(const std::string& net, int track, Coord cell_width) const {
         std::vector<Coord> ends;
         for (Coord x : vias_of(net, track)) {
             ends.push_back(x - size_.via_metal2_reach);
             ends.push_back(x + size_.via_metal2_reach);
         }
-        for (const auto& pin : spec_.pins) {
+        for (const auto& pin : row_.pins) {
             if (pin.net != net || track != tracks_of(net).front()) continue;
             Coord x = slice_.pin_x(pin.site_offset, cell_width);
             ends.push_back(x - size_.pin_access / 2);
             ends.push_back(x + size_.pin_access / 2);
         }
-        if (ends.empty()) throw Error(spec_.name + ": net " + net + " has a track but no via");
+        if (ends.empty()) throw Error(row_.name + ": net " + net + " has a track but no via");
         Span span{*std::min_element(ends.begin(), ends.end()), *std::max_element(ends.begin(), ends.end())};
         if (span.top - span.bottom < size_.track_least) {
             Coord grow = up_to((size_.track_least - (span.top - span.bottom) + 1) / 2, grid_nm);
@@ -425,9 +357,9 @@ private:
     // ---------------------------------------------------------------- drawing
 
     void draw_devices(Cell& cell) const {
-        Coord contact = rules_["Cnt_a"], length = rules_["Gat_a"], cap = rules_["Gat_c"];
+        Coord contact = size_.contact, length = size_.gate_length, cap = size_.gate_endcap;
         Coord edge = size_.activ_past_contact;
-        for (int at = 0; at < static_cast<int>(spec_.islands.size()); ++at) {
+        for (int at = 0; at < static_cast<int>(row_.islands.size()); ++at) {
             Coord first = 0, last = 0;
             bool seen = false;
             for (const auto& column : columns_) {
@@ -440,7 +372,7 @@ private:
             cell.add("Activ.drawing", {first - edge, slice_.pmos_bottom, last + edge, slice_.pmos_top});
         }
         for (const auto& column : columns_) {
-            const auto& island = spec_.islands[column.island];
+            const auto& island = row_.islands[column.island];
             if (column.gate) {
                 const auto& gate = island.gates[column.index / 2];
                 Coord pad = track_y(gate.pad_track);
@@ -450,14 +382,14 @@ private:
                     if (!gate.net.empty())
                         cell.add("GatPoly.drawing", {column.x - length / 2, slice_.nmos_bottom - cap, column.x + length / 2, pad});
                     if (!gate.pmos_net.empty()) {
-                        Coord high = track_y(slice_.high_pad_track());
+                        Coord high = track_y(slice_.high_pad_track);
                         cell.add("GatPoly.drawing", {column.x - length / 2, high, column.x + length / 2, slice_.pmos_top + cap});
-                        cell.add("GatPoly.drawing", centred(column.x, high, 2 * slice_.pad_poly_half, 2 * slice_.pad_poly_half));
+                        cell.add("GatPoly.drawing", centred(column.x, high, 2 * size_.pad_poly_half, 2 * size_.pad_poly_half));
                         cell.add("Cont.drawing", centred(column.x, high, contact, contact));
                     }
                 }
                 if (gate.net.empty()) continue;
-                cell.add("GatPoly.drawing", centred(column.x, pad, 2 * slice_.pad_poly_half, 2 * slice_.pad_poly_half));
+                cell.add("GatPoly.drawing", centred(column.x, pad, 2 * size_.pad_poly_half, 2 * size_.pad_poly_half));
                 cell.add("Cont.drawing", centred(column.x, pad, contact, contact));
                 continue;
             }
@@ -483,39 +415,39 @@ private:
                 for (int track : piece.tracks) {
                     Coord y = track_y(track);
                     cell.add("Metal1.drawing", centred(column.x, y, size_.via_metal1_width, size_.via_metal1_height));
-                    cell.add("Via1.drawing", centred(column.x, y, rules_["V1_a"], rules_["V1_a"]));
+                    cell.add("Via1.drawing", centred(column.x, y, size_.via, size_.via));
                 }
             }
         }
-        for (const auto& jog : spec_.jogs) {
+        for (const auto& jog : row_.jogs) {
             Coord from = find(jog.island, jog.from_column).x, to = find(jog.island, jog.to_column).x;
             cell.add("Metal1.drawing", {from - size_.jog_half, jog.y - size_.jog_half, to + size_.jog_half, jog.y + size_.jog_half});
         }
     }
 
     void draw_tracks(Cell& cell) {
-        std::map<std::string, std::vector<const PinSpec*>> pins;
-        for (const auto& pin : spec_.pins) pins[pin.net].push_back(&pin);
+        std::map<std::string, std::vector<const RowPin*>> pins;
+        for (const auto& pin : row_.pins) pins[pin.net].push_back(&pin);
         std::vector<std::pair<std::string, Box>> laid;
-        for (const auto& route : spec_.routes) {
+        for (const auto& route : row_.routes) {
             if (route.track < 0) continue;
             Coord y = track_y(route.track);
             Span span = track_span(route.net, route.track, cell.width);
             Box track{span.bottom, y - size_.track_half, span.top, y + size_.track_half};
 
-            // Keepouts of the spines and of other nets on the track
-            if (!left_spine_track(route) && track.x0 < spine_keepout_)
-                throw Error(spec_.name + ": the Metal2 of " + route.net + " comes within Mn.b of the left spine");
-            if (!right_spine_track(route) && track.x1 > cell.width - spine_keepout_)
-                throw Error(spec_.name + ": the Metal2 of " + route.net + " comes within Mn.b of the right spine");
+            // Spine and track keepouts
+            if (!left_spine_track(route) && track.x0 < slice_.spine_keepout)
+                throw Error(row_.name + ": the Metal2 of " + route.net + " comes within Mn.b of the left spine");
+            if (!right_spine_track(route) && track.x1 > cell.width - slice_.spine_keepout)
+                throw Error(row_.name + ": the Metal2 of " + route.net + " comes within Mn.b of the right spine");
             for (const auto& [other, placed] : laid)
                 if (placed.cy() == y && placed.grown(rules_["Mn_b"] - 1, 0).overlaps(track))
-                    throw Error(spec_.name + ": the Metal2 of " + route.net + " and " + other + " meet on track " + std::to_string(route.track));
+                    throw Error(row_.name + ": the Metal2 of " + route.net + " and " + other + " meet on track " + std::to_string(route.track));
             laid.push_back({route.net, track});
             cell.add("Metal2.drawing", track);
 
             // Pins
-            for (const PinSpec* pin : pins[route.net]) {
+            for (const RowPin* pin : pins[route.net]) {
                 Box access = centred(slice_.pin_x(pin->site_offset, cell.width), y, size_.pin_access, size_.pin_access);
                 cell.add("Metal2.pin", access);
                 cell.label("Metal2.text", pin->net, access.cx(), access.cy());
@@ -524,30 +456,28 @@ private:
             }
             pins.erase(route.net);
         }
-        if (!pins.empty()) throw Error(spec_.name + ": the pin " + pins.begin()->first + " has no routed track");
+        if (!pins.empty()) throw Error(row_.name + ": the pin " + pins.begin()->first + " has no routed track");
 
-        // Labels of inner nets, at the first via of each net's first track
-        for (const auto& net : spec_.labels) {
+        // Inner net labels
+        for (const auto& net : row_.labels) {
             const auto& tracks = tracks_of(net);
-            if (tracks.empty()) throw Error(spec_.name + ": the label " + net + " names no routed net");
+            if (tracks.empty()) throw Error(row_.name + ": the label " + net + " names no routed net");
             std::vector<Coord> xs = vias_of(net, tracks.front());
             cell.label("Metal2.text", net, *std::min_element(xs.begin(), xs.end()), track_y(tracks.front()));
         }
     }
 
-    const RowCell& spec_;
+    const RowCell& row_;
     const SliceTemplate& slice_;
     const RuleSet& rules_;
-    Sizes size_;
+    const DrawingSizes& size_;
     std::map<std::string, std::vector<int>> tracks_;
     std::set<std::tuple<int, int, std::string>> no_via_;
-    std::set<std::pair<int, int>> apart_;
     std::vector<Column> columns_;
-    Coord spine_keepout_;   // least x of other nets' Metal2 from a side: one site, half a spine and Mn.b
 };
 
 }  // namespace
 
-Compiled compile(const RowCell& spec, const SliceTemplate& slice) { return Compiler(spec, slice).run(); }
+Compiled compile(const RowCell& row, const SliceTemplate& slice) { return Compiler(row, slice).run(); }
 
 }  // namespace ombre

@@ -12,7 +12,7 @@ namespace ombre {
 
 namespace {
 
-// A reader for the deck's one flat object of numbers. Anything else in it is an error.
+// drc_rules object reader
 class Reader {
 public:
     Reader(std::string text, std::string path) : text_(std::move(text)), path_(std::move(path)) {}
@@ -48,7 +48,7 @@ private:
         while (true) {
             std::string key = string();
             expect(':');
-            // A few rules carry a word such as "No value"; they are kept out of the table.
+            // A few rules hold a word such as "No value" and are left out.
             if (peek() == '"') string();
             else found[key] = number(key);
             if (peek() == ',') { ++at_; continue; }

@@ -13,9 +13,14 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <memory>
 #include <optional>
 #include <set>
 #include <sstream>
+#include <sys/socket.h>
+#include <sys/stat.h>
+#include <sys/un.h>
+#include <unistd.h>
 
 using namespace ombre;
 namespace fs = std::filesystem;
@@ -88,7 +93,7 @@ bool holds_text(const std::string& text, const std::string& part) { return text.
 
 struct Kit {
     std::string root, properties, stream_map, rules;
-    std::string missing;  // why the kit cannot be used, empty when it can
+    std::string missing;  // why not usable
 };
 
 Kit kit;
@@ -160,8 +165,7 @@ double kit_rule(const std::string& deck, const std::string& name) {
     return colon == std::string::npos ? NAN : std::strtod(deck.c_str() + colon + 1, nullptr);
 }
 
-// A kit folder under scratch with the kit's map and a layer properties file in
-// which the first `from` after `after` is replaced; "" with a note if not found.
+// Kit copy, one edit
 std::string kit_copy(const std::string& name, const std::string& after, const std::string& from, const std::string& to) {
     std::string root = scratch(name), tech = root + "/libs.tech/klayout/tech";
     fs::create_directories(tech);
@@ -243,12 +247,12 @@ Library library_of(std::vector<Cell> cells) { return {"ombre_tests", std::move(c
 
 // Inverter island
 RowCell inverter() {
-    RowCell spec;
-    spec.name = "inv_1";
-    spec.islands = {{{{"VSS", "VDD"}, {"Y", "Y"}}, {{"A", 3}}}};
-    spec.routes = {{"A", 3}, {"Y", 1}};
-    spec.pins = {{"A", Direction::input, 1}, {"Y", Direction::output, 3}};
-    return spec;
+    RowCell row;
+    row.name = "inv_1";
+    row.islands = {{{{"VSS", "VDD"}, {"Y", "Y"}}, {{"A", 3}}}};
+    row.routes = {{"A", 3}, {"Y", 1}};
+    row.pins = {{"A", Direction::input, 1}, {"Y", Direction::output, 3}};
+    return row;
 }
 
 std::string text_of(const Box& box) {
@@ -424,7 +428,7 @@ void test_layers() {
                                            LayerMap::from_files(case_file("layers/drawn_no_cont.lyp"), case_file("layers/small.map"), drawn_layers()));
         CHECK(holds_text(message, "drawn_no_cont.lyp"));
 
-        // Without the list, the same file loads.
+        // Same file without the list
         CHECK(LayerMap::from_files(case_file("layers/drawn_no_cont.lyp"), case_file("layers/small.map")).size() == drawn_layers().size() - 1);
     });
 
@@ -799,6 +803,18 @@ void write_bytes(const std::string& path, const std::string& text) { std::ofstre
 
 using Names = std::vector<std::string>;
 
+bool make_socket(const std::string& path) {
+    sockaddr_un address {};
+    if (path.size() >= sizeof address.sun_path) return false;
+    address.sun_family = AF_UNIX;
+    std::strcpy(address.sun_path, path.c_str());
+    int handle = ::socket(AF_UNIX, SOCK_STREAM, 0);
+    if (handle < 0) return false;
+    bool bound = ::bind(handle, reinterpret_cast<sockaddr*>(&address), sizeof address) == 0;
+    ::close(handle);
+    return bound;
+}
+
 void test_files() {
     run("write_files writes every file and leaves no temporary", [] {
         std::string folder = fresh_folder("set");
@@ -840,33 +856,102 @@ void test_files() {
         CHECK(listing(folder) == Names{"a.gds", "a.lef", "sub"});
     });
 
-    run("second target a folder: the first stays absent", [] {
-        std::string folder = fresh_folder("onto_folder_new");
-        fs::create_directory(folder + "/lef");
-        std::string message = EXPECT_ERROR("cannot move the new file to " + folder + "/lef: " + std::strerror(EISDIR),
-                                           write_files({{folder + "/a.gds", "layout"}, {folder + "/lef", "abstract"}}));
+    // Special outputs
+    struct Special {
+        std::string name, kind;
+        fs::file_type type;
+        std::function<void(const std::string&)> make;
+    };
+    const std::vector<Special> specials = {
+        {"fifo", "a named pipe", fs::file_type::fifo, [](const std::string& path) { CHECK(mkfifo(path.c_str(), 0666) == 0); }},
+        {"folder", "a directory", fs::file_type::directory, [](const std::string& path) { fs::create_directory(path); }},
+        {"link", "a symbolic link to real.txt", fs::file_type::symlink, [](const std::string& path) { fs::create_symlink("real.txt", path); }},
+        {"dangling", "a symbolic link to absent.txt", fs::file_type::symlink, [](const std::string& path) { fs::create_symlink("absent.txt", path); }},
+        {"folder_link", "a symbolic link to sub", fs::file_type::symlink, [](const std::string& path) { fs::create_directory_symlink("sub", path); }},
+        {"socket", "a socket", fs::file_type::socket, [](const std::string& path) { CHECK(make_socket(path)); }},
+    };
+    for (const auto& special : specials) {
+        for (bool second : {false, true}) {
+            std::string where = second ? "second" : "first";
+            run("output that is " + special.kind + ", given " + where + ", is refused and nothing is written", [&] {
+                std::string folder = fresh_folder("special_" + special.name + "_" + where);
+                write_bytes(folder + "/real.txt", "someone's notes");
+                fs::create_directory(folder + "/sub");
+                write_bytes(folder + "/a.gds", "an earlier layout");
+                std::string target = folder + "/" + special.name;
+                special.make(target);
+                std::vector<std::pair<std::string, std::string>> files = {{folder + "/a.gds", "layout"}, {target, "abstract"}};
+                if (!second) std::swap(files[0], files[1]);
+                EXPECT_ERROR("the output " + target + " is " + special.kind + ", not a regular file, so nothing is written",
+                             write_files(files));
+                CHECK(read_text(folder + "/a.gds") == "an earlier layout");
+                CHECK(read_text(folder + "/real.txt") == "someone's notes");
+                CHECK(fs::symlink_status(target).type() == special.type);
+                CHECK(!exists(folder + "/absent.txt"));
+                CHECK(listing(folder + "/sub").empty());
+                Names names = {"a.gds", "real.txt", special.name, "sub"};
+                std::sort(names.begin(), names.end());
+                CHECK(listing(folder) == names);
+            });
+        }
+    }
+
+    run("write_file refuses a named pipe alone", [] {
+        std::string folder = fresh_folder("lone_fifo");
+        CHECK(mkfifo((folder + "/a.lef").c_str(), 0666) == 0);
+        EXPECT_ERROR("the output " + folder + "/a.lef is a named pipe", write_file(folder + "/a.lef", "abstract"));
+        CHECK(fs::is_fifo(folder + "/a.lef"));
+        CHECK(listing(folder) == Names{"a.lef"});
+    });
+
+    run("output under a regular file cannot be looked up and is refused", [] {
+        std::string folder = fresh_folder("under_file");
+        write_bytes(folder + "/a.gds", "an earlier layout");
+        EXPECT_ERROR("cannot look up the output " + folder + "/a.gds/a.lef: " + std::strerror(ENOTDIR),
+                     write_files({{folder + "/new.gds", "layout"}, {folder + "/a.gds/a.lef", "abstract"}}));
+        CHECK(listing(folder) == Names{"a.gds"});
+    });
+
+    // Failed moves
+    auto failing_move = [](int failing, int error) {
+        auto count = std::make_shared<int>(0);
+        return [=](const std::string& from, const std::string& to) {
+            if (++*count == failing) {
+                errno = error;
+                return -1;
+            }
+            return ::rename(from.c_str(), to.c_str());
+        };
+    };
+
+    run("first move fails: nothing changes and no temporary stays", [&] {
+        std::string folder = fresh_folder("move_first");
+        write_bytes(folder + "/a.gds", "an earlier layout");
+        std::string message = EXPECT_ERROR("cannot move the new file to " + folder + "/a.gds: " + std::strerror(EIO),
+                                           write_files({{folder + "/a.gds", "layout"}, {folder + "/a.lef", "abstract"}},
+                                                       failing_move(1, EIO)));
         CHECK(!holds_text(message, "could not"));
-        CHECK(listing(folder) == Names{"lef"});
-        CHECK(listing(folder + "/lef").empty());
+        CHECK(read_text(folder + "/a.gds") == "an earlier layout");
+        CHECK(listing(folder) == Names{"a.gds"});
     });
 
-    run("second target a folder: the first keeps its old bytes", [] {
-        std::string folder = fresh_folder("onto_folder_old");
-        fs::create_directory(folder + "/lef");
-        write_bytes(folder + "/a.gds", "an earlier layout");
-        EXPECT_ERROR(std::strerror(EISDIR), write_files({{folder + "/a.gds", "layout"}, {folder + "/lef", "abstract"}}));
-        CHECK(read_text(folder + "/a.gds") == "an earlier layout");
-        CHECK(listing(folder) == Names{"a.gds", "lef"});
+    run("second move fails: a new first file goes again", [&] {
+        std::string folder = fresh_folder("move_second_new");
+        EXPECT_ERROR("cannot move the new file to " + folder + "/a.lef: " + std::strerror(EIO),
+                     write_files({{folder + "/a.gds", "layout"}, {folder + "/a.lef", "abstract"}}, failing_move(2, EIO)));
+        CHECK(listing(folder).empty());
     });
 
-    run("third target a folder: the old file comes back and the new one goes", [] {
-        std::string folder = fresh_folder("onto_folder_third");
-        fs::create_directory(folder + "/site");
+    run("third move fails: the old file comes back and the new one goes", [&] {
+        std::string folder = fresh_folder("move_third");
         write_bytes(folder + "/a.gds", "an earlier layout");
-        EXPECT_ERROR("cannot move the new file to " + folder + "/site",
-                     write_files({{folder + "/a.gds", "layout"}, {folder + "/a.lef", "abstract"}, {folder + "/site", "site"}}));
+        write_bytes(folder + "/site.lef", "an earlier site");
+        EXPECT_ERROR("cannot move the new file to " + folder + "/site.lef: " + std::strerror(ENOSPC),
+                     write_files({{folder + "/a.gds", "layout"}, {folder + "/a.lef", "abstract"}, {folder + "/site.lef", "site"}},
+                                 failing_move(3, ENOSPC)));
         CHECK(read_text(folder + "/a.gds") == "an earlier layout");
-        CHECK(listing(folder) == Names{"a.gds", "site"});
+        CHECK(read_text(folder + "/site.lef") == "an earlier site");
+        CHECK(listing(folder) == (Names{"a.gds", "site.lef"}));
     });
 
     run("unwritable second target leaves the first untouched", [] {
@@ -966,7 +1051,15 @@ void test_compiler() {
         CHECK(slice.pin_x(-1, 4800) == 4320);
         CHECK(slice.nmos_contacts == std::vector<Coord>{slice.tracks[1]});
         CHECK((slice.pmos_contacts == std::vector<Coord>{slice.tracks[5], slice.tracks[6]}));
-        CHECK(slice.tie_half == 150 && slice.tie_implant_reach == 180 && slice.pad_poly_half == 150);
+        CHECK(slice.sizes.activ_past_contact == 150 && slice.sizes.tie_implant_reach == 180 && slice.sizes.pad_poly_half == 150);
+
+        // Track roles and spines
+        CHECK(slice.tracks[slice.n_contact_track] == slice.nmos_contacts.front());
+        CHECK((std::vector<int>{slice.low_pad_track, slice.middle_pad_track, slice.high_pad_track} == std::vector<int>{2, 3, 4}));
+        CHECK(slice.tracks[slice.p_low_track] == 2700 && slice.tracks[slice.p_high_track] == 3110);
+        CHECK(slice.pin_x(slice.left_spine_site, 4800) == 480 && slice.pin_x(slice.right_spine_site, 4800) == 4320);
+        CHECK(slice.spine_keepout == 480 + 130 + 210);
+        CHECK(slice.first_node_x == 960);
     });
 
     // Decap fingers
@@ -1047,14 +1140,14 @@ void test_compiler() {
     run_kit("pad on tracks 2 to 4 compiles, on 1 or 5 throws", [] {
         SliceTemplate slice(*kit_rules);
         for (int track : {2, 4}) {
-            RowCell spec = inverter();
-            spec.islands[0].gates[0].pad_track = track;
-            compile(spec, slice);
+            RowCell row = inverter();
+            row.islands[0].gates[0].pad_track = track;
+            compile(row, slice);
         }
         for (int track : {1, 5}) {
-            RowCell spec = inverter();
-            spec.islands[0].gates[0].pad_track = track;
-            EXPECT_ERROR("the pad of gate A is not on a pad track", compile(spec, slice));
+            RowCell row = inverter();
+            row.islands[0].gates[0].pad_track = track;
+            EXPECT_ERROR("the pad of gate A is not on a pad track", compile(row, slice));
         }
     });
 
@@ -1073,46 +1166,46 @@ void test_compiler() {
 
     run_kit("track past the template throws", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec = inverter();
-        spec.routes = {{"A", 3}, {"Y", 8}};
-        EXPECT_ERROR("names track 8, which the template lacks", compile(spec, slice));
+        RowCell row = inverter();
+        row.routes = {{"A", 3}, {"Y", 8}};
+        EXPECT_ERROR("names track 8, which the template lacks", compile(row, slice));
     });
 
     run_kit("two nets of one column that meet in Metal1 throw", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "meet";
-        spec.islands = {{{{"X", "Z"}, {"VSS", "VDD"}}, {{"A", 3}}}};
-        spec.routes = {{"A", 3}, {"X", 5}, {"Z", -1}};
-        spec.pins = {{"A", Direction::input, 1}};
-        EXPECT_ERROR("X and Z meet in Metal1 in one column of island 0", compile(spec, slice));
+        RowCell row;
+        row.name = "meet";
+        row.islands = {{{{"X", "Z"}, {"VSS", "VDD"}}, {{"A", 3}}}};
+        row.routes = {{"A", 3}, {"X", 5}, {"Z", -1}};
+        row.pins = {{"A", Direction::input, 1}};
+        EXPECT_ERROR("X and Z meet in Metal1 in one column of island 0", compile(row, slice));
 
-        // One track lower, X stops clear of Z by more than M1.b.
-        spec.routes = {{"A", 3}, {"X", 4}, {"Z", -1}};
-        compile(spec, slice);
+        // One track lower
+        row.routes = {{"A", 3}, {"X", 4}, {"Z", -1}};
+        compile(row, slice);
     });
 
     run_kit("width of the least sites passes, one site fewer throws", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec = inverter();
-        int least = static_cast<int>(compile(spec, slice).cell.width / slice.site_width);
-        spec.sites = least;
-        CHECK(compile(spec, slice).cell.width == least * slice.site_width);
-        spec.sites = least + 2;
-        CHECK(compile(spec, slice).cell.width == (least + 2) * slice.site_width);
-        spec.sites = least - 1;
-        EXPECT_ERROR("needs " + std::to_string(least) + " sites", compile(spec, slice));
+        RowCell row = inverter();
+        int least = static_cast<int>(compile(row, slice).cell.width / slice.site_width);
+        row.sites = least;
+        CHECK(compile(row, slice).cell.width == least * slice.site_width);
+        row.sites = least + 2;
+        CHECK(compile(row, slice).cell.width == (least + 2) * slice.site_width);
+        row.sites = least - 1;
+        EXPECT_ERROR("needs " + std::to_string(least) + " sites", compile(row, slice));
     });
 
     // Split gates
     run_kit("split gate has a pad for each side and two polys", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "split";
-        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "B"}}}};
-        spec.routes = {{"A", 1}, {"B", 6}, {"X", 3}, {"Y", 5}};
-        spec.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
-        Compiled out = compile(spec, slice);
+        RowCell row;
+        row.name = "split";
+        row.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "B"}}}};
+        row.routes = {{"A", 1}, {"B", 6}, {"X", 3}, {"Y", 5}};
+        row.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
+        Compiled out = compile(row, slice);
         Coord gate_x = out.columns[1];
         std::vector<Box> poly;
         for (const auto& box : out.cell.on("GatPoly.drawing"))
@@ -1123,7 +1216,7 @@ void test_compiler() {
             if (box.cx() == gate_x) ++pads;
         CHECK(pads == 2);
 
-        // The two poly pieces keep Gat.b apart
+        // Gat.b between the pieces
         Coord low_top = 0, high_bottom = slice.height;
         for (const auto& box : poly) {
             if (box.y1 <= slice.tracks[3]) low_top = std::max(low_top, box.y1);
@@ -1134,12 +1227,12 @@ void test_compiler() {
 
     run_kit("split gate with no P net leaves the P diffusion ungated", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "nmos_only";
-        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}}, {{"A", 2, ""}}}};
-        spec.routes = {{"A", 1}, {"X", 3}};
-        spec.pins = {{"A", Direction::input, 3}};
-        Compiled out = compile(spec, slice);
+        RowCell row;
+        row.name = "nmos_only";
+        row.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}}, {{"A", 2, ""}}}};
+        row.routes = {{"A", 1}, {"X", 3}};
+        row.pins = {{"A", Direction::input, 3}};
+        Compiled out = compile(row, slice);
         Coord gate_x = out.columns[1];
         for (const auto& box : out.cell.on("GatPoly.drawing"))
             if (box.x0 <= gate_x && gate_x <= box.x1) CHECK(box.y1 <= slice.tracks[3]);
@@ -1147,12 +1240,12 @@ void test_compiler() {
 
     run_kit("split gate with no N net leaves the N diffusion ungated", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "pmos_only";
-        spec.islands = {{{{"VSS", "X"}, {"VSS", "VDD"}}, {{"", 2, "A"}}}};
-        spec.routes = {{"A", 5}, {"X", 6}};
-        spec.pins = {{"A", Direction::input, 3}};
-        Compiled out = compile(spec, slice);
+        RowCell row;
+        row.name = "pmos_only";
+        row.islands = {{{{"VSS", "X"}, {"VSS", "VDD"}}, {{"", 2, "A"}}}};
+        row.routes = {{"A", 5}, {"X", 6}};
+        row.pins = {{"A", Direction::input, 3}};
+        Compiled out = compile(row, slice);
         Coord gate_x = out.columns[1];
         int pads = 0;
         for (const auto& box : out.cell.on("GatPoly.drawing"))
@@ -1164,84 +1257,97 @@ void test_compiler() {
 
     run_kit("split gate off the lowest pad track, or with one net, throws", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "split";
-        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 3, "B"}}}};
-        spec.routes = {{"A", 1}, {"B", 6}, {"X", 3}, {"Y", 5}};
-        spec.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
-        EXPECT_ERROR("split: the N pad of split gate A is not on the lowest pad track", compile(spec, slice));
-        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "A"}}}};
-        EXPECT_ERROR("split: split gate A has one net on both sides", compile(spec, slice));
-        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"", 2, ""}}}};
-        EXPECT_ERROR("split: a split gate of island 0 has no poly on either side", compile(spec, slice));
+        RowCell row;
+        row.name = "split";
+        row.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 3, "B"}}}};
+        row.routes = {{"A", 1}, {"B", 6}, {"X", 3}, {"Y", 5}};
+        row.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
+        EXPECT_ERROR("split: the N pad of split gate A is not on the lowest pad track", compile(row, slice));
+        row.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "A"}}}};
+        EXPECT_ERROR("split: split gate A has one net on both sides", compile(row, slice));
+        row.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"", 2, ""}}}};
+        EXPECT_ERROR("split: a split gate of island 0 has no poly on either side", compile(row, slice));
     });
 
     run_kit("split gate whose N net rises to a high track throws", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "split";
-        spec.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "B"}}}};
-        spec.routes = {{"A", 6}, {"B", 7}, {"X", 3}, {"Y", 5}};
-        spec.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
-        EXPECT_ERROR("A and B meet in Metal1 in one column", compile(spec, slice));
+        RowCell row;
+        row.name = "split";
+        row.islands = {{{{"X", "X"}, {"Y", "Y"}}, {{"A", 2, "B"}}}};
+        row.routes = {{"A", 6}, {"B", 7}, {"X", 3}, {"Y", 5}};
+        row.pins = {{"A", Direction::input, 3}, {"B", Direction::input, 4}};
+        EXPECT_ERROR("A and B meet in Metal1 in one column", compile(row, slice));
     });
 
     // Nodes kept apart
     run_kit("node kept apart reaches a track from each side", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "apart_node";
-        spec.islands = {{{{"X", "X"}, {"VSS", "VDD"}, {"X", "X"}}, {{"A", 3}, {"A", 3}}}};
-        spec.routes = {{"X", 1}, {"X", 6}, {"A", 3}};
-        spec.pins = {{"A", Direction::input, 3}};
-        spec.apart = {{0, 4}};
-        Compiled out = compile(spec, slice);
-        std::vector<Box> metal;
-        for (const auto& box : out.cell.on("Metal1.drawing"))
-            if (box.cx() == out.columns[4] && box.width() == 210) metal.push_back(box);
+        RowCell row;
+        row.name = "apart_node";
+        row.islands = {{{{"X", "X"}, {"VSS", "VDD"}, kept_apart("X")}, {{"A", 3}, {"A", 3}}}};
+        row.routes = {{"X", 1}, {"X", 6}, {"A", 3}};
+        row.pins = {{"A", Direction::input, 3}};
+        auto node_metal = [&](const Compiled& out) {
+            std::vector<Box> metal;
+            for (const auto& box : out.cell.on("Metal1.drawing"))
+                if (box.cx() == out.columns[node_column(2)] && box.width() == 210) metal.push_back(box);
+            return metal;
+        };
+        auto joins_sides = [&](const std::vector<Box>& metal) {
+            return std::any_of(metal.begin(), metal.end(), [&](const Box& box) {
+                return box.y0 <= slice.nmos_contacts.front() && box.y1 >= slice.pmos_contacts.back();
+            });
+        };
+        std::vector<Box> metal = node_metal(compile(row, slice));
         bool gap = false;
         for (const auto& low : metal)
             for (const auto& high : metal)
                 if (low.y1 < high.y0 && high.y0 - low.y1 >= (*kit_rules)["M1_b"]) gap = true;
         CHECK(gap);
+        CHECK(!joins_sides(metal));
 
-        // Only whole nodes with one signal net can be kept apart
-        spec.apart = {{0, 1}};
-        EXPECT_ERROR("apart_node: column 1 of island 0 is no node", compile(spec, slice));
-        spec.apart = {{0, 2}};
-        EXPECT_ERROR("apart_node: column 2 of island 0 is no node", compile(spec, slice));
+        // Joined when not kept apart
+        row.islands[0].nodes[2].apart = false;
+        CHECK(joins_sides(node_metal(compile(row, slice))));
 
-        // With every node apart, no column joins the two tracks
-        spec.apart = {{0, 0}, {0, 4}};
-        EXPECT_ERROR("apart_node: no column joins the tracks of net X", compile(spec, slice));
+        // Nodes that cannot be apart
+        for (Node node : {Node{"X", "", true}, Node{"", "X", true}, Node{"X", "Y", true}, kept_apart("VDD")}) {
+            row.islands = {{{{"X", "X"}, {"VSS", "VDD"}, {"X", "X"}}, {{"A", 3}, {"A", 3}}}};
+            row.islands[0].nodes[1] = node;
+            EXPECT_ERROR("apart_node: node 1 of island 0 has no one signal net on both sides", compile(row, slice));
+        }
+
+        // Every node apart
+        row.islands = {{{kept_apart("X"), {"VSS", "VDD"}, kept_apart("X")}, {{"A", 3}, {"A", 3}}}};
+        EXPECT_ERROR("apart_node: no column joins the tracks of net X", compile(row, slice));
     });
 
     // Labels of inner nets
     run_kit("inner net label sits on its track at its first via", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec = inverter();
-        spec.islands = {{{{"VSS", "VDD"}, {"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 3}, {"Y", 3}}}};
-        spec.routes = {{"A", 2}, {"Y", 3}};
-        spec.pins = {{"A", Direction::input, 3}};
-        spec.labels = {"Y"};
-        Compiled out = compile(spec, slice);
+        RowCell row = inverter();
+        row.islands = {{{{"VSS", "VDD"}, {"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 3}, {"Y", 3}}}};
+        row.routes = {{"A", 2}, {"Y", 3}};
+        row.pins = {{"A", Direction::input, 3}};
+        row.labels = {"Y"};
+        Compiled out = compile(row, slice);
         bool found = false;
         for (const auto& label : out.cell.labels)
             if (label.text == "Y") found = label.layer == "Metal2.text" && label.y == slice.tracks[3] && label.x == out.columns[2];
         CHECK(found);
-        spec.labels = {"Z"};
-        EXPECT_ERROR("inv_1: the label Z names no routed net", compile(spec, slice));
+        row.labels = {"Z"};
+        EXPECT_ERROR("inv_1: the label Z names no routed net", compile(row, slice));
     });
 
     // Metal1 area
     run_kit("lone node metal grows towards its rail to keep M1.d", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "area";
-        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}}, {{"A", 3}}}};
-        spec.routes = {{"X", 1}, {"A", 3}};
-        spec.pins = {{"A", Direction::input, 3}, {"X", Direction::output, 5}};
-        Compiled out = compile(spec, slice);
+        RowCell row;
+        row.name = "area";
+        row.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}}, {{"A", 3}}}};
+        row.routes = {{"X", 1}, {"A", 3}};
+        row.pins = {{"A", Direction::input, 3}, {"X", Direction::output, 5}};
+        Compiled out = compile(row, slice);
         Coord area_least = static_cast<Coord>(std::llround(kit_rules->value("M1_d") * 1e6));
         std::optional<Box> metal;
         for (const auto& box : out.cell.on("Metal1.drawing"))
@@ -1256,12 +1362,12 @@ void test_compiler() {
     // Nets on two tracks
     run_kit("net on two tracks joins them at a full column", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "two_tracks";
-        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}, {"X", "X"}, {"VSS", "VDD"}, {"VSS", "X"}}, {{"A", 3}, {"A", 3}, {"A", 3}, {"A", 3}}}};
-        spec.routes = {{"X", 1}, {"X", 5}, {"A", 3}};
-        spec.pins = {{"X", Direction::output, 6}};
-        Compiled out = compile(spec, slice);
+        RowCell row;
+        row.name = "two_tracks";
+        row.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}, {"X", "X"}, {"VSS", "VDD"}, {"VSS", "X"}}, {{"A", 3}, {"A", 3}, {"A", 3}, {"A", 3}}}};
+        row.routes = {{"X", 1}, {"X", 5}, {"A", 3}};
+        row.pins = {{"X", Direction::output, 6}};
+        Compiled out = compile(row, slice);
         std::vector<Coord> low, high;
         for (const auto& box : out.cell.on("Via1.drawing")) {
             if (box.cy() == slice.tracks[1]) low.push_back(box.cx());
@@ -1277,37 +1383,37 @@ void test_compiler() {
 
     run_kit("net on two tracks that no column joins throws", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "apart";
-        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}, {"VSS", "X"}}, {{"A", 3}, {"A", 3}}}};
-        spec.routes = {{"X", 1}, {"X", 5}, {"A", 3}};
-        spec.pins = {{"X", Direction::output, 6}};
-        EXPECT_ERROR("apart: no column joins the tracks of net X", compile(spec, slice));
+        RowCell row;
+        row.name = "apart";
+        row.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}, {"VSS", "X"}}, {{"A", 3}, {"A", 3}}}};
+        row.routes = {{"X", 1}, {"X", 5}, {"A", 3}};
+        row.pins = {{"X", Direction::output, 6}};
+        EXPECT_ERROR("apart: no column joins the tracks of net X", compile(row, slice));
 
-        // A second track that no piece reaches
-        spec.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}}, {{"A", 3}}}};
-        spec.routes = {{"X", 1}, {"X", 0}, {"A", 3}};
-        EXPECT_ERROR("apart: net X has a track but no via on track 0", compile(spec, slice));
+        // Second track unreached
+        row.islands = {{{{"X", "VDD"}, {"VSS", "VDD"}}, {{"A", 3}}}};
+        row.routes = {{"X", 1}, {"X", 0}, {"A", 3}};
+        EXPECT_ERROR("apart: net X has a track but no via on track 0", compile(row, slice));
     });
 
     // Spine keepouts
     run_kit("Metal2 of other nets starts one site, half a spine and Mn.b in", [] {
         SliceTemplate slice(*kit_rules);
         Coord keepout = slice.site_width + slice.spine_width / 2 + (*kit_rules)["Mn_b"];
-        RowCell spec;
-        spec.name = "clear";
-        spec.islands = {{{{"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 3}}}};
-        spec.routes = {{"A", 3}, {"Y", 1}};
-        spec.pins = {{"A", Direction::input, 3}, {"Y", Direction::output, 4}};
+        RowCell row;
+        row.name = "clear";
+        row.islands = {{{{"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 3}}}};
+        row.routes = {{"A", 3}, {"Y", 1}};
+        row.pins = {{"A", Direction::input, 3}, {"Y", Direction::output, 4}};
 
-        // Y's via on the first column reaches exactly to the keepout
-        spec.left = keepout + 145;
-        Compiled exact = compile(spec, slice);
+        // Via exactly at the keepout
+        row.first_node_x = keepout + 145;
+        Compiled exact = compile(row, slice);
         CHECK(exact.columns.front() == keepout + 145);
 
-        // 5 nm further left, the columns move right by a whole pitch step
-        spec.left -= 5;
-        Compiled moved = compile(spec, slice);
+        // 5 nm further left
+        row.first_node_x = keepout + 140;
+        Compiled moved = compile(row, slice);
         CHECK(moved.columns.front() == keepout + 145 + 5);
         for (const auto& box : moved.cell.on("Metal2.drawing")) CHECK(box.x0 >= keepout);
     });
@@ -1315,13 +1421,13 @@ void test_compiler() {
     run_kit("second track of a spine net keeps the keepout", [] {
         SliceTemplate slice(*kit_rules);
         Coord keepout = slice.site_width + slice.spine_width / 2 + (*kit_rules)["Mn_b"];
-        RowCell spec;
-        spec.name = "spine_twice";
-        spec.islands = {{{{"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 3}}}};
-        spec.routes = {{"Y", 1}, {"Y", 6}, {"A", 3}};
-        spec.pins = {{"Y", Direction::output, 1}, {"A", Direction::input, 4}};
-        spec.left = keepout + 140;
-        Compiled out = compile(spec, slice);
+        RowCell row;
+        row.name = "spine_twice";
+        row.islands = {{{{"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 3}}}};
+        row.routes = {{"Y", 1}, {"Y", 6}, {"A", 3}};
+        row.pins = {{"Y", Direction::output, 1}, {"A", Direction::input, 4}};
+        row.first_node_x = keepout + 140;
+        Compiled out = compile(row, slice);
         for (const auto& box : out.cell.on("Metal2.drawing"))
             if (box.cy() == slice.tracks[6]) CHECK(box.x0 >= keepout);
         bool pin_reaches_spine = false;
@@ -1333,9 +1439,9 @@ void test_compiler() {
     run_kit("cell grows until Metal2 clears the right spine", [] {
         SliceTemplate slice(*kit_rules);
         Coord keepout = slice.site_width + slice.spine_width / 2 + (*kit_rules)["Mn_b"];
-        RowCell spec = inverter();
-        spec.pins = {{"A", Direction::input, 1}, {"Y", Direction::output, 4}};
-        Compiled out = compile(spec, slice);
+        RowCell row = inverter();
+        row.pins = {{"A", Direction::input, 1}, {"Y", Direction::output, 4}};
+        Compiled out = compile(row, slice);
         Coord end = 0;
         for (const auto& box : out.cell.on("Metal2.drawing")) end = std::max(end, box.x1);
         CHECK(end + keepout <= out.cell.width);
@@ -1344,26 +1450,26 @@ void test_compiler() {
 
     run_kit("pin on the cell side throws", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec = inverter();
-        spec.pins = {{"A", Direction::input, 1}, {"Y", Direction::output, 0}};
-        EXPECT_ERROR("inv_1: the Metal2 of Y comes within Mn.b of the left spine", compile(spec, slice));
+        RowCell row = inverter();
+        row.pins = {{"A", Direction::input, 1}, {"Y", Direction::output, 0}};
+        EXPECT_ERROR("inv_1: the Metal2 of Y comes within Mn.b of the left spine", compile(row, slice));
     });
 
     // Jog across a pad
     run_kit("jog across the pad of another net throws", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "jog";
-        spec.islands = {{{{"Y", "VDD"}, {"Y", "VDD"}}, {{"A", 2}}}};
-        spec.routes = {{"A", 3}, {"Y", -1}};
-        spec.jogs = {{"Y", 0, 0, 2, slice.tracks[2]}};
-        spec.pins = {{"A", Direction::input, 1}};
-        EXPECT_ERROR("jog: the jog of Y crosses the Metal1 of A", compile(spec, slice));
+        RowCell row;
+        row.name = "jog";
+        row.islands = {{{{"Y", "VDD"}, {"Y", "VDD"}}, {{"A", 2}}}};
+        row.routes = {{"A", 3}, {"Y", -1}};
+        row.jogs = {{"Y", 0, node_column(0), node_column(1), slice.tracks[2]}};
+        row.pins = {{"A", Direction::input, 1}};
+        EXPECT_ERROR("jog: the jog of Y crosses the Metal1 of A", compile(row, slice));
 
-        // Level with the N contacts the jog passes; moved up to M1.b under the pad it still does, 5 nm more it throws.
+        // Jog under the pad
         Coord low = slice.nmos_contacts.front();
-        spec.jogs = {{"Y", 0, 0, 2, low}};
-        Compiled out = compile(spec, slice);
+        row.jogs = {{"Y", 0, node_column(0), node_column(1), low}};
+        Compiled out = compile(row, slice);
         std::optional<Box> jog, pad;
         for (const auto& box : out.cell.on("Metal1.drawing")) {
             if (box.cy() == low && box.x0 < out.columns[1] && out.columns[1] < box.x1) jog = box;
@@ -1373,21 +1479,43 @@ void test_compiler() {
         if (!jog || !pad) return;
         Coord highest = pad->y0 - (*kit_rules)["M1_b"] - jog->height() / 2;
         CHECK(highest > low);
-        spec.jogs = {{"Y", 0, 0, 2, highest}};
-        compile(spec, slice);
-        spec.jogs = {{"Y", 0, 0, 2, highest + 5}};
-        EXPECT_ERROR("jog: the jog of Y crosses the Metal1 of A", compile(spec, slice));
+        row.jogs = {{"Y", 0, node_column(0), node_column(1), highest}};
+        compile(row, slice);
+        row.jogs = {{"Y", 0, node_column(0), node_column(1), highest + 5}};
+        EXPECT_ERROR("jog: the jog of Y crosses the Metal1 of A", compile(row, slice));
+    });
+
+    // Column without a via
+    run_kit("column left without a via is joined by its jog alone", [] {
+        SliceTemplate slice(*kit_rules);
+        RowCell row;
+        row.name = "no_via";
+        row.islands = {{{{"Y", "Y"}, {"Y", "Y"}}, {{"A", 3}}}};
+        row.routes = {{"Y", 1}, {"A", 3}};
+        row.jogs = {{"Y", 0, node_column(0), node_column(1), slice.nmos_contacts.front()}};
+        row.pins = {{"A", Direction::input, 3}};
+        auto vias = [&](const Compiled& out) {
+            std::vector<Coord> xs;
+            for (const auto& box : out.cell.on("Via1.drawing"))
+                if (box.cy() == slice.tracks[1]) xs.push_back(box.cx());
+            return xs;
+        };
+        Compiled both = compile(row, slice);
+        CHECK((vias(both) == std::vector<Coord>{both.columns[node_column(0)], both.columns[node_column(1)]}));
+        row.no_vias = {{0, node_column(1), "Y"}};
+        Compiled one = compile(row, slice);
+        CHECK((vias(one) == std::vector<Coord>{one.columns[node_column(0)]}));
     });
 
     // Two nets, one track
     run_kit("two nets overlapping on one track throw", [] {
         SliceTemplate slice(*kit_rules);
-        RowCell spec;
-        spec.name = "share";
-        spec.islands = {{{{"VSS", "VDD"}, {"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 2}, {"B", 2}}}};
-        spec.routes = {{"A", 2}, {"B", 2}, {"Y", 1}};
-        spec.pins = {{"A", Direction::input, 6}, {"B", Direction::input, 1}, {"Y", Direction::output, 3}};
-        EXPECT_ERROR("share: the Metal2 of B and A meet on track 2", compile(spec, slice));
+        RowCell row;
+        row.name = "share";
+        row.islands = {{{{"VSS", "VDD"}, {"Y", "Y"}, {"VSS", "VDD"}}, {{"A", 2}, {"B", 2}}}};
+        row.routes = {{"A", 2}, {"B", 2}, {"Y", 1}};
+        row.pins = {{"A", Direction::input, 6}, {"B", Direction::input, 1}, {"Y", Direction::output, 3}};
+        EXPECT_ERROR("share: the Metal2 of B and A meet on track 2", compile(row, slice));
     });
 
     // Two nets, Mn.b apart
@@ -1395,19 +1523,20 @@ void test_compiler() {
         SliceTemplate slice(*kit_rules);
         Coord space = (*kit_rules)["Mn_b"];
 
-        // A's track ends at its via and B's starts at its pin, so the gap shrinks as the first column moves
-        // right. From spec.left = 695 on, A's track is long enough for Mn.d and does not grow.
-        RowCell spec;
-        spec.name = "apart";
-        spec.islands = {{{{"VSS", "VDD"}, {"VSS", "VDD"}, {"VSS", "VDD"}, {"VSS", "VDD"}, {"VSS", "VDD"}},
+        // A's track ends at its via and B's starts at its pin, so the gap shrinks as the first node moves
+        // right. From 695 on, A's track is long enough for Mn.d and does not grow.
+        RowCell row;
+        row.name = "apart";
+        row.islands = {{{{"VSS", "VDD"}, {"VSS", "VDD"}, {"VSS", "VDD"}, {"VSS", "VDD"}, {"VSS", "VDD"}},
                          {{"A", 2}, {"C", 3}, {"D", 3}, {"B", 2}}}};
-        spec.routes = {{"A", 2}, {"B", 2}};
-        spec.pins = {{"A", Direction::input, 1}, {"B", Direction::input, 4}};
-        spec.left = 700;
-        spec.sites = 12;
+        row.routes = {{"A", 2}, {"B", 2}};
+        row.pins = {{"A", Direction::input, 1}, {"B", Direction::input, 4}};
+        Coord first = 700;
+        row.first_node_x = first;
+        row.sites = 12;
 
-        auto track_gap = [&](const RowCell& row) {
-            Compiled out = compile(row, slice);
+        auto track_gap = [&](const RowCell& cell) {
+            Compiled out = compile(cell, slice);
             std::vector<Box> on_track;
             for (const auto& box : out.cell.on("Metal2.drawing"))
                 if (box.cy() == slice.tracks[2]) on_track.push_back(box);
@@ -1418,20 +1547,19 @@ void test_compiler() {
             return on_track[1].x0 - on_track[0].x1;
         };
 
-        // The gap follows spec.left nanometre for nanometre.
-        Coord wide = track_gap(spec);
+        // Gap follows the first node
+        Coord wide = track_gap(row);
         CHECK(wide > space + 5);
-        spec.left += 5;
-        CHECK(track_gap(spec) == wide - 5);
-        spec.left -= 5;
+        row.first_node_x = first + 5;
+        CHECK(track_gap(row) == wide - 5);
 
         // Exactly Mn.b
-        spec.left += wide - space;
-        CHECK(track_gap(spec) == space);
+        row.first_node_x = first + wide - space;
+        CHECK(track_gap(row) == space);
 
         // Mn.b less 5 nm
-        spec.left += 5;
-        EXPECT_ERROR("apart: the Metal2 of B and A meet on track 2", compile(spec, slice));
+        row.first_node_x = first + wide - space + 5;
+        EXPECT_ERROR("apart: the Metal2 of B and A meet on track 2", compile(row, slice));
     });
 }
 

@@ -1,19 +1,51 @@
 # ----------------------------------------------------------------------------
-# run_program.cmake     runs one program and checks its exit code and output
+# run_program.cmake     runs one program and checks what it left
 # ----------------------------------------------------------------------------
-# ctest splits a ; list, so ARGUMENTS separates the program's words with |.
-# STDOUT and STDERR are expressions the whole output must match, and EMPTY
-# asks for none. FOLDER is emptied first and must stay empty.
 cmake_policy(VERSION 3.20)
+
+# ctest splits a ; list, so ARGUMENTS separates the program's words with |.
 string(REPLACE "|" ";" words "${ARGUMENTS}")
+set(faults "")
+
+# Folder, which must end as empty as SPECIAL leaves it
 if(DEFINED FOLDER)
   file(REMOVE_RECURSE "${FOLDER}")
   file(MAKE_DIRECTORY "${FOLDER}")
 endif()
+
+# Special entry, KIND:NAME
+set(expected "")
+if(DEFINED SPECIAL)
+  if(NOT DEFINED FOLDER OR NOT SPECIAL MATCHES "^(fifo|folder|link|dangling):([^/]+)$")
+    message(FATAL_ERROR "SPECIAL '${SPECIAL}' is not KIND:NAME with a FOLDER")
+  endif()
+  set(kind "${CMAKE_MATCH_1}")
+  set(special "${FOLDER}/${CMAKE_MATCH_2}")
+  list(APPEND expected "${special}")
+  if(kind STREQUAL "fifo")
+    execute_process(COMMAND mkfifo "${special}" RESULT_VARIABLE made)
+    if(NOT made STREQUAL "0")
+      message(FATAL_ERROR "cannot make the named pipe ${special}: ${made}")
+    endif()
+    set(type "fifo")
+  elseif(kind STREQUAL "folder")
+    file(MAKE_DIRECTORY "${special}")
+    set(type "directory")
+  elseif(kind STREQUAL "link")
+    file(WRITE "${FOLDER}/target.txt" "kept\n")
+    file(CREATE_LINK "target.txt" "${special}" SYMBOLIC)
+    list(APPEND expected "${FOLDER}/target.txt")
+    set(type "symbolic link")
+  else()
+    file(CREATE_LINK "absent.txt" "${special}" SYMBOLIC)
+    set(type "symbolic link")
+  endif()
+endif()
+
 execute_process(COMMAND "${PROGRAM}" ${words}
                 RESULT_VARIABLE code OUTPUT_VARIABLE out ERROR_VARIABLE err)
 
-set(faults "")
+# Exit code and output, where EMPTY asks for none
 if(NOT code STREQUAL "${CODE}")
   string(APPEND faults "exit code ${code}, not ${CODE}\n")
 endif()
@@ -34,8 +66,35 @@ foreach(stream STDOUT STDERR)
     string(APPEND faults "${stream} does not match '${${stream}}'\n")
   endif()
 endforeach()
+
+# Special entry as it was
+if(DEFINED SPECIAL)
+  execute_process(COMMAND stat --format=%F "${special}" RESULT_VARIABLE looked
+                  OUTPUT_VARIABLE found ERROR_VARIABLE why OUTPUT_STRIP_TRAILING_WHITESPACE)
+  if(NOT looked STREQUAL "0")
+    string(APPEND faults "${special} is gone: ${why}")
+  elseif(NOT found STREQUAL type)
+    string(APPEND faults "${special} is now a ${found}, not a ${type}\n")
+  endif()
+  if(kind STREQUAL "folder")
+    file(GLOB inside "${special}/*")
+    if(inside)
+      string(APPEND faults "written into the folder ${special}: ${inside}\n")
+    endif()
+  elseif(kind STREQUAL "link" AND looked STREQUAL "0")
+    file(READ "${FOLDER}/target.txt" kept)
+    if(NOT kept STREQUAL "kept\n")
+      string(APPEND faults "the link's target.txt was written\n")
+    endif()
+  endif()
+endif()
+
+# Nothing else written
 if(DEFINED FOLDER)
   file(GLOB left "${FOLDER}/*")
+  if(expected)
+    list(REMOVE_ITEM left ${expected})
+  endif()
   if(left)
     string(APPEND faults "left behind: ${left}\n")
   endif()

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstdint>
+#include <functional>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -44,7 +45,7 @@ struct Box {
     bool empty() const { return x1 <= x0 || y1 <= y0; }
 
     Box grown(Coord by) const { return grown(by, by); }
-    Box grown(Coord dx, Coord dy) const;  // a box shrunk past nothing stays empty
+    Box grown(Coord dx, Coord dy) const;  // may come back empty
     Box moved(Coord dx, Coord dy) const { return {x0 + dx, y0 + dy, x1 + dx, y1 + dy}; }
     Box mirrored_x(Coord axis) const { return {2 * axis - x1, y0, 2 * axis - x0, y1}; }
     Box mirrored_y(Coord axis) const { return {x0, 2 * axis - y1, x1, 2 * axis - y0}; }
@@ -65,19 +66,16 @@ Box centred(Coord cx, Coord cy, Coord width, Coord height);
 struct Layer {
     int number = -1;
     int datatype = -1;
-    std::string name;  // the kit's name, such as Metal1.pin
+    std::string name;  // kit name, as Metal1.pin
 
     bool operator<(const Layer& other) const;
     bool operator==(const Layer& other) const;
 };
 
-// Every layer that the core draws on, by its kit name. The GDS writer refuses
-// any other, and LayerMap::read refuses a kit that lacks one of them.
+// Layers the core draws
 const std::vector<std::string>& drawn_layers();
 
-// The kit's layer table, read from sg13g2.lyp and cross-checked with sg13g2.map.
-// A properties file that puts two names on one number and datatype, or one name
-// on two, is refused, so each name resolves to exactly one pair.
+// Kit layers, lyp against map
 class LayerMap {
 public:
     static LayerMap read(const std::string& kit_root);  // needs every drawn layer
@@ -96,14 +94,14 @@ private:
 // Rules
 // ============================================================================
 
-// Rule values of the kit's DRC deck, read from sg13g2_tech_default.json.
+// Kit DRC rule values
 class RuleSet {
 public:
     static RuleSet read(const std::string& kit_root);
     static RuleSet from_file(const std::string& path);
 
     Coord operator[](const std::string& rule) const;  // nanometres, on the grid
-    double value(const std::string& rule) const;       // as written, such as an area in um2
+    double value(const std::string& rule) const;       // unscaled, such as um2
     bool has(const std::string& rule) const;
     std::size_t size() const { return values_.size(); }
 
@@ -140,14 +138,14 @@ struct Pin {
 struct Placement {
     std::string cell;
     Coord x = 0, y = 0;
-    bool mirror_x = false;  // about the y axis, before the move
-    bool mirror_y = false;  // about the x axis, before the move
+    bool mirror_x = false;  // about y, before the move
+    bool mirror_y = false;  // about x, before the move
 };
 
 struct Cell {
     std::string name;
     Coord width = 0, height = 0;
-    std::string site;  // empty for a block without a site
+    std::string site;  // empty for a block
     bool block = false;
     std::vector<Shape> shapes;
     std::vector<Label> labels;
@@ -171,7 +169,7 @@ struct Library {
 // Writers
 // ============================================================================
 
-// Both writers check every name, layer and coordinate first and throw without touching the file.
+// Checked whole before writing
 void write_gds(const Library& library, const LayerMap& layers, const std::string& path);
 std::string gds_bytes(const Library& library, const LayerMap& layers);
 
@@ -185,17 +183,16 @@ void write_site_lef(const SiteView& site, const std::string& path, const std::st
 std::string site_lef_text(const SiteView& site, const std::string& generator);
 std::string lef_text(const Cell& cell, const std::string& generator);
 
-// Writes text to path as write_files does with a set of one.
 void write_file(const std::string& path, const std::string& text);
 
-// Writes each text to its path, or throws and leaves every path as it was.
-// Each text goes to a temporary file beside its path first, and the
-// temporaries are moved into place only when all are written. If a move
-// fails, the paths already moved are put back: a file that was there before
-// gets its old contents again and a new one is removed. No temporary stays.
-// Two entries that name one file, such as a.gds and ./a.gds, are refused
-// before anything is written. Each message gives the system's reason, and
-// says so if a path could not be put back (when the disk fails mid-way).
+// Writes every file or none. The texts go to temporaries beside their paths,
+// which move into place only when all are written, and a failed move puts back
+// the paths moved before it. A file named twice, or a path that exists and is
+// no regular file, is refused before anything is written.
 void write_files(const std::vector<std::pair<std::string, std::string>>& files);
+
+// Move step given, for tests
+using Move = std::function<int(const std::string& from, const std::string& to)>;
+void write_files(const std::vector<std::pair<std::string, std::string>>& files, const Move& move);
 
 }  // namespace ombre

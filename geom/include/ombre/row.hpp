@@ -5,30 +5,32 @@
 
 #include "ombre/slice.hpp"
 
+#include <optional>
+
 namespace ombre {
 
-// A row cell is a line of diffusion islands. Each island alternates node and
-// gate columns: N and P Activ run under the whole island, every gate crosses
-// both, and each node column contacts its N side, its P side or both. Metal1
-// runs up and down the columns, and Metal2 along the slice template's tracks.
-
-// One diffusion node of an island: the nets of its N and P sides, "" where
-// that side carries no contact.
+// Side nets, empty for none
 struct Node {
     std::string nmos, pmos;
+
+    // One net on both sides joins in one column of Metal1 unless the node is
+    // kept apart. Each side then reaches its own track of the net, clear of the
+    // pads beside it, and some other column must join those tracks.
+    bool apart = false;
 };
 
-// A gate column crosses both diffusions with one poly, unless it is split:
-// then the N side's poly takes `net` from a pad on the lowest pad track, and
-// the P side's takes `pmos_net` from a pad on the highest. A side whose net is
-// empty has no poly, so its diffusion runs on under the column.
+Node kept_apart(const std::string& net);
+
+// A split gate's N poly takes net from the low pad track and its P poly takes
+// pmos_net from the high one. A side with no net has no poly, so its diffusion
+// runs on under the column.
 struct Gate {
     Gate(std::string gate_net, int pad) : net(std::move(gate_net)), pad_track(pad) {}
     Gate(std::string nmos_gate_net, int pad, std::string pmos_gate_net)
         : net(std::move(nmos_gate_net)), pad_track(pad), split(true), pmos_net(std::move(pmos_gate_net)) {}
 
     std::string net;
-    int pad_track;              // the pad track that holds its poly contact
+    int pad_track;
     bool split = false;
     std::string pmos_net;
 };
@@ -38,41 +40,36 @@ struct Island {
     std::vector<Gate> gates;
 };
 
+// Net joined in Metal1 alone
+constexpr int no_track = -1;
+
 struct NetRoute {
     std::string net;
-    int track = -1;             // Metal2 track, or -1 for a net joined in Metal1 alone
+    int track = no_track;
 };
 
-// A Metal1 jog of one net between two columns of an island, at height y. A
-// column is 2 * node or 2 * gate + 1.
+// Island columns, left to right
+constexpr int node_column(int node) { return 2 * node; }
+constexpr int gate_column(int gate) { return 2 * gate + 1; }
+
+// Metal1 between two columns
 struct Jog {
     std::string net;
     int island, from_column, to_column;
     Coord y;
 };
 
-// A column's connection to a routed net that takes no via, because a jog joins
-// it to another column of the net.
+// Joined by a jog instead
 struct NoVia {
     int island, column;
     std::string net;
 };
 
-// A node whose N and P sides carry one net but keep separate Metal1, each
-// side reaching its own track of the net, so the column's metal stays clear
-// of the pads beside it. Some other column of the net must join its tracks.
-struct Apart {
-    int island, column;
-};
-
-struct PinSpec {
+// Access in whole sites
+struct RowPin {
     std::string net;
     Direction direction;
-    // Access centre on the net's track, in whole sites: site_offset sites from
-    // the left edge, or when negative from the right edge (-1 is one site in
-    // from it, on the right spine track).
     int site_offset;
-    bool from_right() const { return site_offset < 0; }
 };
 
 struct RowCell {
@@ -80,20 +77,19 @@ struct RowCell {
     std::vector<Island> islands;
     std::vector<NetRoute> routes;
     std::vector<Jog> jogs;
-    std::vector<PinSpec> pins;
+    std::vector<RowPin> pins;
     std::vector<NoVia> no_vias;
-    std::vector<Apart> apart;
-    std::vector<std::string> labels;   // inner nets named by a Metal2 label on their first track, for probes
-    Coord left = 960;           // first node centre, two sites in
-    int sites = 0;              // width in sites, 0 for the least that fits
+    std::vector<std::string> labels;     // inner nets for probes
+    std::optional<Coord> first_node_x;   // the template's when not given
+    int sites = 0;                       // 0 for the least
 };
 
 struct Compiled {
     Cell cell;
-    std::vector<Coord> columns; // x of every column, island by island
+    std::vector<Coord> columns;          // column x, island by island
 };
 
-Compiled compile(const RowCell& spec, const SliceTemplate& slice);
+Compiled compile(const RowCell& row, const SliceTemplate& slice);
 
 bool is_supply(const std::string& net);
 

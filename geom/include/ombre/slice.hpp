@@ -3,68 +3,77 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
-#include "ombre/geom.hpp"
+#include "ombre/sizes.hpp"
 
 namespace ombre {
 
-// Vertical layout of an OmbreSite row, in nanometres from the VSS edge. Every
-// cell on the site shares the fixed numbers below, so abutted cells meet with
-// their rails, wells and implant flush. The sizes at the end come from the
-// kit's rule values. The constructor checks each fixed edge against the rule
-// it serves and throws if one breaks, so a kit whose rules have moved is
-// refused before anything is drawn.
+// The constructor holds each edge to the rule it serves, so a kit whose rules
+// have moved is refused before anything is drawn.
 struct SliceTemplate {
     explicit SliceTemplate(const RuleSet& rules);
 
+    // Site and rails
     std::string site_name = "OmbreSite";
-    Coord site_width = 480;
-    Coord height     = 3840;
-    Coord rail_half  = 220;
+    Coord site_width      = 480;
+    Coord height          = 3840;
+    Coord rail_half       = 220;
 
+    // Well and implant
     Coord nwell_bottom = 1810;
     Coord nwell_top    = 4230;
     Coord psd_bottom   = 1820;
     Coord psd_top      = 3660;
 
-    // N Activ starts pSD.j above the pSD of a ptap in the row below, which
-    // reaches tie_implant_reach across the VSS edge.
+    // N Activ starts pSD.j above the pSD that a ptap in the row below reaches
+    // across the VSS edge.
     Coord nmos_bottom = 480;
     Coord nmos_top    = 1060;
     Coord pmos_bottom = 2460;
     Coord pmos_top    = 3360;
 
-    Coord side_margin = 120;   // Activ from a cell side, so two cells keep Act.b
-    Coord spine_width = 260;   // Metal2 of the tiler's P and Pb spines on the pin tracks at the cell sides
+    Coord side_margin = 120;   // half of Act.b or more
 
-    // Metal2 track centres, bottom up: tracks 0 and 1 on the N side (1 level
-    // with the N contacts), the pad tracks 2 to 4 between the diffusions, and
-    // tracks 5 to 7 on the P side (5 and 6 level with the P contacts).
+    // Tracks by role, bottom up
+    enum Track : int {
+        n_outer_track,          // below N contacts
+        n_contact_track,        // N contacts
+        low_pad_track,
+        middle_pad_track,
+        high_pad_track,
+        p_low_track,            // lower P contacts
+        p_high_track,           // upper P contacts
+        p_outer_track,
+    };
     std::vector<Coord> tracks = {360, 770, 1340, 1750, 2160, 2700, 3110, 3520};
-    std::vector<Coord> nmos_contacts;   // contact centres on N Activ
-    std::vector<Coord> pmos_contacts;   // contact centres on P Activ
+    bool is_pad_track(int track) const { return track >= low_pad_track && track <= high_pad_track; }
 
-    // Sizes from the rules
-    Coord tie_half = 0;            // half height of a tie's Activ on its rail: Cnt.a / 2 + Cnt.c
-    Coord tie_implant_reach = 0;   // a ptap's pSD past the VSS edge: tie_half + pSD.c1
-    Coord pad_poly_half = 0;       // half side of a gate's poly pad around its contact: Cnt.a / 2 + Cnt.d
+    // Contact centres
+    std::vector<Coord> nmos_contacts;
+    std::vector<Coord> pmos_contacts;
 
-    // x of a pin access given in whole sites: from the left edge when 0 or
-    // more, from the right edge when negative (-1 is one site in from it).
+    // Tiler spines
+    static constexpr int left_spine_site  = 1;
+    static constexpr int right_spine_site = -1;
+    Coord spine_width   = 260;
+    Coord spine_keepout = 0;     // other nets' Metal2
+
+    // Negative from the right
     Coord pin_x(int site_offset, Coord cell_width) const;
-    bool is_pad_track(int track) const;   // a track where a gate's poly pad may sit
-    int low_pad_track() const { return 2; }
-    int high_pad_track() const { return 4; }
+
+    // Before the spine shift
+    Coord first_node_x = 2 * site_width;
 
     const RuleSet& rules;
+    DrawingSizes sizes;
 };
 
-// Rails, wells, implant and outline of a cell of the given width.
+// Rails, wells, implant and outline
 void draw_frame(Cell& cell, const SliceTemplate& slice, bool implant = true);
 
-// MOS decap between two contact columns: an NMOS finger with its gate on VDD
-// and a PMOS finger with its gate on VSS, both with the gate from gate_left to
-// gate_right. The N gate's pad sits on the lowest pad track and the P gate's
-// on the highest.
+// Framed cell of whole sites
+Cell slice_cell(const SliceTemplate& slice, const std::string& name, int sites);
+
+// VDD-gated NMOS, VSS-gated PMOS
 void draw_decap(Cell& cell, const SliceTemplate& slice, Coord gate_left, Coord gate_right);
 
 }  // namespace ombre
