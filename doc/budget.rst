@@ -102,12 +102,36 @@ With the 100 s of plsdff_1 and the 64 s of pgen_1, the own benches of CI take
 258 s, above the 4 minutes of their line. The pending list holds the overrun
 under ``plan:budget:own_benches``.
 
+The column bench of the datasheet "ombre-pulse leaf cells", Section 8, makes
+21 runs a corner: two pattern runs, one energy run, six D-to-Q sweeps and
+twelve rounds of the setup and hold searches. Its runs at tt took the times
+below on the 8-core machine while other runs shared it, 1,073 s in all.
+
+=====================================  =======  ======
+Run                                    Count    Each
+=====================================  =======  ======
+patterns, eight 2 ns cycles            1        116 s
+patterns, eight 3.5 ns cycles          1        175 s
+energy, six 2 ns cycles                1        91 s
+D to Q, setup and hold, two cycles     18       33 to 51 s
+=====================================  =======  ======
+
+signoff runs it at tt and ss, about 36 minutes of processor time, 18 minutes
+on two cores. tests/test_column_runs.py runs the pattern and energy runs and
+one run with measures at tt, and both pattern runs at five own corners, 1,492 s
+of processor time, 12.4 minutes on two cores. Both lie far past their lines,
+as the pending list says under ``plan:budget:own_benches`` and
+``plan:budget:signoff``.
+
 4 Sign-off
 ==========
 
 ``signoff run signoff/ombre.toml`` took 349 s whole with plsdff_1 and pgen_1,
 252 s of it in the faults check with its eight faults. With msdff_1 added it
 took 754 s whole, 389 s of it in the faults check, while other runs shared the
-machine. The release's full configuration, with its Liberty and the routed
-block, has not been timed yet, so the sign-off line stays a budget under
-``plan:budget:signoff``.
+machine. With the column bench added it took 1,055 s whole on the 8-core
+machine while other runs shared it, 88 minutes of processor time, 639 s of it
+in the spec check and 415 s in the faults check. On two cores that is about 44
+minutes against the 20 of its line. The release's full configuration, with its
+Liberty and the routed block, has not been timed yet, and the pending list
+holds the overrun under ``plan:budget:signoff``.

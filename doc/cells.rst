@@ -777,3 +777,223 @@ slice to about 36 um between its two slice_tap cells.
 The fill cells carry the rails, NWell and pSD of the template and nothing
 else, so that a row of OmbreSite cells keeps its wells and implants whole
 across a gap.
+
+8 The register column
+=====================
+
+8.1 Arrangement
+---------------
+
+pgen_1 and eight plsdff_1 form one register column, four bit rows above the
+pgen_1 row and four below, in rows of alternate orientation. Each bit row is
+closed by a slice_tap at each end. The column bench, benches/column/bench.py,
+runs the extracted pgen_1 with the eight extracted plsdff_1 on a distributed
+model of the two Metal2 spines, beside eight sg13g2_sdfrbp_1 from the kit's
+netlist in the same decks. It judges the pair as a register clocked by CK, as
+the architecture of ombre-pulse, Sections 4 and 5.1, asks.
+
+The spine follows the pins of the committed LEF. Pb runs on the left spine
+track from pgen_1's Pb pin past every bit's Pb pin. P leaves pgen_1 on the
+right spine track of the column, jogs 4.80 um at the height of the first bit
+row's P pin across that row's padding, and runs on the bits' P track past the
+other three bits of its branch. Each run is cut into equal RC sections of at
+most 1.92 um, two to a row, with half of each section's capacitance at either
+end. The values per um come from the kit's Magic extraction file
+ihp-sg13g2-extract.tech, style ngspice, typical variant, for 0.26 um of
+Metal2, as the table below shows.
+
+==================================  =================================================  ========
+Value                               Deck lines                                         Per um
+==================================  =================================================  ========
+Sheet resistance, 88 mOhm a square  resist (allm2)/metal2                              0.338 Ohm
+Over the field, area and two edges  defaultareacap and defaultperimeter allm2 metal2   74.3 aF
+Over Metal1, area and two edges     defaultoverlap and defaultsideoverlap allm2        116.6 aF
+                                    metal2 allm1 metal1
+Across the rows                     both, with the rails on 0.44 of each 3.84 um       79.1 aF
+==================================  =================================================  ========
+
+Pb holds 30.72 um of spine, 10.40 Ohm and 2.43 fF. P holds 30.72 um across
+the rows and 9.60 um of jog over the field, 13.65 Ohm and 3.14 fF.
+
+8.2 Stimulus
+------------
+
+CK, D and SI ramp linearly from rail to rail in 30 ps, SI holds the complement
+of D, SE is low, and each Q carries 5 fF. pgen_1, the bits and the kit's flops
+each have a supply of their own, and CK reaches pgen_1 and the kit's flops
+from two sources of one waveform, so each side's clock charge stands apart.
+The kit's flops hold RESET_B high and SCE low. Each row of the pulse and the
+capture also runs with CK ramping from rail to rail in 0.75 ns, which is 0.45
+ns from 20% to 80% and the slowest CK transition that the registers' Liberty
+will allow. pgen_1's single_pulse row (Section 3.5) uses the same edge.
+
+One pattern run takes eight CK cycles of 2 ns, or of 3.5 ns on the slow edge.
+The cycles and what each bit does in them are listed below. A bit writes when
+its D differs from the cycle before, and holds otherwise.
+
+=====  ============  ===============================================
+Cycle  Pattern       Bits
+=====  ============  ===============================================
+0      start         every bit stores 0
+1      all_write_1   all eight write 1
+2      all_write_0   all eight write 0
+3      u4_writes_1   the far bit of the upper branch writes 1, seven hold 0
+4      u4_writes_0   it writes 0 again, seven hold 0
+5      all_write_1   all eight write 1
+6      d4_writes_0   the far bit of the lower branch writes 0, seven hold 1
+7      d4_writes_1   it writes 1 again, seven hold 1
+=====  ============  ===============================================
+
+The searches work bit-parallel. Each search deck stores the old value in a
+first cycle, and in the second each bit and each kit flop takes a point of its
+own. A round of a search tries eight points, keeps the last failing point on
+the way to the passing end and the point after it, and stops within 2 ps.
+Bits whose D changes while P is high load P, so a passing point below a
+failing one is possible, and the rule then keeps the later edge. The D to Q
+figure comes from three sweeps of eight D arrivals, each centred on the best
+arrival so far.
+
+8.3 Rows
+--------
+
+Each row below is a ``[[spec]]`` row of the bench ``column`` at tt and ss.
+Every pulse and capture row takes its worst over the eight bits, the seven
+judged cycles and both CK edges. Each ratio counts the column and
+sg13g2_sdfrbp_1 the same way.
+
+=====================  ========================================================  ================
+Row                    Figure                                                    Bound
+=====================  ========================================================  ================
+column_p_peak          the least peak of P at any bit, over VDD                  at least 0.95
+column_overlap         the longest time that P and Pb sit on the same side of    at most 0.15
+                       mid-rail at any bit, over W
+column_write           P's 50% fall less Q's 50% crossing at the writing bit     at least 0
+                       that crosses last, over W. A write whose P or Q never
+                       crosses mid-rail counts as -1
+column_capture         every writing bit ends within 0.10 of VDD of D's value,   1
+                       and every holding bit's Q moves by at most 0.10 of VDD
+                       from where it stood at the cycle's start
+column_dq_ratio        least D to Q of the column over that of sdfrbp_1, the     at most 0.55
+                       worse edge
+column_energy_ratio    energy a bit at 25% data activity over that of sdfrbp_1   at most 1.25
+column_pdp_ratio       the product of the two ratios above                       at most 0.60
+column_area_ratio      nine rows at the column pitch, each with two slice_tap    at most 1.10
+                       cells, over eight bits, over the area of sdfrbp_1
+column_hold_after_ck   the earliest return of D to the old value after CK that   333.3 ps at tt,
+                       Q ignores, with CK to Q grown by at most 10%, the worse   542.9 ps at ss
+                       edge
+column_ck_to_q         CK's 50% rise to Q's 50% crossing of a writing bit, the   printed
+                       greater over the bits, of all writing 1 or 0
+column_setup           the latest D change before CK that Q takes with CK to Q   printed
+                       grown by at most 10%, the worse edge
+column_hold_fix        kit delay cells that an input fed straight from           printed
+                       sg13g2_dfrbp_1 needs to meet column_hold_after_ck
+=====================  ========================================================  ================
+
+The energy run holds half the bits at 1 and half at 0 for two cycles, and then
+changes each bit's D once in four cycles, two bits a cycle, which is 25% data
+activity. The energy a bit over those four cycles counts the supplies of
+pgen_1 and the bits, and the charge that CK's source delivers into pgen_1's CK
+pin on each rising edge times VDD, divided by 32 bit cycles. sg13g2_sdfrbp_1
+counts its own supply and its CK pins' charge the same way. Both sides keep
+their Q loads' CV squared.
+
+The hold bounds are the first column's own figures from this bench, so that a
+later design cannot buy area with a wider pulse. column_hold_fix counts
+sg13g2_dlygate4sd1_1 cells at their least delay in the kit's Liberty of the
+corner, against the least CK to Q of sg13g2_dfrbp_1 in the same file, and
+rounds up.
+
+The same pulse and capture rows and bounds run at the skew corners sf and fs
+at 1.20 V and 25 C and at 1.08 V and 125 C, and at ff, in
+tests/test_column_runs.py, a binding test of the project's own in CI. The skew
+corners take the W of tt or ss, the corner of their supply and temperature.
+
+8.4 Results
+-----------
+
+The figures below come from one run at each corner of ``python3
+benches/column/bench.py --corner CORNER --netlist build/extracted/pgen_1.spice
+--folder /tmp/col/CORNER --workers 3`` on the present layout, with W of
+Section 2.5. The columns headed Review repeat the figures of the independent
+review bench that the design review of the architecture, Section 4, reports.
+That bench used the same spine values and stimulus with W at 130 ps and its
+own searches, so the two agree to within the spread of their methods.
+
+========================================  =================  ===============  =================  ===============
+Figure                                    Column, tt         Review, tt       Column, ss         Review, ss
+========================================  =================  ===============  =================  ===============
+column_p_peak, 30 ps and 0.75 ns CK edge  0.744, 0.708       0.743            0.772, 0.753       0.77
+column_overlap, both edges, of W          0.174, 0.277       0.18             0.116, 0.161
+column_write, both edges, of W            -0.052, -1         -0.073           0.006, -0.208      -0.020
+column_capture, both edges                1, 0               1, 0             1, 1
+CK to Q, rise and fall                    384.1, 344.2 ps    390.6, 348.1 ps  624.1, 567.5 ps    633.1, 568.9 ps
+Least D to Q, rise and fall               258.5, 199.3 ps    290.9, 203.8 ps  376.6, 316.1 ps    432.6, 322.2 ps
+Setup, rise and fall                      -121.4, -179.6 ps                   -278.6, -307.7 ps
+Hold after CK, rise and fall              333.3, 329.5 ps    356.6 ps         542.9, 540.9 ps    571.2 ps
+Energy a bit at 25% activity              59.64 fJ           59.6 fJ          48.26 fJ           48.3 fJ
+pgen_1's energy a cycle                   374.5 fJ                            302.8 fJ
+Area a bit, taps included                 116.1 um2          116.1 um2        116.1 um2          116.1 um2
+column_hold_fix                           2                  1                2                  2
+========================================  =================  ===============  =================  ===============
+
+The kit's sg13g2_sdfrbp_1 in the same runs gave the figures below, and the
+ratios of the column to it.
+
+========================  ================  =================  ============  ============
+Figure                    sdfrbp_1, tt      sdfrbp_1, ss       Ratio, tt     Ratio, ss
+========================  ================  =================  ============  ============
+CK to Q, rise and fall    195.3, 172.4 ps   304.7, 273.3 ps
+Least D to Q, rise, fall  399.8, 395.8 ps   647.3, 634.2 ps    0.647, 0.504  0.582, 0.498
+Setup, rise and fall      185.7, 207.9 ps   312.7, 336.5 ps
+Hold, rise and fall       -99.9, -101.8 ps  -146.5, -127.1 ps
+Energy a bit              35.17 fJ          27.90 fJ           1.696         1.730
+Area                      68.95 um2         68.95 um2          1.684         1.684
+Power-delay product                                            1.097         1.006
+========================  ================  =================  ============  ============
+
+The first column meets column_capture at tt on the 30 ps edge alone, and
+misses every ratio bound, the peak of P and the write at both corners. On the
+0.75 ns CK edge at tt no bit writes a 1, while P still rises once. Each miss
+stands in the pending list with its figure. column_hold_fix counts the
+sg13g2_dlygate4sd1_1 at its least delay, 115.1 ps at tt and 180.5 ps at ss,
+against 172.3 ps and 269.9 ps of CK to Q of sg13g2_dfrbp_1. The review counted
+one cell at tt, which its delay at a larger load covers. The rising D-to-Q
+figures rest on the first of three sweeps, because the later two took no
+arrival, as the design review table "ombre-pulse review of the plan", Section
+9, sets out.
+
+The same pulse and capture rows at the project's own corners came from one
+run of tests/test_column_runs.py, which prints them to
+build/benches/column/own_corners.txt. Every corner misses at least one row, so
+each stands in the test as a listed miss.
+
+===============  =============  ==============  ==============  ==============
+Corner           column_p_peak  column_overlap  column_write    column_capture
+===============  =============  ==============  ==============  ==============
+sf, 1.20 V 25 C  0.782, 0.745   0.146, 0.133    0.126, -0.195   1, 1
+fs, 1.20 V 25 C  0.708, 0.675   0.361, 0.458    -0.270, -1      1, 0
+sf, 1.08 V 125C  0.776, 0.747   0.142, 0.119    0.101, -0.074   1, 1
+fs, 1.08 V 125C  0.702, 0.681   0.291, 0.328    -0.187, -1.191  1, 1
+ff, 1.32 V -40C  0.718, 0.631   0.208, 0.459    -0.120, -1      1, 0
+===============  =============  ==============  ==============  ==============
+
+Each pair gives the 30 ps CK edge first and the 0.75 ns edge second.
+
+8.5 Second ways
+---------------
+
+Each kind of figure that signoff does not simulate again is compared once with
+a second way, as the table below shows. The runs are those of
+tests/test_column_runs.py at tt, and the area is held by
+tests/test_column_bench.py.
+
+==================  ============================================================  ====================
+Figure              Second way                                                    Tolerance
+==================  ============================================================  ====================
+sdfrbp_1's CK to Q  the kit's typ Liberty at 18.6 ps and 1 fF, its nearest point  10%
+P's peak            ``.meas MAX`` of P at u1, u4 and d4 on the same run           2 mV
+overlap             P's and Pb's 50% crossings by ``.meas WHEN`` on that run      1 ps
+pgen_1's energy     the hand estimate of Section 3.7, 514 fJ                      between half and all
+area a bit          the LEF sizes by hand, 9 x (23.04 + 2 x 1.92) x 3.84 / 8      0.01 um2
+==================  ============================================================  ====================

@@ -426,3 +426,70 @@ that now fails when the fault comes back.
 | reproduced.                              | 3.8, names the entry and the check that catches each       |
 |                                          | fault.                                                     |
 +------------------------------------------+------------------------------------------------------------+
+
+9 Findings at the register column
+=================================
+
+The design review of the architecture, Section 4, ran pgen_1 and eight bits as
+a register for the first time. The column bench of the datasheet "ombre-pulse
+leaf cells", Section 8, now makes that run the project's own, and the table
+below names what covers each finding. Keys in code type are rows of the
+pending list, where the first column's figures stand.
+
++-----+----------+----------------------------------+--------------------------------------------------+
+| No. | Severity | Failing case                     | Covered by                                       |
++=====+==========+==================================+==================================================+
+| 22  | serious  | With all eight bits writing 1, P | The spec rows column_p_peak, column_overlap,     |
+|     |          | peaked at 0.74 of VDD, P and Pb  | column_write and column_capture at tt and ss,    |
+|     |          | overlapped for 0.18 of W and Q   | each the worst over bits, patterns and both CK   |
+|     |          | crossed after P fell.            | edges. ``ombre:spec:column_p_peak``,             |
+|     |          |                                  | ``ombre:spec:column_overlap``,                   |
+|     |          |                                  | ``ombre:spec:column_write``                      |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 23  | serious  | As a register the column cost    | The spec rows column_area_ratio,                 |
+|     |          | 1.44 of sdfrbp_1's area, 1.71 of | column_energy_ratio, column_pdp_ratio and        |
+|     |          | its energy and 1.23 of its       | column_dq_ratio, with sg13g2_sdfrbp_1 in the     |
+|     |          | power-delay product.             | same decks. ``ombre:spec:column_*_ratio``        |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 24  | serious  | Area a bit left out the          | column_area_ratio counts two slice_tap cells a   |
+|     |          | slice_tap cells that sdfrbp_1    | row, as test_area_against_the_lef_sizes_by_hand  |
+|     |          | carries inside.                  | holds.                                           |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 25  | serious  | Hold after CK was only printed,  | The spec rows column_hold_after_ck_tt and _ss,   |
+|     |          | so a wider pulse could buy area. | bounded by the first column's 333.3 ps and       |
+|     |          |                                  | 542.9 ps, and the printed row column_hold_fix.   |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 26  | moderate | A local Pb inverter lags P past  | Pb stays a spine from pgen_1, and the overlap    |
+|     |          | 0.15 W, and an overlap of both   | counts both phases on either side of mid-rail,   |
+|     |          | high alone would miss it.        | as test_overlap_is_the_greatest_over_bits holds. |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 27  | moderate | With one bit writing and seven   | Writing bits must cross before P falls and end   |
+|     |          | holding, a row that wants every  | at D, and holding bits may move 0.10 of VDD, as  |
+|     |          | Q to cross fails a correct       | the cases of tests/test_column_bench.py on a     |
+|     |          | column.                          | writing bit's end and a holding bit's move hold. |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 28  | moderate | The power-delay bound could      | column_pdp_ratio is bounded at 0.60.             |
+|     |          | never fail on its own.           |                                                  |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 29  | moderate | No bit under about 30 sites      | Not covered by this bench. The re-design of      |
+|     |          | writes within the write-width    | plsdff_1 and pgen_1 takes the other levers, and  |
+|     |          | bound.                           | the ratio rows above show where the column       |
+|     |          |                                  | stands.                                          |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 30  | serious  | On a 0.75 ns CK edge P rose once | Every pulse and capture row also runs on the     |
+|     |          | but no bit wrote a 1 at tt.      | 0.75 ns edge. ``ombre:spec:column_capture``      |
++-----+----------+----------------------------------+--------------------------------------------------+
+| 31  | moderate | At fs P and Pb sat on the same   | tests/test_column_runs.py runs the same rows at  |
+|     |          | side of mid-rail for 0.37 W, and | sf and fs at both supplies and at ff.            |
+|     |          | signoff runs only tt and ss.     | ``plan:row:column/own_corners``                  |
++-----+----------+----------------------------------+--------------------------------------------------+
+
+The bench found one more hazard of the shared pulse. In the second and third
+D-to-Q sweeps for a rising D at tt, every bit's D rose between 300 ps before
+and 50 ps after P rose, and no bit took its new value, although the first
+sweep took the same arrivals while only two bits changed near the pulse. The
+same held at ss. The likely path is the bits' pass gates, whose gates P
+drives, so that D moving under an open latch pulls down a P that is already
+short of VDD. A register's setup and hold keep a legal input out of that
+window, but no row of the column judges a stage whose bits all change inside
+it, and the D-to-Q figures rest on the first sweep for a rising D.

@@ -213,7 +213,8 @@ def test_refused_corner_lists_the_corners(tmp_path, name):
     with pytest.raises(spice.BenchError) as refused:
         spice.own(name, netlist, tmp_path)
     assert str(refused.value) == (f"no corner {name}; the corners are "
-                                  "typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C")
+                                  "typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, "
+                                  "sf_1p20V_25C, fs_1p20V_25C, sf_1p08V_125C, fs_1p08V_125C")
 
 
 # ============================================================================

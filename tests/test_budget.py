@@ -297,7 +297,8 @@ def test_corners_are_the_liberty_names():
 
 
 @pytest.mark.parametrize("corners, message", [
-    ("tt",                     "no corner tt; the corners are typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C"),
+    ("tt",                     "no corner tt; the corners are typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, "
+                                  "sf_1p20V_25C, fs_1p20V_25C, sf_1p08V_125C, fs_1p08V_125C"),
     ("both",                   "no corner both; the corners are"),
     (f"{TYPICAL},ss",          "no corner ss; the corners are"),
     (f"{TYPICAL},{TYPICAL}",   "a corner is named twice"),

@@ -37,11 +37,16 @@ class Corner:
     temp: float
 
 
-# The fast corner is the project's own, since signoff runs only tt and ss.
+# The fast and skew corners are the project's own, since signoff runs only
+# tt and ss. The skew corners keep the supply and temperature of tt or ss.
 OWN_CORNERS = {
     "typ_1p20V_25C":   Corner("typ_1p20V_25C", "tt", 1.20, 25.0),
     "slow_1p08V_125C": Corner("slow_1p08V_125C", "ss", 1.08, 125.0),
     "fast_1p32V_m40C": Corner("fast_1p32V_m40C", "ff", 1.32, -40.0),
+    "sf_1p20V_25C":    Corner("sf_1p20V_25C", "sf", 1.20, 25.0),
+    "fs_1p20V_25C":    Corner("fs_1p20V_25C", "fs", 1.20, 25.0),
+    "sf_1p08V_125C":   Corner("sf_1p08V_125C", "sf", 1.08, 125.0),
+    "fs_1p08V_125C":   Corner("fs_1p08V_125C", "fs", 1.08, 125.0),
 }
 
 

@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -15,6 +14,7 @@ sys.path.insert(0, str(HERE.parent / "common"))
 
 from spice import (BenchError, Setting, bench_main, bench_options, bench_parser, bench_setting,  # noqa: E402
                    check_ports, deck, figure, pulse_width, pwl, run_deck, transient, written_stop)
+from clock import Clock                                                   # noqa: E402
 from waves import WaveError                                               # noqa: E402
 
 CELL        = "pgen_1"
@@ -62,48 +62,6 @@ SLOW_EDGE  = 0.75e-9    # CK rail to rail for single_pulse, 0.45 ns from 20% to 
 HOLD       = 1e-3       # CK high in the keeper run
 HOLD_STEPS = 5000       # largest step of the keeper run is HOLD over this
 TAIL       = 0.01       # idd_hold over this share of the hold, the last 10 us
-
-
-@dataclass
-class Clock:
-    ramp: float = EDGE
-    high: float = 1.0e-9
-    low: float = 1.0e-9
-    first: float = 0.6e-9      # 50% point of the first rise
-    cycles: int = 3
-    held: bool = False         # rises once and stays high
-
-    @classmethod
-    def slow(cls, ramp: float) -> Clock:
-        settle = ramp + 1.0e-9
-        return cls(ramp=ramp, high=settle, low=settle, first=settle / 2 + ramp / 2 + 0.1e-9)
-
-    @property
-    def period(self) -> float:
-        return self.high + self.low
-
-    def rise(self, cycle: int) -> float:
-        return self.first + cycle * self.period
-
-    def fall(self, cycle: int) -> float:
-        return self.rise(cycle) + self.high
-
-    # Half a low time either side of the high time
-    def window(self, cycle: int) -> tuple:
-        return self.rise(cycle) - self.low / 2, self.fall(cycle) + self.low / 2
-
-    def points(self, vdd: float) -> list:
-        half = self.ramp / 2
-        points = [(0.0, 0.0)]
-        for cycle in range(self.cycles):
-            points += [(self.rise(cycle) - half, 0.0), (self.rise(cycle) + half, vdd)]
-            if not self.held:
-                points += [(self.fall(cycle) - half, vdd), (self.fall(cycle) + half, 0.0)]
-        return points
-
-    @property
-    def stop(self) -> float:
-        return self.first + self.high if self.held else self.window(self.cycles - 1)[1]
 
 
 # ============================================================================

@@ -13,8 +13,12 @@ The corners are named after the kit's Liberty files in every tool, bench and con
 | typ_1p20V_25C | tt | mos_tt | 1.20 V | 25 C | signoff and the own benches |
 | slow_1p08V_125C | ss | mos_ss | 1.08 V | 125 C | signoff and the own benches |
 | fast_1p32V_m40C | ff | mos_ff | 1.32 V | -40 C | the own benches and tests alone |
+| sf_1p20V_25C | sf | mos_sf | 1.20 V | 25 C | the column's own test alone |
+| fs_1p20V_25C | fs | mos_fs | 1.20 V | 25 C | the column's own test alone |
+| sf_1p08V_125C | sf | mos_sf | 1.08 V | 125 C | the column's own test alone |
+| fs_1p08V_125C | fs | mos_fs | 1.08 V | 125 C | the column's own test alone |
 
-signoff runs `[[spec]]` rows only at its two corners, so the rows that must also hold at ff are held by the project's own tests.
+signoff runs `[[spec]]` rows only at its two corners, so the rows that must also hold at ff or at the skew corners are held by the project's own tests.
 
 ## 2 Commands
 
@@ -46,10 +50,11 @@ Each bench runs by hand on the extracted netlist at one corner, with `make extra
 | plsdff_1 on an ideal pulse | `python3 benches/plsdff_1/bench.py --corner CORNER --netlist build/extracted/plsdff_1.spice --folder DIR` |
 | pgen_1 with eight plsdff_1 | `python3 benches/pgen_1/bench.py --corner CORNER --netlist build/extracted/pgen_1.spice --folder DIR` |
 | msdff_1 beside the kit's flops | `python3 benches/msdff_1/bench.py --corner CORNER --netlist build/extracted/msdff_1.spice --folder DIR` |
+| pgen_1 and eight plsdff_1 as a register column | `python3 benches/column/bench.py --corner CORNER --netlist build/extracted/pgen_1.spice --folder DIR` |
 | seconds of one transient | `python3 benches/budget/measure.py --netlist build/extracted/plsdff_1.spice --corner CORNER --runs N` |
 | capacitance of the decap cells | `python3 benches/decap/capacitance.py --corner CORNER` |
 
-The benches of the three cells also take `--workers N`, which runs N ngspice processes at once with one thread each, and `--rows`, which picks some of their rows. Without `--corner`, such a bench reads the corner, netlist and folder that signoff gives it.
+The benches of the three cells and the column also take `--workers N`, which runs N ngspice processes at once with one thread each, and `--rows`, which picks some of their rows. Without `--corner`, such a bench reads the corner, netlist and folder that signoff gives it.
 
 ## 3 Tools
 
