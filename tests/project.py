@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # project.py     folders, cell list and readers of run output
 # ----------------------------------------------------------------------------
+import importlib.util
 import math
 import re
+import sys
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -18,6 +20,16 @@ def leaf_cells(root: Path = ROOT) -> tuple:
 
 
 CELLS = leaf_cells()
+
+
+# A bench script loaded as a module of its own name, registered so that its
+# dataclasses can find it
+def load_script(path: Path, name: str):
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    sys.modules[name] = module
+    specification.loader.exec_module(module)
+    return module
 
 
 # ============================================================================

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_budget.py     parsing and failure paths of the budget bench
 # ----------------------------------------------------------------------------
-import importlib.util
 import os
 import re
 import shutil
@@ -11,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from project import load_script
+
 ROOT      = Path(__file__).resolve().parents[1]
 SCRIPT    = ROOT / "benches" / "budget" / "measure.py"
 FIXTURES  = ROOT / "tests" / "fixtures"
@@ -18,9 +19,7 @@ CASES     = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted" / "plsdff_1.spice"
 KIT       = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2"
 
-specification = importlib.util.spec_from_file_location("budget_measure", SCRIPT)
-bench         = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(bench)
+bench = load_script(SCRIPT, "budget_measure")
 
 TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 

@@ -1,22 +1,18 @@
 # ----------------------------------------------------------------------------
 # test_column_bench.py     spine, patterns, searches and views of the column
 # ----------------------------------------------------------------------------
-import importlib.util
 import sys
 
 import pytest
 
-from project import CASES, ROOT
+from project import CASES, ROOT, load_script
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
 from spice import BenchError           # noqa: E402
 from waves import Waves                # noqa: E402
 
-specification = importlib.util.spec_from_file_location("column_bench", ROOT / "benches" / "column" / "bench.py")
-bench = importlib.util.module_from_spec(specification)
-sys.modules["column_bench"] = bench
-specification.loader.exec_module(bench)
+bench = load_script(ROOT / "benches" / "column" / "bench.py", "column_bench")
 
 PS  = 1e-12
 NS  = 1e-9

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_column_runs.py     second ways of the column's figures, and its corners
 # ----------------------------------------------------------------------------
-import importlib.util
 import os
 import re
 import sys
@@ -10,17 +9,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from project import BUILD, ROOT
+from project import BUILD, ROOT, load_script
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
 import spice                     # noqa: E402
 from waves import Waves          # noqa: E402
 
-specification = importlib.util.spec_from_file_location("column_bench_runs", ROOT / "benches" / "column" / "bench.py")
-bench = importlib.util.module_from_spec(specification)
-sys.modules[specification.name] = bench
-specification.loader.exec_module(bench)
+bench = load_script(ROOT / "benches" / "column" / "bench.py", "column_bench_runs")
 
 NETLIST = BUILD / "extracted" / "pgen_1.spice"
 BITS    = BUILD / "extracted" / "plsdff_1.spice"

@@ -1,21 +1,17 @@
 # ----------------------------------------------------------------------------
 # test_decap.py     decap of slice_cap_4 and slice_tap, two ways
 # ----------------------------------------------------------------------------
-import importlib.util
 import sys
 
 import pytest
 
-from project import BUILD, ROOT
+from project import BUILD, ROOT, load_script
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
 import spice                     # noqa: E402
 
-specification = importlib.util.spec_from_file_location("decap_capacitance", ROOT / "benches" / "decap" / "capacitance.py")
-capacitance = importlib.util.module_from_spec(specification)
-sys.modules[specification.name] = capacitance
-specification.loader.exec_module(capacitance)
+capacitance = load_script(ROOT / "benches" / "decap" / "capacitance.py", "decap_capacitance")
 
 FF = 1e-15
 

@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_msdff_1_bench.py     deck writer, readings and picks of the flop bench
 # ----------------------------------------------------------------------------
-import importlib.util
 import re
 import sys
 
 import pytest
 
-from project import CASES, ROOT, DeckText, figures, transition
+from project import CASES, ROOT, DeckText, figures, load_script, transition
 from stand_in import stand_in_ngspice
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
@@ -16,10 +15,7 @@ import spice                           # noqa: E402
 from spice import BenchError           # noqa: E402
 from waves import WaveError, Waves     # noqa: E402
 
-specification = importlib.util.spec_from_file_location("msdff_1_bench", ROOT / "benches" / "msdff_1" / "bench.py")
-bench = importlib.util.module_from_spec(specification)
-sys.modules[specification.name] = bench
-specification.loader.exec_module(bench)
+bench = load_script(ROOT / "benches" / "msdff_1" / "bench.py", "msdff_1_bench")
 
 PS     = 1e-12
 VDD    = 1.2

@@ -1,23 +1,19 @@
 # ----------------------------------------------------------------------------
 # test_msdff_1_runs.py     the flop bench on its extracted netlist
 # ----------------------------------------------------------------------------
-import importlib.util
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from project import BUILD, ROOT, figures, measures, pwl, steps
+from project import BUILD, ROOT, figures, load_script, measures, pwl, steps
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
 import spice                     # noqa: E402
 
-specification = importlib.util.spec_from_file_location("msdff_1_bench_runs", ROOT / "benches" / "msdff_1" / "bench.py")
-bench = importlib.util.module_from_spec(specification)
-sys.modules[specification.name] = bench
-specification.loader.exec_module(bench)
+bench = load_script(ROOT / "benches" / "msdff_1" / "bench.py", "msdff_1_bench_runs")
 
 NETLIST = BUILD / "extracted" / "msdff_1.spice"
 FOLDER  = BUILD / "benches" / "msdff_1"

@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_pgen_1_bench.py     spine, clock, readings and picks of pgen_1's bench
 # ----------------------------------------------------------------------------
-import importlib.util
 import sys
 
 import pytest
 
-from project import CASES, ROOT, figures
+from project import CASES, ROOT, figures, load_script
 from stand_in import stand_in_ngspice
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
@@ -14,10 +13,7 @@ sys.path.insert(0, str(ROOT / "benches" / "common"))
 from spice import BenchError           # noqa: E402
 from waves import Waves                # noqa: E402
 
-specification = importlib.util.spec_from_file_location("pgen_1_bench", ROOT / "benches" / "pgen_1" / "bench.py")
-bench = importlib.util.module_from_spec(specification)
-sys.modules["pgen_1_bench"] = bench
-specification.loader.exec_module(bench)
+bench = load_script(ROOT / "benches" / "pgen_1" / "bench.py", "pgen_1_bench")
 
 PS = 1e-12
 NS = 1e-9

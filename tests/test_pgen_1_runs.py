@@ -1,21 +1,17 @@
 # ----------------------------------------------------------------------------
 # test_pgen_1_runs.py     second ways of pgen_1's printed figures
 # ----------------------------------------------------------------------------
-import importlib.util
 import sys
 
 import pytest
 
-from project import BUILD, ROOT, figures
+from project import BUILD, ROOT, figures, load_script
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
 import spice                     # noqa: E402
 
-specification = importlib.util.spec_from_file_location("pgen_1_bench_runs", ROOT / "benches" / "pgen_1" / "bench.py")
-bench = importlib.util.module_from_spec(specification)
-sys.modules["pgen_1_bench_runs"] = bench
-specification.loader.exec_module(bench)
+bench = load_script(ROOT / "benches" / "pgen_1" / "bench.py", "pgen_1_bench_runs")
 
 NETLIST = BUILD / "extracted" / "pgen_1.spice"
 FOLDER  = BUILD / "benches" / "pgen_1"

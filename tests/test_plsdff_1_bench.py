@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_plsdff_1_bench.py     deck writer, readings and picks of the bit's bench
 # ----------------------------------------------------------------------------
-import importlib.util
 import sys
 
 import pytest
 
-from project import CASES, ROOT, DeckText, figures, transition
+from project import CASES, ROOT, DeckText, figures, load_script, transition
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -14,9 +13,7 @@ import spice                           # noqa: E402
 from spice import BenchError           # noqa: E402
 from waves import Waves                # noqa: E402
 
-specification = importlib.util.spec_from_file_location("plsdff_1_bench", ROOT / "benches" / "plsdff_1" / "bench.py")
-bench = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(bench)
+bench = load_script(ROOT / "benches" / "plsdff_1" / "bench.py", "plsdff_1_bench")
 
 PS     = 1e-12
 VDD    = 1.2

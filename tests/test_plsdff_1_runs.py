@@ -1,21 +1,18 @@
 # ----------------------------------------------------------------------------
 # test_plsdff_1_runs.py     the bit's rows on its extracted netlist
 # ----------------------------------------------------------------------------
-import importlib.util
 import sys
 import tomllib
 
 import pytest
 
-from project import BUILD, ROOT, figures, measures, pwl, steps
+from project import BUILD, ROOT, figures, load_script, measures, pwl, steps
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
 import spice                     # noqa: E402
 
-specification = importlib.util.spec_from_file_location("plsdff_1_bench_runs", ROOT / "benches" / "plsdff_1" / "bench.py")
-bench = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(bench)
+bench = load_script(ROOT / "benches" / "plsdff_1" / "bench.py", "plsdff_1_bench_runs")
 
 NETLIST = BUILD / "extracted" / "plsdff_1.spice"
 FOLDER  = BUILD / "benches" / "plsdff_1"
