@@ -813,7 +813,9 @@ Across the rows                     both, with the rails on 0.44 of each 3.84 um
 ==================================  =================================================  ========
 
 Pb holds 30.72 um of spine, 10.40 Ohm and 2.43 fF. P holds 30.72 um across
-the rows and 9.60 um of jog over the field, 13.65 Ohm and 3.14 fF.
+the rows and 9.60 um of jog over the field, 13.65 Ohm and 3.14 fF. Each deck
+of the bench repeats the values per um in comment lines, with the file and the
+lines that they come from.
 
 8.2 Stimulus
 ------------

@@ -99,6 +99,16 @@ def test_spine_has_two_sections_a_row(macros):
             assert run.length / count <= bench.ROW_HEIGHT / 2 + 1e-9
 
 
+# The deck names the kit's file and the lines that each value comes from.
+def test_spine_names_where_its_values_were_read(macros):
+    generator, bit, _ = macros
+    notes = [line for line in bench.spine_lines(bench.spine_runs(generator, bit)) if line.startswith("*")]
+    assert "0.3385 ohm/um from resist (allm2)/metal2 of ihp-sg13g2-extract.tech" in notes[0]
+    assert notes[1].startswith("* 74.32 aF/um over the field from defaultareacap")
+    assert notes[2].startswith("* 116.6 aF/um over Metal1 from defaultoverlap")
+    assert notes[3].startswith("* 79.16 aF/um across the rows")
+
+
 def test_each_bit_hangs_on_its_own_tap(macros):
     generator, bit, _ = macros
     runs = bench.spine_runs(generator, bit)

@@ -162,7 +162,10 @@ def spine_runs(generator: Macro, bit: Macro) -> list:
 
 # Each run becomes equal pi sections no longer than SECTION
 def spine_lines(runs: list) -> list:
-    lines = []
+    lines = [f"* spine: 0.26 um Metal2, {OHM_PER_UM:.4g} ohm/um from resist (allm2)/metal2 of ihp-sg13g2-extract.tech",
+             f"* {FIELD_PER_UM * 1e18:.4g} aF/um over the field from defaultareacap and defaultperimeter allm2 metal2",
+             f"* {RAIL_PER_UM * 1e18:.4g} aF/um over Metal1 from defaultoverlap and defaultsideoverlap allm2 metal2 allm1 metal1",
+             f"* {ACROSS_PER_UM * 1e18:.4g} aF/um across the rows, with the rails on {RAIL_SHARE:.3g} of each"]
     for number, run in enumerate(runs):
         if run.length <= 0:
             raise BenchError(f"the spine run from {run.start} to {run.stop} has no length")
