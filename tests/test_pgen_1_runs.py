@@ -16,7 +16,7 @@ bench = load_script(ROOT / "benches" / "pgen_1" / "bench.py", "pgen_1_bench_runs
 NETLIST = BUILD / "extracted" / "pgen_1.spice"
 FOLDER  = BUILD / "benches" / "pgen_1"
 
-# Hand figures of the README's section on pgen_1, at tt
+# Hand figures of the datasheet "ombre-pulse leaf cells", Section 3.7, at tt
 HAND_CK_TO_P = 238.0    # ps, G7 falling into pn, then G8 rising into the loaded spine
 HAND_ENERGY  = 514.0    # fJ, VDD squared times every switched capacitance, gates at Cox (L + 2 lov)
 

@@ -84,7 +84,7 @@ The cells of this release are listed below. The datasheet "ombre-pulse leaf cell
 | slice_fill_1 | 0.48 um | 1 | 1.84 um2 | none | VDD, VSS | Section 7 |
 | slice_fill_2 | 0.96 um | 2 | 3.69 um2 | none | VDD, VSS | Section 7 |
 
-Each area is the width times the 3.84 um height of the site. The project's other documents are "ombre-pulse CI budget", which gives the time of each CI step and the runs that measured it, and "ombre-pulse review of the plan", which names the check, test or run that covers each finding of the design review of the architecture.
+Each area is the width times the 3.84 um height of the site. pgen_1 and eight plsdff_1 form a register column, which the datasheet's Section 8 judges beside sg13g2_sdfrbp_1 with the column bench. The project's other documents are "ombre-pulse CI budget", which gives the time of each CI step and the runs that measured it, and "ombre-pulse review of the plan", which names the check, test or run that covers each finding of the design review of the architecture.
 
 ## 5 Slice template
 
