@@ -66,8 +66,7 @@ def measured_run(chosen):
                        f".meas tran pfall_{bit} WHEN v(p_{bit})='vdd/2' FALL=1 FROM={start:g}",
                        f".meas tran pbfall_{bit} WHEN v(pb_{bit})='vdd/2' FALL=1 FROM={start:g}",
                        f".meas tran pbrise_{bit} WHEN v(pb_{bit})='vdd/2' RISE=1 FROM={start:g}"]
-    includes = "".join(f".include {path.resolve()}\n" for path in (chosen.bit_netlist, chosen.kit_netlist))
-    text = spice.deck(chosen.setting, "column with measures", includes + plan.text())
+    text = spice.deck(chosen.setting, "column with measures", plan.text(), (chosen.bit_netlist, chosen.kit_netlist))
     folder = spice.execute(chosen.setting, "measured", text)
     log = (folder / "ngspice.log").read_text()
     found = {}

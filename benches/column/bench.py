@@ -71,6 +71,13 @@ def read_text(path: Path) -> str:
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
 
 
+def numbers(words, refusal: str) -> list:
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        raise BenchError(refusal) from None
+
+
 @dataclass(frozen=True)
 class Pin:
     x: float
@@ -94,20 +101,14 @@ def read_macro(path: Path, name: str, pins: tuple) -> Macro:
     size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block[1], re.M)
     if not size:
         raise BenchError(f"{path}: {name} has no SIZE")
-    try:
-        macro = Macro(float(size[1]), float(size[2]))
-    except ValueError:
-        raise BenchError(f"{path}: the SIZE of {name} is not a number") from None
+    macro = Macro(*numbers(size.groups(), f"{path}: the SIZE of {name} is not a number"))
     for pin in pins:
         body = re.search(rf"^\s*PIN {re.escape(pin)}\s*$(.*?)^\s*END {re.escape(pin)}\s*$", block[1], re.M | re.S)
         if not body:
             raise BenchError(f"{path}: {name} has no PIN {pin}")
         squares = []
         for rect in re.finditer(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body[1]):
-            try:
-                left, bottom, right, top = (float(value) for value in rect.groups())
-            except ValueError:
-                raise BenchError(f"{path}: a RECT of {name}/{pin} is not four numbers") from None
+            left, bottom, right, top = numbers(rect.groups(), f"{path}: a RECT of {name}/{pin} is not four numbers")
             if abs(right - left - 0.20) < 1e-6 and abs(top - bottom - 0.20) < 1e-6:
                 squares.append(Pin(round((left + right) / 2, 4), round((bottom + top) / 2, 4)))
         if len(squares) != 1:
@@ -529,11 +530,10 @@ class Column:
         self.numbers = itertools.count(1)
 
     def run(self, name: str, plan: Plan, bits: tuple = BITS) -> Reading:
-        includes = "".join(f".include {path.resolve()}\n" for path in (self.bit_netlist, self.kit_netlist))
         title = f"column {name} at {self.setting.corner.name}"
         self.count += 1
         try:
-            waves = run_deck(self.setting, name, deck(self.setting, title, includes + "\n" + plan.text()))
+            waves = run_deck(self.setting, name, deck(self.setting, title, plan.text(), (self.bit_netlist, self.kit_netlist)))
         except WaveError as error:
             raise BenchError(f"{name}: {error}") from None
         reading = Reading(waves, self.vdd, plan.clock)
@@ -718,13 +718,11 @@ def least_delay(path: Path, cell: str, pin: str, related: str) -> float:
             found = re.search(rf"{table}\s*\([^)]*\)\s*\{{(.*?)\}}", arc, re.S)
             if not found:
                 raise BenchError(f"{path}: {cell}/{pin} from {related} has no {table}")
-            numbers = re.search(r"values\s*\((.*?)\)\s*;", found[1], re.S)
-            if not numbers:
+            table_values = re.search(r"values\s*\((.*?)\)\s*;", found[1], re.S)
+            if not table_values:
                 raise BenchError(f"{path}: the {table} of {cell}/{pin} has no values")
-            try:
-                values += [float(word) for word in re.findall(r"[^\s\",\\]+", numbers[1])]
-            except ValueError:
-                raise BenchError(f"{path}: the {table} of {cell}/{pin} holds a value that is not a number") from None
+            values += numbers(re.findall(r"[^\s\",\\]+", table_values[1]),
+                              f"{path}: the {table} of {cell}/{pin} holds a value that is not a number")
     if not values:
         raise BenchError(f"{path}: {cell}/{pin} has no arc from {related}")
     return min(values) * 1e-9
