@@ -17,7 +17,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
 from spice import (OWN_CORNERS, BenchError, Corner, bench_main, bench_options, bench_parser, bench_setting,  # noqa: E402
-                   check_ports, deck, figure, kit_root, pulse_width, pwl, run_deck, step_points,
+                   charge, check_ports, deck, figure, kit_root, pulse_width, pwl, run_deck, step_points,
                    transient)
 from clock import Clock                                                   # noqa: E402
 from waves import WaveError                                               # noqa: E402
@@ -349,15 +349,8 @@ class Reading:
         q = self.crossing(f"v(q_{name})", "rise" if new else "fall", rise, self.clock.window(cycle)[1])
         return None if q is None else q - rise
 
-    # Charge drawn from a source between two times, by the trapezoid rule;
-    # ngspice gives a source that delivers current a negative current.
     def charge(self, source: str, start: float, stop: float) -> float:
-        name = f"i({source})"
-        if stop <= start:
-            raise BenchError(f"the window for {name} ends before it starts")
-        points = [start] + [time for time in self.waves.time if start < time < stop] + [stop]
-        return -sum((self.waves.at(name, left) + self.waves.at(name, right)) / 2 * (right - left)
-                    for left, right in zip(points, points[1:]))
+        return charge(self.waves, f"i({source})", start, stop)
 
 
 # ============================================================================

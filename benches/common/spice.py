@@ -334,6 +334,16 @@ def run_all(setting: Setting, decks: dict) -> dict:
 # Figures
 # ============================================================================
 
+# ngspice's current of a source is positive into its plus node, so the
+# charge drawn from a supply is the negative of its integral.
+def charge(waves, current: str, start: float, stop: float) -> float:
+    if stop <= start:
+        raise BenchError(f"the window for {current} ends before it starts")
+    points = [start] + [time for time in waves.time if start < time < stop] + [stop]
+    return -sum((waves.at(current, left) + waves.at(current, right)) / 2 * (right - left)
+                for left, right in zip(points, points[1:]))
+
+
 def figure(name: str, value: float, digits: int = 4) -> str:
     if value != value:
         raise BenchError(f"the figure {name} is not a number")

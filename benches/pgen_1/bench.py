@@ -13,7 +13,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
 from spice import (BenchError, Setting, bench_main, bench_options, bench_parser, bench_setting,  # noqa: E402
-                   check_ports, deck, figure, pulse_width, pwl, run_deck, transient, written_stop)
+                   charge, check_ports, deck, figure, pulse_width, pwl, run_deck, transient, written_stop)
 from clock import Clock                                                   # noqa: E402
 from waves import WaveError                                               # noqa: E402
 
@@ -205,16 +205,6 @@ def same_side(waves, start: float, stop: float, level: float) -> float:
         if (waves.at("v(pu)", middle) > level) == (waves.at("v(pbu)", middle) > level):
             total += right - left
     return total
-
-
-# ngspice's current of a source is positive into its plus node, so the
-# charge drawn from a supply is the negative of its integral.
-def charge(waves, current: str, start: float, stop: float) -> float:
-    if stop <= start:
-        raise BenchError(f"the window for {current} ends before it starts")
-    points = [start] + [time for time in waves.time if start < time < stop] + [stop]
-    return -sum((waves.at(current, left) + waves.at(current, right)) / 2 * (right - left)
-                for left, right in zip(points, points[1:]))
 
 
 def cycle_energy(waves, clock: Clock, vdd: float) -> float:
