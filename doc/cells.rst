@@ -392,14 +392,32 @@ row next to pgen_1, where no other Metal2 lies.
 
 The bench benches/pgen_1/bench.py instantiates the extracted pgen_1 driving
 eight extracted plsdff_1. The spine has two branches of four rows each, and
-each branch is a lumped RC of 0.26 um Metal2 over four rows of 3.84 um, with
-P's branch 4.80 um longer for its jog. The Spine section of the bench script
-takes the sheet resistance and the capacitance per length from the kit's Magic
-extraction file and names the source of each value. Each branch's four bits
-hang at its far end, which is the worse case, and the far bit of the upper
-branch is the one judged. pgen_1 has a supply of its own, so that its energy
-stands apart. The rows are defined below with their
-bounds.
+each branch's four bits hang at its far end, which is the worse case. The far
+bit of the upper branch is the one judged. pgen_1 has a supply of its own, so
+that its energy stands apart.
+
+Each branch is a lumped RC of 0.26 um Metal2. Its length runs along the spine
+tracks from pgen_1's pin to the far bit's pin, where the committed
+lef/pgen_1.lef and lef/plsdff_1.lef place them, and each P branch adds the
+4.80 um jog over the field. benches/common/spine.py reads both views before
+the first run and refuses a spine pin off its track or a size off the slice
+template. It takes the sheet resistance and the capacitance per length from
+the kit's Magic extraction file, and every deck names the file and the lines
+of each value. The pins of the flipped and the plain rows sit at different
+heights, so the upper and lower branches differ, as the table below shows.
+The values are those that the runs of Section 3.6 wrote into their decks.
+
+======  ===  ===============  ==============  =========  ========
+Branch  Net  Across the rows  Over the field  R          C
+======  ===  ===============  ==============  =========  ========
+upper   Pb   16.75 um         none            5.669 Ohm  1.326 fF
+lower   Pb   13.97 um         none            4.728 Ohm  1.106 fF
+upper   P    13.59 um         4.80 um         6.224 Ohm  1.433 fF
+lower   P    17.13 um         4.80 um         7.422 Ohm  1.713 fF
+======  ===  ===============  ==============  =========  ========
+
+The two branches of a net together carry the whole column's spine, 2.432 fF
+on Pb and 3.145 fF on P. The rows are defined below with their bounds.
 
 +--------------+------------------------------------------------------------------+----------------+
 | Row          | Figure                                                           | Bound          |
@@ -433,26 +451,40 @@ bounds.
 The single-pulse row uses CK edges of 0.75 ns from rail to rail, 0.45 ns from
 20% to 80%, which is the largest CK transition that the Liberty of the
 registers will allow. The keeper run holds CK high for the whole 1 ms, which
-takes about 40 s of one ngspice thread, as the CI budget, Section 3, gives.
+makes it the longest of the bench's runs, as the CI budget, Section 3, gives.
 
 In the hold state every node of pgen_1 sits at a rail, so only leakage flows.
 A node left floating near mid-rail turns on both devices of every gate that it
 drives, and each such gate draws microamps. The bound of idd_hold lies between
 the two, about 20 times above the leakage at ss.
 
+signoff runs each of the bench's four runs as a ``[[bench]]`` entry of its
+own, so that a fault on one row simulates only the run that the row reads.
+The entries are listed below.
+
+=============  ==================  ==============================================
+Entry          Option              Rows
+=============  ==================  ==============================================
+pgen_1         ``--rows pulse``    pulse_width, capture, overlap, ck_to_p, p_slew
+pgen_1_slow    ``--rows slow``     single_pulse
+pgen_1_energy  ``--rows energy``   energy
+pgen_1_keeper  ``--rows keeper``   keeper_pre, keeper_rises, idd_hold
+=============  ==================  ==============================================
+
 3.6 Results
 -----------
 
 The figures below come from one run at each corner of ``python3
 benches/pgen_1/bench.py --corner CORNER --netlist build/extracted/pgen_1.spice
---folder /tmp/dsheet/pgen_1_CORNER --workers 3``, with W of Section 2.5.
+--folder /tmp/dsheet/pgen_1_CORNER --workers 4``, with W of Section 2.5 and
+the spine of Section 3.5.
 
 ============================  =====================  ======================
 Row                           tt                     ss
 ============================  =====================  ======================
 pulse_width                   143.5 ps, 1.063 of W   243.2 ps, 1.131 of W
 capture                       1                      1
-overlap                       16.58 ps, 0.1228 of W  15.81 ps, 0.07352 of W
+overlap                       16.58 ps, 0.1228 of W  15.74 ps, 0.07323 of W
 single_pulse, most and least  1 and 1                1 and 1
 keeper_pre                    3.877e-07              1.437e-06
 keeper_rises                  0                      0
@@ -631,7 +663,11 @@ The bench benches/msdff_1/bench.py runs msdff_1, sg13g2_sdfrbp_1 and
 sg13g2_dfrbp_1 in the same decks, each on its own supply. The kit's cells come
 from its SPICE netlist with RESET_B held high, and the unselected scan input of
 each scan flop holds the complement of D. signoff runs it at tt and ss as the
-bench ``msdff_1``. The rows are defined below with their bounds.
+bench ``msdff_1`` with ``--flops msdff_1,sg13g2_dfrbp_1 --beside-rows timing``.
+That run measures every row of msdff_1 and only the timing of sg13g2_dfrbp_1,
+which is all that the ratio ck_to_q_over_dfrbp reads of the kit. The option
+``--beside-rows`` picks the rows of every flop but msdff_1, and without it they
+follow ``--rows``. The rows are defined below with their bounds.
 
 +--------------------+---------------------------------------------------------------+-------------+
 | Row                | Figure                                                        | Bound       |

@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
-# project.py     folders, cell list and readers of run output
+# project.py     folders, cell list, bench commands and run-output readers
 # ----------------------------------------------------------------------------
 import importlib.util
 import math
 import re
+import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -30,6 +32,32 @@ def load_script(path: Path, name: str):
     sys.modules[name] = module
     specification.loader.exec_module(module)
     return module
+
+
+# ============================================================================
+# Sign-off configuration
+# ============================================================================
+
+CONFIGURATION = ROOT / "signoff" / "ombre.toml"
+
+
+# Options of the command that signoff runs for a [[bench]], after the script
+def signoff_options(bench: str, configuration: Path = CONFIGURATION) -> list:
+    with open(configuration, "rb") as file:
+        entries = [entry for entry in tomllib.load(file).get("bench", []) if entry.get("name") == bench]
+    if len(entries) != 1:
+        raise ValueError(f"{configuration} has {len(entries)} benches named {bench}, not one")
+    words = shlex.split(entries[0].get("command", ""))
+    if words[:2] != ["python3", f"benches/{bench}/bench.py"]:
+        raise ValueError(f"the bench {bench} does not run benches/{bench}/bench.py")
+    return words[2:]
+
+
+# Figures that the [[spec]] rows read of a bench, without the bench's name
+def signoff_figures(bench: str, configuration: Path = CONFIGURATION) -> list:
+    with open(configuration, "rb") as file:
+        rows = tomllib.load(file).get("spec", [])
+    return [row["figure"].split(".", 1)[1] for row in rows if row.get("figure", "").startswith(f"{bench}.")]
 
 
 # ============================================================================

@@ -252,9 +252,13 @@ def stand_in(tmp_path, monkeypatch, code: int, log: str, waves: str | None):
     return spice.from_signoff(signoff_environment(tmp_path))
 
 
+# ramp.txt ends at 600 ps.
+DECK = "* deck\n.tran 1e-12 6e-10 0 5e-12\n"
+
+
 def test_run_reads_the_waveforms(tmp_path, monkeypatch):
     setting = stand_in(tmp_path, monkeypatch, 0, "done", WAVES / "ramp.txt")
-    waves = spice.run_deck(setting, "good", "* deck\n")
+    waves = spice.run_deck(setting, "good", DECK)
     assert waves.first_crossing("v(a)", 0.6, "rise") == pytest.approx(150 * PS)
     assert (Path(setting.folder) / "good" / ".spiceinit").is_file()
 
@@ -270,7 +274,27 @@ def test_run_reads_the_waveforms(tmp_path, monkeypatch):
 def test_failed_run_fails(tmp_path, monkeypatch, code, log, waves, message):
     setting = stand_in(tmp_path, monkeypatch, code, log, WAVES / waves if waves else None)
     with pytest.raises(spice.BenchError, match=message):
-        spice.run_deck(setting, "bad", "* deck\n")
+        spice.run_deck(setting, "bad", DECK)
+
+
+# Waves that stop at 97% and 99.5% of the stop time, and just short of it
+@pytest.mark.parametrize("stop", ["6.186e-10", "6.03e-10", "6.0001e-10"])
+def test_waves_short_of_the_stop_fail(tmp_path, monkeypatch, stop):
+    setting = stand_in(tmp_path, monkeypatch, 0, "done", WAVES / "ramp.txt")
+    with pytest.raises(spice.BenchError, match=r"short\.deck/deck\.sp stop at 6e-10 s, short of the transient's end"):
+        spice.run_deck(setting, "short.deck", f"* deck\n.tran 1e-12 {stop} 0 5e-12\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* deck\n",                                          "0 .tran cards"),
+    ("* deck\n.tran 1e-12\n",                            "gives no stop time"),
+    (DECK + DECK,                                         "2 .tran cards"),
+    ("* deck\n.tran 1e-12 6e-10x\n",                      "is not a number"),
+])
+def test_deck_without_one_stop_fails(tmp_path, monkeypatch, text, message):
+    setting = stand_in(tmp_path, monkeypatch, 0, "done", WAVES / "ramp.txt")
+    with pytest.raises(spice.BenchError, match=message):
+        spice.run_deck(setting, "bad", text)
 
 
 # The log of a real ngspice run on this machine whose time step failed, which
@@ -279,7 +303,7 @@ def test_aborted_transient_fails(tmp_path, monkeypatch):
     stand_in_ngspice(tmp_path, monkeypatch, 0, "done", WAVES / "ramp.txt", CASES / "ngspice_timestep.out")
     setting = spice.from_signoff(signoff_environment(tmp_path))
     with pytest.raises(spice.BenchError, match="ngspice reported 'doAnalyses: TRAN:  Timestep too small"):
-        spice.run_deck(setting, "aborted", "* deck\n")
+        spice.run_deck(setting, "aborted", DECK)
 
 
 @pytest.mark.parametrize("log, found", [

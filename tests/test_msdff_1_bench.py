@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from project import CASES, ROOT, DeckText, figures, load_script, transition
+from project import CASES, ROOT, DeckText, figures, load_script, signoff_figures, signoff_options, transition
 from stand_in import stand_in_ngspice
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
@@ -149,7 +149,8 @@ def stand_in(tmp_path, monkeypatch, code: int, log: str, waves):
     (0, "Error: no vector q", "ramp.txt", "ngspice reported 'Error: no vector q'"),
     (0, "done",               None,       "cannot read"),
     (0, "done",               "word.txt", "a value is not a number"),
-    (0, "done",               "ramp.txt", "has no column v\\(ck\\)"),
+    (0, "done",               "no_ck.txt", "has no column v\\(ck\\)"),
+    (0, "done",               "ramp.txt", "short of the transient's end"),
 ])
 def test_missing_or_garbled_ngspice_output_fails(tmp_path, monkeypatch, kit, code, log, waves, message):
     setting = stand_in(tmp_path, monkeypatch, code, log, CASES / "waves" / waves if waves else None)
@@ -167,16 +168,120 @@ def test_garbled_run_stops_the_whole_bench(tmp_path, monkeypatch, kit, capsys):
 
 
 @pytest.mark.parametrize("argv, message", [
-    (["--rows", "timing,race"],            "unknown rows race"),
-    (["--corner", "typ_1p20V_25C"],        "--corner needs --netlist and --folder"),
-    (["--workers", "0"],                   "--workers must be at least 1"),
-    (["--flops", "msdff_1,nokit_dff"],     "unknown flops nokit_dff"),
+    (["--rows", "timing,race"],                            "unknown rows race"),
+    (["--rows", ""],                                       "unknown rows"),
+    (["--corner", "typ_1p20V_25C"],                        "--corner needs --netlist and --folder"),
+    (["--workers", "0"],                                   "--workers must be at least 1"),
+    (["--flops", "msdff_1,nokit_dff"],                     "unknown flops nokit_dff in --flops"),
+    (["--flops", "msdff_1,,sg13g2_dfrbp_1"],               "--flops 'msdff_1,,sg13g2_dfrbp_1' holds an empty name"),
+    (["--flops", ""],                                      "--flops '' holds an empty name"),
+    (["--flops"],                                          "--flops: expected one argument"),
+    (["--beside-rows", "timing,race"],                     "unknown rows race in --beside-rows"),
+    (["--beside-rows", "timing,"],                         "--beside-rows 'timing,' holds an empty name"),
+    (["--beside-rows"],                                    "--beside-rows: expected one argument"),
+    (["--flops", "msdff_1", "--beside-rows", "timing"],    "--beside-rows needs a flop beside msdff_1 in --flops"),
 ])
 def test_bad_command_line_is_refused(argv, message, capsys):
     with pytest.raises(SystemExit) as stop:
         bench.arguments(argv)
     assert stop.value.code == 2
     assert message in capsys.readouterr().err
+
+
+# ============================================================================
+# Flops and rows of a command
+# ============================================================================
+
+ALL_ROWS = ("timing", "setup", "hold", "dq", "energy")
+FOUR     = ("msdff_1", "sg13g2_sdfrbp_1", "sg13g2_dfrbp_1", "plsdff_1")
+
+
+def test_every_row_and_flop_is_taken_up_to_the_last():
+    options, rows = bench.arguments(["--flops", ",".join(FOUR), "--beside-rows", ",".join(ALL_ROWS)])
+    assert [flop.name for flop in options.flops] == list(FOUR)
+    assert rows == list(ALL_ROWS) and options.beside_rows == list(ALL_ROWS)
+
+
+def test_beside_rows_follow_rows_unless_given():
+    options, rows = bench.arguments(["--rows", "timing,hold"])
+    assert options.beside_rows == rows == ["timing", "hold"]
+
+
+# Bench methods that log each flop's rows and give the figures of FOUND,
+# with the timing of every other flop 1.5 times msdff_1's
+def logged_rows(monkeypatch, tmp_path) -> list:
+    calls = []
+
+    def scale(flop) -> float:
+        return 1.0 if flop.name == "msdff_1" else 1.5
+
+    def timing(self):
+        calls.append((self.flop.name, "timing"))
+        names = ("ck_to_q_rise", "ck_to_q_fall", "q_slew_rise", "q_slew_fall")
+        return {name: FOUND[name] * scale(self.flop) for name in names}
+
+    def searched(row: str):
+        def method(self, new, nominal):
+            calls.append((self.flop.name, row))
+            return FOUND[f"{row}_{bench.EDGES[new]}"]
+        return method
+
+    def least_dq(self, new, setup):
+        calls.append((self.flop.name, "dq"))
+        return FOUND[f"dq_{bench.EDGES[new]}"]
+
+    def energy(self):
+        calls.append((self.flop.name, "energy"))
+        return {"energy_toggle": 53e-15, "energy_zero": 15e-15, "energy_one": 16.6e-15, "energy_constant": 15.8e-15}
+
+    for name, method in (("timing", timing), ("setup", searched("setup")), ("hold", searched("hold")),
+                         ("least_dq", least_dq), ("energy", energy)):
+        monkeypatch.setattr(bench.Bench, name, method)
+    pulsed = tmp_path / "plsdff_1.spice"
+    pulsed.write_text(".subckt plsdff_1 D SI SE P Pb Q VDD VSS\n.ends\n")
+    monkeypatch.setattr(bench, "PULSED_NETLIST", pulsed)
+    return calls
+
+
+def logged_measure(monkeypatch, tmp_path, argv) -> tuple:
+    calls = logged_rows(monkeypatch, tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt msdff_1 D SI SE CK Q VDD VSS\n.ends\n")
+    setting = spice.Setting(spice.OWN_CORNERS["typ_1p20V_25C"], "* typ\n", netlist, tmp_path, workers=2)
+    options, rows = bench.arguments(argv)
+    printed = figures(bench.measure(setting, rows, options.flops, options.beside_rows))
+    by_flop = {}
+    for flop, row in calls:
+        by_flop.setdefault(flop, set()).add(row)
+    return printed, by_flop, len(calls)
+
+
+# msdff_1 runs every row and sg13g2_dfrbp_1 its timing alone, nine calls
+# where the three whole flops make 24.
+def test_signoff_command_runs_msdff_1_whole_and_dfrbp_timing(monkeypatch, tmp_path, kit):
+    printed, by_flop, count = logged_measure(monkeypatch, tmp_path, signoff_options("msdff_1"))
+    assert by_flop == {"msdff_1": set(ALL_ROWS), "sg13g2_dfrbp_1": {"timing"}}
+    assert count == 9
+    assert set(signoff_figures("msdff_1")) <= set(printed)
+    assert printed["ck_to_q_over_dfrbp"] == pytest.approx(1 / 1.5, rel=1e-3)
+    assert not any(name.startswith("sdfrbp_") for name in printed)
+
+
+def test_datasheet_comparison_runs_every_row_of_the_four_flops(monkeypatch, tmp_path, kit):
+    printed, by_flop, count = logged_measure(monkeypatch, tmp_path, ["--flops", ",".join(FOUR)])
+    assert by_flop == {flop: set(ALL_ROWS) for flop in FOUR}
+    assert count == 4 * 8
+    for prefix in ("", "sdfrbp_", "dfrbp_", "plsdff_"):
+        assert {f"{prefix}{name}" for name in ("ck_to_q", "setup", "hold", "dq", "energy_toggle")} <= set(printed)
+
+
+# Without sg13g2_dfrbp_1 no ratio is printed, and signoff finds no value for
+# its row.
+def test_ratio_needs_dfrbp_timing(monkeypatch, tmp_path, kit):
+    argv = ["--flops", "msdff_1,sg13g2_sdfrbp_1", "--beside-rows", "timing"]
+    printed, by_flop, _ = logged_measure(monkeypatch, tmp_path, argv)
+    assert by_flop == {"msdff_1": set(ALL_ROWS), "sg13g2_sdfrbp_1": {"timing"}}
+    assert "ck_to_q_over_dfrbp" not in printed
 
 
 # ============================================================================

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from project import BUILD, ROOT, figures, load_script, measures, pwl, steps
+from project import BUILD, ROOT, figures, load_script, measures, pwl, signoff_options, steps
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -40,16 +40,14 @@ CYCLES  = 4
 QUIET   = 200 * PS     # window start before a CK rise
 
 
-# signoff runs the whole bench at tt and ss. Here msdff_1 runs every row and
-# sg13g2_dfrbp_1 its timing alone, which is all the second ways need.
+# signoff's own command at tt, msdff_1's rows and sg13g2_dfrbp_1's timing.
 # A missing netlist fails here: make pytest extracts it first.
 @pytest.fixture(scope="module")
 def typical():
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make pytest"
-    setting = spice.own("typ_1p20V_25C", NETLIST, FOLDER / "typ_1p20V_25C", workers=2)
-    cell, dfrbp = bench.FLOPS[0], bench.FLOPS[2]
-    found = figures(bench.measure(setting, bench.ROWS, flops=(cell,)))
-    found.update(figures(bench.measure(setting, ["timing"], flops=(dfrbp,))))
+    options, rows = bench.arguments(signoff_options("msdff_1"))
+    setting = spice.own("typ_1p20V_25C", NETLIST, FOLDER / "typ_1p20V_25C", workers=options.workers)
+    found = figures(bench.measure(setting, rows, options.flops, options.beside_rows))
     return setting, found
 
 
@@ -111,6 +109,7 @@ def test_dfrbp_ck_to_q_beside_the_kit_liberty(typical, kit):
 def test_ck_to_q_under_dfrbp(typical):
     _, found = typical
     assert found["ck_to_q"] <= found["dfrbp_ck_to_q"]
+    assert found["ck_to_q_over_dfrbp"] == pytest.approx(found["ck_to_q"] / found["dfrbp_ck_to_q"], rel=1e-3)
 
 
 # ============================================================================

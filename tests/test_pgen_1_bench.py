@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_pgen_1_bench.py     spine, clock, readings and picks of pgen_1's bench
+# test_pgen_1_bench.py     spine, clock, readings, picks and sign-off benches of pgen_1
 # ----------------------------------------------------------------------------
+import shlex
 import sys
+import tomllib
 
 import pytest
 
@@ -15,23 +17,157 @@ from waves import Waves                # noqa: E402
 
 bench = load_script(ROOT / "benches" / "pgen_1" / "bench.py", "pgen_1_bench")
 
-PS = 1e-12
-NS = 1e-9
+PS  = 1e-12
+NS  = 1e-9
+LEF = ROOT / "lef"
 
 
 # ============================================================================
 # Spine
 # ============================================================================
 
-# 15.36 um of 0.26 um Metal2 at 88 mOhm/sq is 59.1 squares. Per um, the field
-# gives 18.18 aF/um2 x 0.26 um + 2 x 34.80 aF/um = 74.3 aF/um, and over a
-# rail 67.23 x 0.26 + 2 x 49.54 = 116.6 aF/um. The rails cover 0.44 of each
-# 3.84 um row, so 0.885 x 74.3 + 0.115 x 116.6 = 79.1 aF/um, 1.215 fF a branch.
-# P's 4.80 um jog adds 18.5 squares and 74.3 x 4.80 = 0.357 fF.
+# The committed LEF puts pgen_1's Pb at y = 0.77 and P at (22.56, 3.11), and
+# plsdff_1's Pb at y = 2.16 and P at (17.76, 1.34). Odd rows are flipped, so
+# their pins sit at 3.84 - y within the row.
+#   Pb up    u4 at 4 x 3.84 + 2.16 = 17.52, so 17.52 - 0.77 = 16.75 um
+#   Pb down  d4 at -4 x 3.84 + 2.16 = -13.20, so 0.77 + 13.20 = 13.97 um
+#   P up     u1 at 3.84 + 2.50 = 6.34, so 6.34 - 3.11 = 3.23 um, the jog of
+#            22.56 - 17.76 = 4.80 um, and 16.70 - 6.34 = 10.36 um to u4
+#   P down   d1 at -3.84 + 2.50 = -1.34, so 3.11 + 1.34 = 4.45 um, the jog,
+#            and -1.34 + 14.02 = 12.68 um to d4
+# 0.26 um Metal2 at 88 mOhm/sq is 0.3385 ohm/um. A um holds 18.18 x 0.26 +
+# 2 x 34.80 = 74.32 aF over the field, 67.23 x 0.26 + 2 x 49.54 = 116.6 aF
+# over a rail, and 0.885 x 74.32 + 0.115 x 116.6 = 79.16 aF across the rows,
+# whose rails cover 0.44 of each 3.84 um.
+#   Pb up    16.75 x 0.3385 = 5.670 ohm, 16.75 x 79.16 = 1.326 fF
+#   Pb down  13.97 x 0.3385 = 4.729 ohm, 13.97 x 79.16 = 1.106 fF
+#   P up     18.39 x 0.3385 = 6.225 ohm, 13.59 x 79.16 + 4.80 x 74.32 = 1.433 fF
+#   P down   21.93 x 0.3385 = 7.423 ohm, 17.13 x 79.16 + 4.80 x 74.32 = 1.713 fF
+HAND_BRANCHES = {"u": {"pb": (5.670, 1.326), "p": (6.225, 1.433)},
+                 "d": {"pb": (4.729, 1.106), "p": (7.423, 1.713)}}
+
+
+def in_femtofarad(branches: dict) -> dict:
+    return {side: {net: (resistance, capacitance * 1e15) for net, (resistance, capacitance) in nets.items()}
+            for side, nets in branches.items()}
+
+
 def test_spine_against_the_hand_numbers():
-    in_femtofarad = {net: (resistance, capacitance * 1e15) for net, (resistance, capacitance) in bench.BRANCH.items()}
-    assert in_femtofarad["pb"] == pytest.approx((5.20, 1.215), rel=0.01)
-    assert in_femtofarad["p"] == pytest.approx((6.82, 1.572), rel=0.01)
+    found = in_femtofarad(bench.read_branches(LEF))
+    for side, nets in HAND_BRANCHES.items():
+        for net, values in nets.items():
+            assert found[side][net] == pytest.approx(values, rel=1e-3), f"{net} {side}"
+
+
+# Both branches of a net together run the column's eight rows, 8 x 3.84 =
+# 30.72 um across them, and P adds two jogs, 9.60 um over the field.
+#   Pb  30.72 x 0.3385 = 10.40 ohm, 30.72 x 79.16 = 2.432 fF
+#   P   40.32 x 0.3385 = 13.65 ohm, 2.432 + 9.60 x 74.32 = 3.145 fF
+def test_both_branches_run_the_whole_column():
+    found = in_femtofarad(bench.read_branches(LEF))
+    for net, (resistance, capacitance) in {"pb": (10.40, 2.432), "p": (13.65, 3.145)}.items():
+        assert found["u"][net][0] + found["d"][net][0] == pytest.approx(resistance, rel=1e-3)
+        assert found["u"][net][1] + found["d"][net][1] == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_deck_names_the_kits_values_and_each_branch():
+    lines = bench.branch_lines(bench.read_branches(LEF))
+    assert lines[0].endswith("of ihp-sg13g2-extract.tech")
+    assert "rpu p0 pu 6.224" in lines
+    assert "cpbd pbd 0 1.106e-15" in lines
+    assert len([line for line in lines if not line.startswith("*")]) == 8
+
+
+@pytest.mark.parametrize("side", ["x", "", "uu"])
+def test_unknown_branch_is_refused(side):
+    generator = bench.read_macro(LEF / "pgen_1.lef", "pgen_1", ("P", "Pb"))
+    bit = bench.read_macro(LEF / "plsdff_1.lef", "plsdff_1", ("P", "Pb"))
+    with pytest.raises(BenchError, match=f"the spine has no branch '{side}', only u and d"):
+        bench.branch_totals(generator, bit, side)
+
+
+def test_macro_read_without_its_spine_pins_is_refused():
+    generator = bench.read_macro(LEF / "pgen_1.lef", "pgen_1", ("P",))
+    bit = bench.read_macro(LEF / "plsdff_1.lef", "plsdff_1", ("P", "Pb"))
+    with pytest.raises(BenchError, match="pgen_1 was read without its spine pins Pb"):
+        bench.branch_totals(generator, bit, "u")
+
+
+# ----------------------------------------------------------------- LEF refused
+
+# The committed LEF in a folder of its own, with one text of one cell changed
+def lef_folder(tmp_path, cell=None, old="", new=""):
+    folder = tmp_path / "lef"
+    folder.mkdir()
+    for name in ("pgen_1", "plsdff_1"):
+        text = (LEF / f"{name}.lef").read_text()
+        if name == cell:
+            assert text.count(old) == 1
+            text = text.replace(old, new)
+        (folder / f"{name}.lef").write_text(text)
+    return folder
+
+
+def run_on_lef(tmp_path, monkeypatch, capsys, stub_kit, folder) -> tuple:
+    monkeypatch.setenv("PDK_ROOT", str(stub_kit))
+    stand_in_ngspice(tmp_path, monkeypatch, 0, "done", CASES / "waves" / "pgen_1_flat.txt")
+    status = bench.main(["--corner", "typ_1p20V_25C", "--netlist", str(CASES / "pgen_1_ports.spice"),
+                         "--bit-netlist", str(CASES / "plsdff_1_ports.spice"), "--folder", str(tmp_path / "runs"),
+                         "--lef-folder", str(folder)])
+    return status, capsys.readouterr()
+
+
+# Pins one 0.005 um grid step off their tracks, and sizes one step off the template
+@pytest.mark.parametrize("cell, old, new, message", [
+    ("pgen_1",   "RECT 22.46 3.01 22.66 3.21",  "RECT 22.465 3.01 22.665 3.21",
+     "pgen_1/P is at x = 22.565 um, off its spine track at 22.56 um"),
+    ("pgen_1",   "RECT 22.46 3.01 22.66 3.21",  "RECT 22.455 3.01 22.655 3.21",
+     "pgen_1/P is at x = 22.555 um, off its spine track at 22.56 um"),
+    ("plsdff_1", "RECT 0.38 2.06 0.58 2.26 ;",  "RECT 0.385 2.06 0.585 2.26 ;",
+     "plsdff_1/Pb is at x = 0.485 um, off its spine track at 0.48 um"),
+    ("pgen_1",   "RECT 0.38 0.67 0.58 0.87 ;",  "RECT 0.38 0.675 0.58 0.875 ;",
+     "pgen_1/Pb is at y = 0.775 um, on no Metal2 track"),
+    ("pgen_1",   "SIZE 23.04 BY 3.84",          "SIZE 23.045 BY 3.84",
+     "pgen_1 is 23.045 um wide, not whole sites"),
+    ("plsdff_1", "SIZE 18.24 BY 3.84",          "SIZE 18.24 BY 3.845",
+     "plsdff_1 is 3.845 um high, not the row's 3.84 um"),
+    ("pgen_1",   "SIZE 23.04 BY 3.84",          "SIZE 23.04x BY 3.84",
+     "the SIZE of pgen_1 is not two numbers"),
+    ("pgen_1",   "SIZE 23.04 BY 3.84",          "SIZE nan BY 3.84",
+     "the SIZE of pgen_1 is not two numbers"),
+    ("plsdff_1", "SIZE 18.24 BY 3.84",          "SIZE 18.24 BY inf",
+     "the SIZE of plsdff_1 is not two numbers"),
+    ("pgen_1",   "  SIZE 23.04 BY 3.84 ;\n",    "",
+     "pgen_1 has no SIZE"),
+    ("pgen_1",   "RECT 22.46 3.01 22.66 3.21 ;", "",
+     "pgen_1/P has 0 access squares, not 1"),
+    ("plsdff_1", "MACRO plsdff_1",              "MACRO plsdff_2",
+     "holds no MACRO plsdff_1"),
+], ids=["p_right", "p_left", "bit_pb_right", "pb_off_track", "width", "height", "size_word", "size_nan",
+        "size_inf", "no_size", "no_square", "no_macro"])
+def test_bad_lef_is_refused_before_any_run(tmp_path, monkeypatch, capsys, stub_kit, cell, old, new, message):
+    status, printed = run_on_lef(tmp_path, monkeypatch, capsys, stub_kit, lef_folder(tmp_path, cell, old, new))
+    assert status == 1
+    assert printed.out == ""
+    assert message in printed.err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_missing_lef_is_refused_before_any_run(tmp_path, monkeypatch, capsys, stub_kit):
+    folder = lef_folder(tmp_path)
+    (folder / "plsdff_1.lef").unlink()
+    status, printed = run_on_lef(tmp_path, monkeypatch, capsys, stub_kit, folder)
+    assert status == 1
+    assert f"cannot read {folder / 'plsdff_1.lef'}" in printed.err
+    assert not (tmp_path / "runs").exists()
+
+
+# The committed LEF passes its checks, and the stand-in's flat run then fails.
+def test_committed_lef_reaches_the_runs(tmp_path, monkeypatch, capsys, stub_kit):
+    status, printed = run_on_lef(tmp_path, monkeypatch, capsys, stub_kit, lef_folder(tmp_path))
+    assert status == 1
+    assert "CK rose 0 and fell 0 times" in printed.err
+    assert (tmp_path / "runs").is_dir()
 
 
 # ============================================================================
@@ -333,6 +469,97 @@ def test_summary_prints_keeper_in_its_units():
     printed = figures(bench.summary(130 * PS, found))
     assert printed == {"pulse_width_w": pytest.approx(130), "keeper_pre": 0.01, "keeper_rises": 0,
                        "idd_hold": pytest.approx(3), "energy": pytest.approx(380)}
+
+
+# ============================================================================
+# Sign-off benches
+# ============================================================================
+
+CONFIG = ROOT / "signoff" / "ombre.toml"
+SCRIPT = "benches/pgen_1/bench.py"
+
+# Made-up findings of each run
+ONE_RUN = {"pulse":  ([pulse(1)] * 3, True, None),
+           "slow":   ([pulse(1)] * 3, True, None),
+           "energy": 380e-15,
+           "keeper": {"keeper_pre": 0.01, "keeper_rises": 0.0, "idd_hold": 3e-9}}
+
+
+def printed_by(row: str) -> set:
+    return set(figures(bench.summary(130 * PS, {row: ONE_RUN[row]})))
+
+
+# signoff simulates, for a fault on a row, only the bench that the row reads.
+# Each [[bench]] of this script must therefore make one run, and each row must
+# read a figure that its bench's run prints.
+def bench_problems(config: dict) -> list:
+    problems, runs = [], {}
+    for entry in config.get("bench", []):
+        words = shlex.split(entry.get("command", ""))
+        if SCRIPT not in words:
+            continue
+        rows = words[words.index("--rows") + 1].split(",") if "--rows" in words[:-1] else list(bench.ROWS)
+        if len(rows) != 1 or rows[0] not in bench.ROWS:
+            problems.append(f"{entry['name']} runs {','.join(rows)}, not one of {','.join(bench.ROWS)}")
+        else:
+            runs[entry["name"]] = rows[0]
+    for row in bench.ROWS:
+        count = list(runs.values()).count(row)
+        if count != 1:
+            problems.append(f"{count} benches run {row}")
+
+    specs = {spec["name"]: spec["figure"] for spec in config.get("spec", [])}
+    for name, figure in specs.items():
+        source, _, printed = figure.partition(".")
+        if source in runs and printed not in printed_by(runs[source]):
+            problems.append(f"{name} reads {figure}, which the {runs[source]} run does not print")
+        elif source not in runs and name.startswith(f"{bench.CELL}_"):
+            problems.append(f"{name} reads {figure}, of no bench of {SCRIPT}")
+    for fault in config.get("fault", []):
+        check, _, row = fault.get("fails", "").partition(":")
+        if check == "spec" and row not in specs:
+            problems.append(f"the fault {fault.get('name', fault.get('patch'))} names no row {row}")
+    return problems
+
+
+def configuration(change=None) -> dict:
+    config = tomllib.loads(CONFIG.read_text())
+    if change is not None:
+        change(config)
+    return config
+
+
+def entry(config: dict, table: str, name: str) -> dict:
+    return next(item for item in config[table] if item.get("name") == name)
+
+
+def test_sign_off_runs_each_deck_alone():
+    assert bench_problems(configuration()) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda config: entry(config, "bench", "pgen_1").update(command=f"python3 {SCRIPT} --rows pulse,energy"),
+     "pgen_1 runs pulse,energy, not one of pulse,slow,energy,keeper"),
+    (lambda config: entry(config, "bench", "pgen_1_keeper").update(command=f"python3 {SCRIPT}"),
+     "pgen_1_keeper runs pulse,slow,energy,keeper"),
+    (lambda config: entry(config, "bench", "pgen_1_keeper").update(command=f"python3 {SCRIPT} --rows"),
+     "pgen_1_keeper runs pulse,slow,energy,keeper"),
+    (lambda config: entry(config, "bench", "pgen_1_slow").update(command=f"python3 {SCRIPT} --rows tail"),
+     "pgen_1_slow runs tail"),
+    (lambda config: entry(config, "bench", "pgen_1_energy").update(command=f"python3 {SCRIPT} --rows keeper"),
+     "2 benches run keeper"),
+    (lambda config: config.pop("bench"),
+     "0 benches run pulse"),
+    (lambda config: entry(config, "spec", "pgen_1_energy").update(figure="pgen_1.energy"),
+     "pgen_1_energy reads pgen_1.energy, which the pulse run does not print"),
+    (lambda config: entry(config, "spec", "pgen_1_keeper_pre").update(figure="pgen_1_hold.keeper_pre"),
+     "pgen_1_keeper_pre reads pgen_1_hold.keeper_pre, of no bench"),
+    (lambda config: entry(config, "fault", "pgen_1_keeper_contact_keeper").update(fails="spec:pgen_1_keeper"),
+     "the fault pgen_1_keeper_contact_keeper names no row pgen_1_keeper"),
+], ids=["two_rows", "every_row", "rows_without_value", "unknown_row", "run_twice", "no_bench", "wrong_bench",
+        "unknown_bench", "unknown_fault_row"])
+def test_sign_off_layout_problems_are_found(change, message):
+    assert any(message in problem for problem in bench_problems(configuration(change)))
 
 
 # ============================================================================

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_project.py     cell list and run-output readers
+# test_project.py     cell list, bench commands and run-output readers
 # ----------------------------------------------------------------------------
 import tomllib
 
 import pytest
 
-from project import CASES, CELLS, ROOT, MeasureError, leaf_cells, measures, steps
+from project import CASES, CELLS, ROOT, MeasureError, leaf_cells, measures, signoff_figures, signoff_options, steps
 
 
 def signoff_cells():
@@ -24,6 +24,48 @@ def test_leaf_cells_are_folders_with_their_generator(tmp_path):
     (tmp_path / "cells" / "nand2_1" / "nand2_1.cpp").write_text("")
     (tmp_path / "cells" / "notes" / "inv_1.cpp").write_text("")
     assert leaf_cells(tmp_path) == ("inv_1", "nand2_1")
+
+
+# ============================================================================
+# Bench commands of the configuration
+# ============================================================================
+
+BENCH = """
+[[bench]]
+name    = "flop"
+command = "python3 benches/flop/bench.py --workers 2 --rows 'timing,setup'"
+
+[[spec]]
+figure  = "flop.ck_to_q"
+
+[[spec]]
+figure  = "flop_slow.ck_to_q"
+"""
+
+
+def test_bench_command_gives_its_options_and_rows_their_figures(tmp_path):
+    configuration = tmp_path / "ombre.toml"
+    configuration.write_text(BENCH)
+    assert signoff_options("flop", configuration) == ["--workers", "2", "--rows", "timing,setup"]
+    assert signoff_figures("flop", configuration) == ["ck_to_q"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("",                                                     "has 0 benches named flop, not one"),
+    (BENCH + BENCH,                                          "has 2 benches named flop, not one"),
+    (BENCH.replace("benches/flop/", "benches/other/"),       "does not run benches/flop/bench.py"),
+    (BENCH.replace('name    = "flop"', 'name    = "flop'),  "Illegal character"),
+])
+def test_missing_or_garbled_bench_command_fails(tmp_path, text, message):
+    configuration = tmp_path / "ombre.toml"
+    configuration.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        signoff_options("flop", configuration)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        signoff_options("flop", tmp_path / "ombre.toml")
 
 
 # ============================================================================

@@ -5,7 +5,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-EDGE = 30e-12     # CK rail to rail unless a bench says otherwise
+EDGE = 30e-12     # CK rail to rail, default
 
 
 @dataclass
@@ -32,7 +32,7 @@ class Clock:
     def fall(self, cycle: int) -> float:
         return self.rise(cycle) + self.high
 
-    # Half a low time either side of the high time
+    # High time, half-low margins
     def window(self, cycle: int) -> tuple:
         return self.rise(cycle) - self.low / 2, self.fall(cycle) + self.low / 2
 

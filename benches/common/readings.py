@@ -6,7 +6,7 @@ from __future__ import annotations
 from spice import BenchError
 
 
-# Readings of a run whose judged outputs are probed as v(q_TAG)
+# Readings of v(q_TAG) probes
 class QRun:
     def __init__(self, waves, vdd: float):
         self.waves, self.vdd = waves, vdd
@@ -26,7 +26,7 @@ class QRun:
             raise BenchError(f"Q of {tag} ends at {value:.3f} V, between the rails")
         return int(value > self.vdd / 2)
 
-    # Delay from `start` to Q's 50% crossing, and Q's 20% to 80% slew
+    # 50% delay, 20% to 80% slew
     def delay_and_slew(self, tag: str, new: int, start: float) -> tuple:
         middle = self.need(self.q_crossing(tag, new, start), f"Q {tag}")
         low = self.need(self.q_crossing(tag, new, start, 0.2), f"Q {tag} at 20%")

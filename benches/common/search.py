@@ -8,16 +8,16 @@ class SearchError(Exception):
     pass
 
 
-# The edge between a failing and a passing value of one knob, which may lie
-# either side of each other. Each round tries `width` points evenly inside the
-# bracket at once, so a caller can run them side by side, and keeps the
-# narrowest bracket that still holds one failing and one passing end. The
-# passing end is returned once the bracket is no wider than `resolution`.
+# The failing end may lie above or below the passing one, and the passing
+# end is returned. Each round tries `width` points at once, so that the
+# caller can run them side by side.
 def edge(trial, failing: float, passing: float, resolution: float, width: int = 1, rounds: int = 40) -> float:
     if resolution <= 0:
         raise SearchError("the resolution must be above zero")
     if width < 1:
         raise SearchError("a round must try at least one point")
+
+    # Bracket
     ends = trial([failing, passing])
     if len(ends) != 2:
         raise SearchError(f"the trial gave {len(ends)} outcomes for 2 points")
@@ -25,6 +25,8 @@ def edge(trial, failing: float, passing: float, resolution: float, width: int = 
         raise SearchError(f"the search is not bracketed: {failing:.6g} "
                           f"{'passes' if ends[0] else 'fails'} and {passing:.6g} "
                           f"{'passes' if ends[1] else 'fails'}")
+
+    # Narrow by rounds
     for _ in range(rounds):
         if abs(passing - failing) <= resolution:
             return passing

@@ -197,7 +197,7 @@ def step_points(initial: int, steps: list, vdd: float, edge: float) -> list:
 
 def bench_parser(description: str, rows: tuple, rows_note: str = "") -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--corner", help="an own corner, such as fast_1p32V_m40C; without it, signoff's")
+    parser.add_argument("--corner", help=f"one of {', '.join(OWN_CORNERS)}; without it, the corner that signoff gives")
     parser.add_argument("--netlist", help="extracted netlist, with --corner")
     parser.add_argument("--folder", help="run folder, with --corner")
     parser.add_argument("--rows", default=",".join(rows), help=f"some of {','.join(rows)}{rows_note}")
@@ -314,12 +314,32 @@ def execute(setting: Setting, name: str, text: str, may_fail: tuple = ()) -> Pat
     return folder
 
 
+# Stop time of the deck's .tran card
+def deck_stop(text: str) -> float:
+    cards = [line.split() for line in text.splitlines() if line.strip().lower().startswith(".tran")]
+    if len(cards) != 1:
+        raise BenchError(f"the deck holds {len(cards)} .tran cards, not one")
+    if len(cards[0]) < 3:
+        raise BenchError("the deck's .tran card gives no stop time")
+    try:
+        return float(cards[0][2])
+    except ValueError:
+        raise BenchError(f"the .tran stop {cards[0][2]} is not a number") from None
+
+
+# ngspice can exit 0 with waves that stop short of the transient's end, and
+# every figure read from them would look whole, so such a run fails.
 def run_deck(setting: Setting, name: str, text: str) -> Waves:
+    stop = deck_stop(text)
     folder = execute(setting, name, text)
     try:
-        return Waves.read(folder / "waves.txt")
+        waves = Waves.read(folder / "waves.txt")
     except WaveError as error:
         raise BenchError(f"{name}: {error}") from None
+    if waves.end < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: the waves of {folder / 'deck.sp'} stop at {waves.end:.6g} s, "
+                         f"short of the transient's end at {stop:.6g} s")
+    return waves
 
 
 def run_all(setting: Setting, decks: dict) -> dict:

@@ -16,8 +16,8 @@ class WaveError(Exception):
 # Reading
 # ============================================================================
 
-# ngspice's wrdata with wr_singlescale and wr_vecnames: one header line of
-# names, the first of them time, then one row of numbers for each time point.
+# ngspice's wrdata with wr_singlescale and wr_vecnames writes one header
+# line of names led by time, then one row for each time point.
 class Waves:
     def __init__(self, names: list, rows: list, source: str = "waveforms"):
         if not names or names[0] != "time":

@@ -56,7 +56,7 @@ QUIET       = 0.20e-9    # window start before a CK rise
 KIT_NETLIST = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
-# CK pulses by 50% rise and high time
+# CK pulses by 50% rise
 def clock_points(rises: list, high: float, vdd: float) -> list:
     if high < EDGE:
         raise BenchError(f"a CK high time of {high * 1e12:.1f} ps is shorter than its edges")
@@ -123,7 +123,7 @@ class Deck:
             self.source("p", pulse)
             self.source("pb", inverted(pulse, self.vdd))
 
-    # Own supply a flop, for its charge
+    # Own supply a flop
     def flop_on(self, tag: str, data: list, supply_probe: bool = False):
         self.source(f"d_{tag}", data)
         self.source(f"db_{tag}", inverted(data, self.vdd))
@@ -149,13 +149,13 @@ class Run(QRun):
     def d_crossing(self, tag: str, new: int, after: float = 0.0):
         return self.waves.first_crossing(f"v(d_{tag})", self.vdd / 2, "rise" if new else "fall", after)
 
-    # Taken within GROWTH and held at the rail
+    # Taken within GROWTH, then held
     def takes(self, tag: str, new: int, rise: float, nominal: float) -> bool:
         when = self.q_crossing(tag, new, rise)
         return when is not None and when - rise <= GROWTH * nominal and self.q_ends_at(tag, new)
 
-    # Trapezoids on the solver's points. ngspice counts the current of a
-    # source that delivers power as negative.
+    # ngspice gives the current of a source that delivers power a negative
+    # sign, so the integral is negated.
     def supply_energy(self, tag: str, start: float, stop: float) -> float:
         name = f"i(vdd_{tag})"
         points = [(start, self.waves.at(name, start))]
@@ -164,7 +164,7 @@ class Run(QRun):
         charge = sum((right[0] - left[0]) * (left[1] + right[1]) / 2 for left, right in zip(points, points[1:]))
         return -charge * self.vdd
 
-    # A cycle, less LOAD * VDD^2 a Q rise
+    # Per cycle, less Q's load
     def cycle_energy(self, tag: str, start: float, stop: float, switches: int) -> float:
         switched = self.waves.crossings(f"v(q_{tag})", self.vdd / 2, "either", start, stop)
         if len(switched) != switches:
@@ -213,7 +213,7 @@ class Bench:
 
     # ---------------------------------------------------------- delay, slew
 
-    # Early D, taken at the test edge
+    # Early D, taken at test edge
     def timing(self) -> dict:
         plan = self.plan()
         for new, name in EDGES.items():
@@ -229,7 +229,7 @@ class Bench:
 
     # -------------------------------------------------------------- setup
 
-    # D `lead` before the test edge
+    # D `lead` before test edge
     def setup_trial(self, new: int, nominal: float):
         def trial(leads: list) -> list:
             plan = self.plan()
@@ -245,7 +245,7 @@ class Bench:
 
     # --------------------------------------------------------------- hold
 
-    # D leaves `held` a lag after the test edge, negative before it
+    # D leaves `held` at a lag
     def hold_trial(self, held: int, nominal: float):
         def trial(lags: list) -> list:
             plan = self.plan()
@@ -256,7 +256,8 @@ class Bench:
             return [run.takes(f"h{index}", held, rise, nominal) for index in range(len(lags))]
         return trial
 
-    # Named for D's edge after the test edge, so hold_fall leaves 1
+    # The row is named for D's edge after the test edge, so hold_fall
+    # leaves a 1.
     def hold(self, leaving: int, nominal: float) -> float:
         return edge(self.hold_trial(1 - leaving, nominal), *HOLD_SPAN, RESOLUTION, ROUND_WIDTH)
 
@@ -276,7 +277,7 @@ class Bench:
                 delays[lead] = output - data
         return delays
 
-    # DQ_COARSE steps about the setup lead, then RESOLUTION steps about the best
+    # Coarse sweep, then fine sweep
     def least_dq(self, new: int, setup: float) -> float:
         coarse = self.dq_sweep(new, frange(setup - DQ_REACH[0], setup + DQ_REACH[1], DQ_COARSE))
         if not coarse:
@@ -289,9 +290,8 @@ class Bench:
 
     # -------------------------------------------------------------- energy
 
-    # D toggling once a cycle while CK is low, or held at 0 and at 1. The
-    # load's CV^2 of each Q rise is taken off, as the kit's Liberty leaves it
-    # out of internal power, and leakage stays in.
+    # Take the load's CV^2 of each Q rise off, because the kit's Liberty
+    # leaves it out of internal power. Leakage stays in.
     def energy(self) -> dict:
         plan = Deck(self.flop, self.vdd, self.width)
         rises = [LAUNCH + index * PERIOD for index in range(WARMUP + CYCLES + 1)]
@@ -321,12 +321,14 @@ def frange(start: float, stop: float, step: float) -> list:
 ROWS = ("timing", "setup", "hold", "dq", "energy")
 
 
-# Phases of searches side by side. D-to-Q waits for the setup lead that it
-# sweeps about.
-def measure(setting, rows, flops=FLOPS) -> list:
+# Searches side by side, by phase
+def measure(setting, rows, flops=FLOPS, beside_rows=None) -> list:
     check_ports(setting.netlist, CELL, PORTS)
     benches = {flop: Bench(setting, flop) for flop in flops}
     found = {flop: {} for flop in flops}
+
+    # Rows of each flop
+    picked = {flop: rows if beside_rows is None or flop.name == CELL else beside_rows for flop in flops}
 
     def phase(tasks: dict):
         with ThreadPoolExecutor(max_workers=setting.workers) as pool:
@@ -335,21 +337,25 @@ def measure(setting, rows, flops=FLOPS) -> list:
                 result = future.result()
                 found[flop].update(result if isinstance(result, dict) else {name: result})
 
+    # Nominal CK to Q
     phase({(flop, "timing"): bench.timing for flop, bench in benches.items()})
+
+    # Setup, hold and energy
     tasks = {}
     for flop, bench in benches.items():
-        nominal = found[flop]
+        nominal, wanted = found[flop], picked[flop]
         for new, name in EDGES.items():
-            if "setup" in rows or "dq" in rows:
+            if "setup" in wanted or "dq" in wanted:
                 tasks[(flop, f"setup_{name}")] = partial(bench.setup, new, nominal[f"ck_to_q_{name}"])
-            if "hold" in rows:
+            if "hold" in wanted:
                 tasks[(flop, f"hold_{name}")] = partial(bench.hold, new, nominal[f"ck_to_q_{EDGES[1 - new]}"])
-        if "energy" in rows:
+        if "energy" in wanted:
             tasks[(flop, "energy")] = bench.energy
     phase(tasks)
-    if "dq" in rows:
-        phase({(flop, f"dq_{name}"): partial(bench.least_dq, new, found[flop][f"setup_{name}"])
-               for flop, bench in benches.items() for new, name in EDGES.items()})
+
+    # D-to-Q about the setup lead
+    phase({(flop, f"dq_{name}"): partial(bench.least_dq, new, found[flop][f"setup_{name}"])
+           for flop, bench in benches.items() if "dq" in picked[flop] for new, name in EDGES.items()})
 
     lines = []
     for flop in flops:
@@ -365,8 +371,7 @@ def worse(found: dict, name: str) -> float:
     return max(found[f"{name}_rise"], found[f"{name}_fall"])
 
 
-# Figures in print order, in ps and fJ, each pair with its larger edge and
-# D-to-Q with its least
+# Printed figures, ps and fJ
 def summary(found: dict, prefix: str = "") -> list:
     lines = []
     for name in ("ck_to_q", "q_slew", "setup", "hold"):
@@ -381,22 +386,41 @@ def summary(found: dict, prefix: str = "") -> list:
     return lines
 
 
+# Comma list of known names
+def listed(parser, option: str, text: str, kind: str, known: list) -> list:
+    names = text.split(",")
+    if "" in names:
+        parser.error(f"{option} '{text}' holds an empty name")
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        parser.error(f"unknown {kind} {' '.join(unknown)} in {option}")
+    return names
+
+
 def arguments(argv):
     parser = bench_parser(f"{CELL} beside sg13g2_sdfrbp_1 and sg13g2_dfrbp_1.", ROWS, "; timing always runs")
     parser.add_argument("--flops", default=",".join(flop.name for flop in FLOPS),
                         help=f"some of {','.join(flop.name for flop in COMPARED)}")
+    parser.add_argument("--beside-rows",
+                        help=f"rows of every flop but {CELL}, some of {','.join(ROWS)}; without it those of --rows")
     options, rows = bench_options(parser, argv, ROWS)
-    names = options.flops.split(",")
-    unknown = [name for name in names if name not in [flop.name for flop in COMPARED]]
-    if unknown:
-        parser.error(f"unknown flops {' '.join(unknown)}")
+
+    names = listed(parser, "--flops", options.flops, "flops", [flop.name for flop in COMPARED])
     options.flops = tuple(flop for flop in COMPARED if flop.name in names)
+
+    if options.beside_rows is None:
+        options.beside_rows = rows
+    else:
+        if not any(flop.name != CELL for flop in options.flops):
+            parser.error(f"--beside-rows needs a flop beside {CELL} in --flops")
+        options.beside_rows = listed(parser, "--beside-rows", options.beside_rows, "rows", ROWS)
     return options, rows
 
 
 def main(argv=None) -> int:
     options, rows = arguments(sys.argv[1:] if argv is None else argv)
-    return bench_main(lambda: measure(bench_setting(options), rows, options.flops), (BenchError, SearchError, WaveError))
+    return bench_main(lambda: measure(bench_setting(options), rows, options.flops, options.beside_rows),
+                      (BenchError, SearchError, WaveError))
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ sys.path.insert(0, str(HERE.parent / "common"))
 from spice import (BenchError, Setting, bench_main, bench_options, bench_parser, bench_setting,  # noqa: E402
                    charge, check_ports, deck, figure, pulse_width, pwl, run_deck, transient, written_stop)
 from clock import Clock                                                   # noqa: E402
+from spine import branch_totals, read_macro, spine_lines                  # noqa: E402
 from waves import WaveError                                               # noqa: E402
 
 CELL        = "pgen_1"
@@ -22,35 +23,33 @@ PORTS       = ["CK", "P", "Pb", "VDD", "VSS"]
 BIT         = "plsdff_1"
 BIT_PORTS   = ["D", "SI", "SE", "P", "Pb", "Q", "VDD", "VSS"]
 BIT_NETLIST = ROOT / "build" / "extracted" / "plsdff_1.spice"
+LEF_FOLDER  = ROOT / "lef"
 
 # ============================================================================
 # Spine
 # ============================================================================
 
-# Each branch of the spine is 0.26 um of Metal2 over the four rows to its far
-# bit. The kit's Magic extraction file, ihp-sg13g2-extract.tech, gives the
-# sheet resistance (resist allm2, 88 mOhm/sq) and the capacitance: area and
-# perimeter of allm2 over the field, and over Metal1 where a rail lies below.
-# P of pgen_1 sits 4.80 um right of the bit's P, so each P branch also has the
-# tiler's jog across the padding of the bit row next to pgen_1, over the field.
-ROW_HEIGHT   = 3.84            # um
-SPINE_LENGTH = 4 * ROW_HEIGHT  # um
-JOG_LENGTH   = 4.80            # um, column pitch less the width of plsdff_1
-SPINE_WIDTH  = 0.26            # um
-SHEET        = 0.088           # ohm/sq
-AREA_CAP     = 18.180e-18      # F/um2 over the field
-FRINGE_CAP   = 34.798e-18      # F/um an edge over the field
-OVER_M1_AREA = 67.225e-18      # F/um2 over Metal1
-OVER_M1_SIDE = 49.543e-18      # F/um an edge over Metal1
-RAIL_SHARE   = 0.44 / ROW_HEIGHT
+# Lumped branches from the LEF
+BRANCHES = ("u", "d")
+NETS     = ("p", "pb")
 
-FIELD_PER_UM = AREA_CAP * SPINE_WIDTH + 2 * FRINGE_CAP
-RAIL_PER_UM  = OVER_M1_AREA * SPINE_WIDTH + 2 * OVER_M1_SIDE
-SPINE_R      = SHEET * SPINE_LENGTH / SPINE_WIDTH
-SPINE_C      = ((1 - RAIL_SHARE) * FIELD_PER_UM + RAIL_SHARE * RAIL_PER_UM) * SPINE_LENGTH
-JOG_R        = SHEET * JOG_LENGTH / SPINE_WIDTH
-JOG_C        = FIELD_PER_UM * JOG_LENGTH
-BRANCH       = {"p": (SPINE_R + JOG_R, SPINE_C + JOG_C), "pb": (SPINE_R, SPINE_C)}
+
+def read_branches(lef_folder: Path) -> dict:
+    generator = read_macro(Path(lef_folder) / f"{CELL}.lef", CELL, ("P", "Pb"))
+    bit = read_macro(Path(lef_folder) / f"{BIT}.lef", BIT, ("P", "Pb"))
+    return {side: branch_totals(generator, bit, side) for side in BRANCHES}
+
+
+# Kit's notes, then each branch
+def branch_lines(branches: dict) -> list:
+    lines = spine_lines([])
+    for side in BRANCHES:
+        for net in NETS:
+            resistance, capacitance = branches[side][net]
+            lines.append(f"r{net}{side} {net}0 {net}{side} {resistance:.4g}")
+            lines.append(f"c{net}{side} {net}{side} 0 {capacitance:.4g}")
+    return lines
+
 
 # ============================================================================
 # Clock
@@ -71,18 +70,14 @@ TAIL       = 0.01       # idd_hold over this share of the hold, the last 10 us
 PROBES = ["v(ck)", "v(pu)", "v(pbu)", "v(qfar)", "i(vgen)", "i(vbit)", "v(xgen.pre)"]
 
 
-# Eight bits hang on two branches of the spine, the four of each branch lumped
-# at its far end, which is the worse case. The up branch's far bit is judged
-# and follows `data` on D, with SI at its complement. pgen_1 and the bits have
-# supplies of their own, so that the generator's energy stands apart.
-def body(vdd: float, clock: Clock, data: list, largest: float, options: tuple = ()) -> str:
+# The four bits of each branch hang at its far end, which is the worse case,
+# and the up branch's far bit is judged. pgen_1 has a supply of its own so
+# that its energy stands apart from the bits'.
+def body(vdd: float, clock: Clock, spine: list, data: list, largest: float, options: tuple = ()) -> str:
     lines = [f"vgen vddg 0 {vdd:g}", f"vbit vddb 0 {vdd:g}", "vlow low 0 0", f"vhigh high 0 {vdd:g}",
              f"vck ck 0 {pwl(clock.points(vdd))}",
-             f"xgen ck p0 pb0 vddg 0 {CELL}"]
-    for branch in ("u", "d"):
-        for net, (resistance, capacitance) in BRANCH.items():
-            lines.append(f"r{net}{branch} {net}0 {net}{branch} {resistance:.4g}")
-            lines.append(f"c{net}{branch} {net}{branch} 0 {capacitance:.4g}")
+             f"xgen ck p0 pb0 vddg 0 {CELL}"] + spine
+    for branch in BRANCHES:
         for index in range(3):
             lines.append(f"x{branch}{index} low high low p{branch} pb{branch} q{branch}{index} vddb 0 {BIT}")
             lines.append(f"cq{branch}{index} q{branch}{index} 0 {LOAD:g}")
@@ -96,9 +91,10 @@ def body(vdd: float, clock: Clock, data: list, largest: float, options: tuple = 
 
 
 class Bench:
-    def __init__(self, setting: Setting, bit_netlist: Path, width: float):
+    def __init__(self, setting: Setting, bit_netlist: Path, width: float, branches: dict):
         self.setting, self.bit_netlist, self.width = setting, bit_netlist, width
         self.vdd = setting.corner.vdd
+        self.spine = branch_lines(branches)
 
     def run(self, name: str, clock: Clock, text: str):
         title = f"{CELL} {name} at {self.setting.corner.name}"
@@ -111,13 +107,12 @@ class Bench:
 
     # ------------------------------------------------------------- pulses
 
-    # D is 0 for the first pulse, 1 for the second and 0 for the third, so the
-    # second pulse writes 1 and the third writes 0 whatever Q held at first.
+    # D 0, 1 and 0 by pulse
     def pulses(self, clock: Clock, name: str) -> tuple:
         first, second = clock.window(0)[1], clock.window(1)[1]
         data = [(0, 0), (first - EDGE / 2, 0), (first + EDGE / 2, self.vdd),
                 (second - EDGE / 2, self.vdd), (second + EDGE / 2, 0)]
-        waves = self.run(name, clock, body(self.vdd, clock, data, 5e-12))
+        waves = self.run(name, clock, body(self.vdd, clock, self.spine, data, 5e-12))
         found = [pulse_figures(waves, clock, cycle, self.vdd) for cycle in range(clock.cycles)]
         ends = [waves.at("v(qfar)", min(clock.window(cycle)[1], waves.end)) for cycle in range(clock.cycles)]
         return found, captured(ends[1], ends[2], self.vdd), waves
@@ -125,7 +120,7 @@ class Bench:
     # Last CK cycle, D constant
     def energy(self) -> float:
         clock = Clock()
-        waves = self.run("energy", clock, body(self.vdd, clock, [(0, 0)], 2e-12))
+        waves = self.run("energy", clock, body(self.vdd, clock, self.spine, [(0, 0)], 2e-12))
         return cycle_energy(waves, clock, self.vdd)
 
     # The largest step is a fraction of the hold, and the step control still
@@ -133,7 +128,8 @@ class Bench:
     # trapezoidal steps this long ring in the supply currents.
     def keeper(self) -> dict:
         clock = Clock(high=HOLD, cycles=1, held=True)
-        waves = self.run("keeper", clock, body(self.vdd, clock, [(0, 0)], HOLD / HOLD_STEPS, ("method=gear",)))
+        text = body(self.vdd, clock, self.spine, [(0, 0)], HOLD / HOLD_STEPS, ("method=gear",))
+        waves = self.run("keeper", clock, text)
         return keeper_figures(waves, clock, self.vdd)
 
 
@@ -160,8 +156,7 @@ def reached(waves, clock: Clock, vdd: float, name: str):
         raise BenchError(f"{name}: P never rose while CK was high, so no pulse reached the far bit")
 
 
-# P's high time over the CK-high window, so a figure comes out whatever the
-# pulse does. Its 50% crossings give the second way of the same width.
+# Pulse figures of one cycle
 def pulse_figures(waves, clock: Clock, cycle: int, vdd: float) -> dict:
     half = vdd / 2
     rise, fall = clock.rise(cycle), clock.fall(cycle)
@@ -194,8 +189,7 @@ def captured(after_one: float, after_zero: float, vdd: float) -> bool:
     return after_one > 0.9 * vdd and after_zero < 0.1 * vdd
 
 
-# Time during which P and Pb sit on the same side of mid-rail. The two
-# waveforms' crossings split the window, and each piece is judged at its middle.
+# P and Pb on one side
 def same_side(waves, start: float, stop: float, level: float) -> float:
     cuts = sorted({start, stop, *waves.crossings("v(pu)", level, "either", start, stop),
                    *waves.crossings("v(pbu)", level, "either", start, stop)})
@@ -228,14 +222,17 @@ def keeper_figures(waves, clock: Clock, vdd: float) -> dict:
 ROWS = ("pulse", "slow", "energy", "keeper")
 
 
-def measure(setting: Setting, bit_netlist: Path, rows) -> list:
+def measure(setting: Setting, bit_netlist: Path, rows, lef_folder: Path = LEF_FOLDER) -> list:
+    # Inputs, checked before any run
     check_ports(setting.netlist, CELL, PORTS)
     if not bit_netlist.is_file():
         raise BenchError(f"the netlist {bit_netlist} is missing; run make extracted")
     check_ports(bit_netlist, BIT, BIT_PORTS)
+    branches = read_branches(lef_folder)
     width = pulse_width(setting.corner.name)
-    bench = Bench(setting, bit_netlist, width)
+    bench = Bench(setting, bit_netlist, width, branches)
 
+    # Chosen runs
     tasks = {}
     if "pulse" in rows:
         tasks["pulse"] = lambda: bench.pulses(Clock(), "pulse")
@@ -284,12 +281,14 @@ def summary(width: float, found: dict) -> list:
 def arguments(argv):
     parser = bench_parser(f"Own rows of {CELL} driving eight {BIT} on its spine.", ROWS)
     parser.add_argument("--bit-netlist", default=str(BIT_NETLIST), help=f"extracted {BIT}")
+    parser.add_argument("--lef-folder", default=str(LEF_FOLDER), help=f"folder of {CELL}.lef and {BIT}.lef")
     return bench_options(parser, argv, ROWS)
 
 
 def main(argv=None) -> int:
     options, rows = arguments(sys.argv[1:] if argv is None else argv)
-    return bench_main(lambda: measure(bench_setting(options), Path(options.bit_netlist), rows), (BenchError,))
+    return bench_main(lambda: measure(bench_setting(options), Path(options.bit_netlist), rows,
+                                      Path(options.lef_folder)), (BenchError,))
 
 
 if __name__ == "__main__":

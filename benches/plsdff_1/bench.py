@@ -50,9 +50,8 @@ WRITE_SHARE = 0.65       # W rule, write width over this
 WIDTH_STEP  = 5e-12      # and rounded up to this
 
 
-# W of a write width. The quotient is rounded to a millionth of a step
-# first, so that a write width of whole steps is not pushed up one step by
-# its last bit.
+# Round the quotient to a millionth of a step first, so that a write width
+# of whole steps is not pushed up one step by its last bit.
 def rule_width(write_width: float) -> float:
     if not write_width > 0:
         raise BenchError(f"a write width of {write_width * 1e12:.1f} ps gives no pulse width")
@@ -63,7 +62,7 @@ def rule_width(write_width: float) -> float:
 # Decks
 # ============================================================================
 
-# Pulses by 50% rise and 50% width
+# Pulses by 50% points
 def pulse_points(pulses: list, vdd: float, inverted: bool = False) -> list:
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
     points = [(0.0, low)]
@@ -138,7 +137,7 @@ class Bench:
         self.vdd = setting.corner.vdd
         self.numbers = itertools.count(1)
 
-    # Rows run side by side in measure(), each deck alone here
+    # Each deck in turn
     def runs(self, decks: dict) -> dict:
         try:
             return {name: Run(run_deck(self.setting, name, text), self.vdd) for name, text in decks.items()}
@@ -153,7 +152,7 @@ class Bench:
 
     # -------------------------------------------------------------- write width
 
-    # One pulse and two bits a trial point
+    # Two bits a trial pulse
     def write_trial(self, widths: list) -> list:
         plan = Deck(self.vdd)
         for index, width in enumerate(widths):
@@ -167,7 +166,7 @@ class Bench:
             rise = run.rise_of(f"w{index}", TEST_PULSE - EDGE)
             fall = run.fall_of(f"w{index}", rise)
             written = [run.q_crossing(f"{tag}{index}", new, rise) for tag, new in (("one", 1), ("zero", 0))]
-            # Both values written before P falls
+            # Both written before P falls
             outcomes.append(all(when is not None and when <= fall for when in written))
         return outcomes
 
@@ -191,7 +190,7 @@ class Bench:
                 raise BenchError(f"the bit that writes {new} ends holding {1 - new}")
             found[f"p_to_q_{tag}"], found[f"q_slew_{tag}"] = run.delay_and_slew(tag, new, rise)
 
-        # Held Q, just before P to the end
+        # Held Q from P on
         moves = []
         for tag, held in (("keep1", 1), ("keep0", 0)):
             low, high = run.waves.extreme(f"v(q_{tag})", TEST_PULSE - EDGE, run.waves.end)
@@ -201,7 +200,7 @@ class Bench:
 
     # --------------------------------------------------------------- setup
 
-    # D `lead` before P's 50% fall
+    # D `lead` before P falls
     def setup_trial(self, new: int, nominal: float):
         def trial(leads: list) -> list:
             plan = Deck(self.vdd)
@@ -246,7 +245,7 @@ class Bench:
 
     # --------------------------------------------------------------- race
 
-    # Q of the first bit on SI of the second, SE high
+    # First Q into second SI
     def chain(self):
         plan = Deck(self.vdd)
         plan.clock("c", [(INIT_PULSE, INIT_WIDTH), (TEST_PULSE, self.width)])
@@ -265,7 +264,7 @@ class Bench:
         shift = edge(self.race_trial(new, shape, start), moved - rise + 50e-12, -self.width, RESOLUTION, ROUND_WIDTH)
         return shift / self.width
 
-    # Copies of the second bit, SI on the recorded Q moved `shift` earlier
+    # SI replays Q `shift` earlier
     def race_trial(self, new: int, shape: list, start: float):
         held = (1 - new) * self.vdd
 
@@ -329,7 +328,7 @@ def measure(setting, rows) -> list:
     return lines + summary(width, found)
 
 
-# Figures in print order, each pair with its worse edge
+# Printed figures, worse edges
 def summary(width: float, found: dict) -> list:
     lines = []
     if "write_width" in found:
