@@ -22,7 +22,7 @@ GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF       := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ombre_site.lef
 NETLISTS  := $(EXTRACTED:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all views extracted unit pytest tests signoff check pending clean FORCE
+.PHONY: all views extracted unit pytest tests signoff listed check pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
@@ -82,12 +82,17 @@ tests: unit pytest
 signoff: all
 	signoff run signoff/ombre.toml
 
+# The listed misses at tt and ss against the figures of the signoff run above
+listed:
+	$(PYTHON) -m pytest -q tests/after_signoff.py
+
 pending:
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "Open items (signoff/pending):"
 	@grep -v -e '^\s*#' -e '^\s*$$' signoff/pending || echo "(none)"
 
 check: tests signoff
+	$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) listed
 
 # The virtual environment stays, since only .ci/run or the README's step makes it.
 clean:

@@ -183,3 +183,16 @@ def test_clean_keeps_the_virtual_environment(tree):
     assert len(removed) == 1, removed
     assert "build/venv" not in removed[0].split()
     assert {"build/cmake", "build/gds", "build/lef"} <= set(removed[0].split())
+
+
+# ============================================================================
+# Check
+# ============================================================================
+
+# The listed misses are read from signoff's run, so that run comes first.
+def test_check_holds_the_listed_figures_after_signoff(tree):
+    lines = dry_run(tree, "check")
+    runs = [index for index, line in enumerate(lines) if line.startswith("signoff run signoff/ombre.toml")]
+    held = [index for index, line in enumerate(lines) if "-m pytest -q tests/after_signoff.py" in line]
+    assert len(runs) == 1 and len(held) == 1
+    assert runs[0] < held[0]

@@ -8,6 +8,7 @@ import itertools
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,6 +21,8 @@ from spice import (OWN_CORNERS, BenchError, Corner, bench_main, bench_options, b
                    charge, check_ports, deck, figure, kit_root, pulse_width, pwl, run_deck, step_points,
                    transient)
 from clock import Clock                                                   # noqa: E402
+from search import SearchError, edge                                     # noqa: E402
+from spine import BITS, Macro, read_macro, read_text, numbers, spine_lines, spine_runs  # noqa: E402
 from waves import WaveError                                               # noqa: E402
 
 GENERATOR       = "pgen_1"
@@ -34,165 +37,11 @@ KIT_LIBERTY     = Path("libs.ref") / "sg13g2_stdcell" / "lib"
 NETLISTS        = ROOT / "build" / "extracted"
 LEF_FOLDER      = ROOT / "lef"
 
-# ============================================================================
-# Column
-# ============================================================================
-
-# Four bit rows above pgen_1's row and four below, in alternate orientation,
-# so a row k above or below is flipped when k is odd.
-BITS       = ("u1", "u2", "u3", "u4", "d1", "d2", "d3", "d4")
-ROW_HEIGHT = 3.84            # um
-
-# Metal2 of the spine, from the kit's Magic extraction file
-# ihp-sg13g2-extract.tech, style ngspice, typical variant: "resist
-# (allm2)/metal2 88" in milliohm a square, "defaultareacap allm2 metal2
-# 18.180" and "defaultperimeter allm2 metal2 34.798" over the field,
-# "defaultoverlap allm2 metal2 allm1 metal1 67.225" and "defaultsideoverlap
-# allm2 metal2 allm1 metal1 49.543" over Metal1, in aF/um2 and aF/um.
-SPINE_WIDTH   = 0.26                # um
-SHEET         = 0.088               # ohm a square
-AREA_CAP      = 18.180e-18          # F/um2 over the field
-FRINGE_CAP    = 34.798e-18          # F/um an edge over the field
-OVER_M1_AREA  = 67.225e-18          # F/um2 over Metal1
-OVER_M1_SIDE  = 49.543e-18          # F/um an edge over Metal1
-RAIL_SHARE    = 0.44 / ROW_HEIGHT   # the rails' share of a vertical run
-SECTION       = ROW_HEIGHT / 2      # longest RC section, two a row
-
-OHM_PER_UM    = SHEET / SPINE_WIDTH
-FIELD_PER_UM  = AREA_CAP * SPINE_WIDTH + 2 * FRINGE_CAP
-RAIL_PER_UM   = OVER_M1_AREA * SPINE_WIDTH + 2 * OVER_M1_SIDE
-ACROSS_PER_UM = (1 - RAIL_SHARE) * FIELD_PER_UM + RAIL_SHARE * RAIL_PER_UM
-
-
-def read_text(path: Path) -> str:
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-
-
-def numbers(words, refusal: str) -> list:
-    try:
-        return [float(word) for word in words]
-    except ValueError:
-        raise BenchError(refusal) from None
-
-
-@dataclass(frozen=True)
-class Pin:
-    x: float
-    y: float
-
-
-@dataclass
-class Macro:
-    width: float
-    height: float
-    pins: dict = field(default_factory=dict)
-
-
-# SIZE and the access square of each named pin, the 0.20 um RECT that lies on
-# a spine or pin track
-def read_macro(path: Path, name: str, pins: tuple) -> Macro:
-    text = read_text(path)
-    block = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
-    if not block:
-        raise BenchError(f"{path} holds no MACRO {name}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block[1], re.M)
-    if not size:
-        raise BenchError(f"{path}: {name} has no SIZE")
-    macro = Macro(*numbers(size.groups(), f"{path}: the SIZE of {name} is not a number"))
-    for pin in pins:
-        body = re.search(rf"^\s*PIN {re.escape(pin)}\s*$(.*?)^\s*END {re.escape(pin)}\s*$", block[1], re.M | re.S)
-        if not body:
-            raise BenchError(f"{path}: {name} has no PIN {pin}")
-        squares = []
-        for rect in re.finditer(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body[1]):
-            left, bottom, right, top = numbers(rect.groups(), f"{path}: a RECT of {name}/{pin} is not four numbers")
-            if abs(right - left - 0.20) < 1e-6 and abs(top - bottom - 0.20) < 1e-6:
-                squares.append(Pin(round((left + right) / 2, 4), round((bottom + top) / 2, 4)))
-        if len(squares) != 1:
-            raise BenchError(f"{path}: {name}/{pin} has {len(squares)} access squares, not 1")
-        macro.pins[pin] = squares[0]
-    return macro
-
-
-# y of a bit's pin in row k, the generator's row being 0
-def pin_height(row: int, local: float) -> float:
-    return row * ROW_HEIGHT + (ROW_HEIGHT - local if row % 2 else local)
-
-
-def bit_row(bit: str) -> int:
-    return int(bit[1:]) * (1 if bit[0] == "u" else -1)
-
-
-# A run of spine from one node to another, `across` when it runs up or down
-# the rows over their rails, else over the field
-@dataclass(frozen=True)
-class Run:
-    start: str
-    stop: str
-    length: float
-    across: bool = True
-
-
-# The two spines as runs from the generator's pins. Pb runs on the left spine
-# track straight past every bit. P leaves pgen_1 on the right spine track of
-# the column and jogs in the first bit row of each branch, at the height of
-# that bit's P pin, across the padding to the bit's own P track.
-def spine_runs(generator: Macro, bit: Macro) -> list:
-    runs = []
-    for side in ("u", "d"):
-        rows = [f"{side}{index}" for index in range(1, 5)]
-        heights = {name: pin_height(bit_row(name), bit.pins["Pb"].y) for name in rows}
-        previous, level = "pb0", generator.pins["Pb"].y
-        for name in rows:
-            runs.append(Run(previous, f"pb_{name}", abs(heights[name] - level)))
-            previous, level = f"pb_{name}", heights[name]
-
-        heights = {name: pin_height(bit_row(name), bit.pins["P"].y) for name in rows}
-        first = rows[0]
-        runs.append(Run("p0", f"p_{side}_corner", abs(heights[first] - generator.pins["P"].y)))
-        runs.append(Run(f"p_{side}_corner", f"p_{first}", abs(generator.pins["P"].x - bit.pins["P"].x), across=False))
-        previous, level = f"p_{first}", heights[first]
-        for name in rows[1:]:
-            runs.append(Run(previous, f"p_{name}", abs(heights[name] - level)))
-            previous, level = f"p_{name}", heights[name]
-    return runs
-
-
-# Each run becomes equal pi sections no longer than SECTION
-def spine_lines(runs: list) -> list:
-    lines = [f"* spine: 0.26 um Metal2, {OHM_PER_UM:.4g} ohm/um from resist (allm2)/metal2 of ihp-sg13g2-extract.tech",
-             f"* {FIELD_PER_UM * 1e18:.4g} aF/um over the field from defaultareacap and defaultperimeter allm2 metal2",
-             f"* {RAIL_PER_UM * 1e18:.4g} aF/um over Metal1 from defaultoverlap and defaultsideoverlap allm2 metal2 allm1 metal1",
-             f"* {ACROSS_PER_UM * 1e18:.4g} aF/um across the rows, with the rails on {RAIL_SHARE:.3g} of each"]
-    for number, run in enumerate(runs):
-        if run.length <= 0:
-            raise BenchError(f"the spine run from {run.start} to {run.stop} has no length")
-        count = max(1, math.ceil(run.length / SECTION - 1e-9))
-        resistance = OHM_PER_UM * run.length / count
-        capacitance = (ACROSS_PER_UM if run.across else FIELD_PER_UM) * run.length / count
-        nodes = [run.start] + [f"s{number}_{index}" for index in range(1, count)] + [run.stop]
-        for index, (left, right) in enumerate(zip(nodes, nodes[1:])):
-            lines.append(f"rs{number}_{index} {left} {right} {resistance:.5g}")
-            lines.append(f"cs{number}_{index}a {left} 0 {capacitance / 2:.5g}")
-            lines.append(f"cs{number}_{index}b {right} 0 {capacitance / 2:.5g}")
-    return lines
-
-
-def spine_totals(runs: list) -> dict:
-    totals = {}
-    for run in runs:
-        net = "pb" if run.start.startswith("pb") else "p"
-        resistance, capacitance = totals.get(net, (0.0, 0.0))
-        per_um = ACROSS_PER_UM if run.across else FIELD_PER_UM
-        totals[net] = (resistance + OHM_PER_UM * run.length, capacitance + per_um * run.length)
-    return totals
-
+KITS  = tuple(f"k{index}" for index in range(1, len(BITS) + 1))
+EDGES = {1: "rise", 0: "fall"}
 
 # ============================================================================
-# Clock and data
+# Stimulus and limits
 # ============================================================================
 
 EDGE         = 30e-12    # CK, D and SI, rail to rail
@@ -200,73 +49,85 @@ LOAD         = 5e-15     # on each Q
 SLOW_EDGE    = 0.75e-9   # the slowest CK transition that the registers' Liberty allows, rail to rail
 GROWTH       = 1.10      # setup and hold: CK to Q may grow by 10%
 MOVED        = 0.10      # a holding Q that moves this share of VDD is disturbed
-ROUND        = 8         # trial points a search round, one bit or kit flop each
 RESOLUTION   = 2e-12
 LARGEST_STEP = 5e-12     # a 20 ps step moved the write figure by 4 ps at tt
+KIT_POINTS   = 3         # kit flops a search deck, each at a point of its own
+
+# Search spans, failing end first
+# The column's latch is open while P is high, so its D may change after CK.
+SPANS = {
+    "setup": {"column": (-0.75e-9, 0.35e-9), "kit": (-0.20e-9, 0.70e-9)},
+    "hold":  {"column": (-0.40e-9, 0.70e-9), "kit": (-0.42e-9, 0.68e-9)},
+}
+LATE_DATA = 0.45e-9      # early data of a hold trial settles this long before CK
+
+# D-to-Q sweep above the setup lead
+DQ_STEP   = 8e-12
+DQ_LEADS  = 2
+DQ_MORE   = 4
+
+# Kit D-to-Q sweeps, coarse and fine
+KIT_DQ_COARSE = (-20e-12, 60e-12, 10e-12)
+KIT_DQ_FINE   = (10e-12, 2e-12)
 
 
-# The slow CK edge needs the settling time of its ramp in each half cycle.
+# Slow CK edge
 def slow_clock(cycles: int) -> Clock:
     settle = SLOW_EDGE + 1.0e-9
     return Clock(ramp=SLOW_EDGE, high=settle, low=settle, first=SLOW_EDGE / 2 + 0.6e-9, cycles=cycles)
 
 
-# Two cycles, the first to store the old value and the second to try
+# A short first cycle stores the old value. Its pulse must end before early
+# data moves, which at ss is about 0.65 ns after CK.
 def trial_clock() -> Clock:
-    return Clock(high=0.9e-9, low=0.9e-9, cycles=2)
+    return Clock(high=0.65e-9, low=0.65e-9, first=0.2e-9, cycles=2)
 
 
 def data_points(initial: int, steps: list, vdd: float) -> list:
     return step_points(initial, steps, vdd, EDGE)
 
 
-# Data a cycle, each cycle's value set at the start of its window
-def cycle_points(clock: Clock, values: list, vdd: float) -> list:
-    return data_points(values[0], [(clock.window(cycle)[0], value) for cycle, value in enumerate(values)], vdd)
-
-
 # ============================================================================
 # Decks
 # ============================================================================
 
-# pgen_1, the bits and the kit's flops each have a supply of their own, and
-# CK reaches pgen_1 and the kit's flops from two sources of one waveform, so
-# each side's clock charge stands apart.
+# Each side draws from a supply of its own, so its energy stands apart.
 class Plan:
-    def __init__(self, vdd: float, clock: Clock, spine: list):
+    def __init__(self, vdd: float, clock: Clock, spine: list | None = None):
         self.vdd, self.clock = vdd, clock
         ck = pwl(clock.points(vdd))
-        self.lines = [f"vgen vdd_gen 0 {vdd:g}", f"vbit vdd_bit 0 {vdd:g}", f"vkit vdd_kit 0 {vdd:g}",
-                      "vlow low 0 0", f"vhigh high 0 {vdd:g}",
-                      f"vck ck 0 {ck}", f"vckk ckk 0 {ck}",
-                      f"xgen ck p0 pb0 vdd_gen 0 {GENERATOR}"] + spine
-        self.probes = ["v(ck)", "i(vgen)", "i(vbit)", "i(vkit)", "i(vck)", "i(vckk)"]
+        self.lines = [f"vlow low 0 0", f"vhigh high 0 {vdd:g}"]
+        self.probes = []
+        if spine is not None:
+            self.lines += [f"vgen vdd_gen 0 {vdd:g}", f"vbit vdd_bit 0 {vdd:g}", f"vck ck 0 {ck}",
+                           f"xgen ck p0 pb0 vdd_gen 0 {GENERATOR}"] + spine
+            self.probes += ["v(ck)", "i(vgen)", "i(vbit)", "i(vck)"]
+        else:
+            self.lines += [f"vkit vdd_kit 0 {vdd:g}", f"vck ck 0 {ck}"]
+            self.probes += ["v(ck)", "i(vkit)", "i(vck)"]
 
-    # SI holds the complement of D, the slower case for a write
+    # SI holds the complement of D, the slower write
     def bit(self, name: str, data: list):
+        ports = {"D": f"d_{name}", "SI": f"si_{name}", "SE": "low", "P": f"p_{name}", "Pb": f"pb_{name}",
+                 "Q": f"q_{name}", "VDD": "vdd_bit", "VSS": "0"}
         self.lines += [f"vd_{name} d_{name} 0 {pwl(data)}",
                        f"vsi_{name} si_{name} 0 {pwl([(time, self.vdd - value) for time, value in data])}",
-                       f"x{name} d_{name} si_{name} low p_{name} pb_{name} q_{name} vdd_bit 0 {BIT}",
+                       f"x{name} {' '.join(ports[port] for port in BIT_PORTS)} {BIT}",
                        f"cq_{name} q_{name} 0 {LOAD:g}"]
         self.probes += [f"v(d_{name})", f"v(p_{name})", f"v(pb_{name})", f"v(q_{name})"]
 
-    # The kit's scan flop with RESET_B high, SCE low and SCD at the complement of D
+    # Kit flop, reset off, scan off
     def kit_flop(self, name: str, data: list):
+        ports = {"Q": f"q_{name}", "Q_N": f"qn_{name}", "CLK": "ck", "D": f"d_{name}", "RESET_B": "high",
+                 "SCD": f"si_{name}", "SCE": "low", "VDD": "vdd_kit", "VSS": "0"}
         self.lines += [f"vd_{name} d_{name} 0 {pwl(data)}",
                        f"vsi_{name} si_{name} 0 {pwl([(time, self.vdd - value) for time, value in data])}",
-                       f"x{name} q_{name} qn_{name} ckk d_{name} high si_{name} low vdd_kit 0 {KIT_FLOP}",
+                       f"x{name} {' '.join(ports[port] for port in KIT_FLOP_PORTS)} {KIT_FLOP}",
                        f"cq_{name} q_{name} 0 {LOAD:g}"]
         self.probes += [f"v(d_{name})", f"v(q_{name})"]
 
     def text(self, largest_step: float = LARGEST_STEP) -> str:
         return "\n".join(self.lines) + "\n\n" + transient(self.clock.stop, 1e-12, self.probes, largest_step)
-
-
-def kit_name(index: int) -> str:
-    return f"k{index}"
-
-
-KITS = tuple(kit_name(index) for index in range(1, len(BITS) + 1))
 
 
 # ============================================================================
@@ -281,16 +142,14 @@ class Reading:
     def crossing(self, name: str, edge: str, start: float, stop: float | None = None, level: float | None = None):
         return self.waves.first_crossing(name, self.half if level is None else level, edge, start, stop)
 
-    # The stimulus must have reached the cells: CK crosses mid-rail on every
-    # edge that the plan gives, and P rises at every bit in every cycle.
+    # Stimulus reached the cells
     def check_stimulus(self, bits: tuple = BITS):
         for cycle in range(self.clock.cycles):
             start, stop = self.clock.window(cycle)
             stop = min(stop, self.waves.end)
-            if len(self.waves.crossings("v(ck)", self.half, "rise", start, stop)) != 1:
-                raise BenchError(f"CK does not rise once in cycle {cycle}; the run did not reach the cells")
-            if len(self.waves.crossings("v(ck)", self.half, "fall", start, stop)) != 1:
-                raise BenchError(f"CK does not fall once in cycle {cycle}; the run did not reach the cells")
+            for sense in ("rise", "fall"):
+                if len(self.waves.crossings("v(ck)", self.half, sense, start, stop)) != 1:
+                    raise BenchError(f"CK does not {sense} once in cycle {cycle}; the run did not reach the cells")
         for bit in bits:
             if not self.waves.crossings(f"v(p_{bit})", self.half, "rise"):
                 raise BenchError(f"P never rises at {bit}; the run did not reach the bits")
@@ -306,8 +165,7 @@ class Reading:
         start, stop = self.clock.window(cycle)
         return self.waves.extreme(name, start, min(stop, self.waves.end))[1]
 
-    # Time during which P and Pb sit on the same side of mid-rail in a cycle.
-    # Their crossings split the window, and each piece is judged at its middle.
+    # P and Pb on one side of mid-rail
     def same_side(self, bit: str, cycle: int) -> float:
         start, stop = self.clock.window(cycle)
         stop = min(stop, self.waves.end)
@@ -321,14 +179,13 @@ class Reading:
                 total += right - left
         return total
 
-    # P's 50% fall at a bit less Q's 50% crossing towards `new`, or None
-    # where either is missing
+    # P's fall less Q's crossing
     def write_lead(self, bit: str, cycle: int, new: int):
         start, stop = self.clock.window(cycle)
         stop = min(stop, self.waves.end)
         p_rise = self.crossing(f"v(p_{bit})", "rise", start, stop)
         p_fall = self.crossing(f"v(p_{bit})", "fall", p_rise, stop) if p_rise is not None else None
-        q = self.crossing(f"v(q_{bit})", "rise" if new else "fall", start, stop)
+        q = self.crossing(f"v(q_{bit})", EDGES[new], start, stop)
         if p_fall is None or q is None:
             return None
         return p_fall - q
@@ -336,8 +193,11 @@ class Reading:
     def q_end(self, name: str, cycle: int) -> float:
         return self.waves.at(f"v(q_{name})", min(self.clock.window(cycle)[1], self.waves.end))
 
-    # Largest move of a holding Q in a cycle from where it stood at the
-    # cycle's start, so a bit that missed an earlier write is not counted twice
+    def q_ends_at(self, name: str, cycle: int, new: int) -> bool:
+        end = self.q_end(name, cycle)
+        return end > (1 - MOVED) * self.vdd if new else end < MOVED * self.vdd
+
+    # Move of a holding Q
     def q_move(self, name: str, cycle: int) -> float:
         start, stop = self.clock.window(cycle)
         stood = self.waves.at(f"v(q_{name})", start + EDGE)
@@ -346,43 +206,72 @@ class Reading:
 
     def ck_to_q(self, name: str, cycle: int, new: int):
         rise = self.ck_rise(cycle)
-        q = self.crossing(f"v(q_{name})", "rise" if new else "fall", rise, self.clock.window(cycle)[1])
+        q = self.crossing(f"v(q_{name})", EDGES[new], rise, self.clock.window(cycle)[1])
         return None if q is None else q - rise
+
+    # A trial deck moves D once, and may move it before the window of the
+    # cycle under test, so D's crossing is looked for from the start.
+    def d_to_q(self, name: str, cycle: int, new: int):
+        data = self.crossing(f"v(d_{name})", EDGES[new], 0.0)
+        if data is None:
+            return None
+        output = self.crossing(f"v(q_{name})", EDGES[new], data)
+        if output is None or not self.q_ends_at(name, cycle, new):
+            return None
+        return output - data
 
     def charge(self, source: str, start: float, stop: float) -> float:
         return charge(self.waves, f"i({source})", start, stop)
+
+
+# Taken within the growth
+def taken(reading: Reading, name: str, new: int, nominal: float) -> bool:
+    delay = reading.ck_to_q(name, 1, new)
+    return delay is not None and delay <= GROWTH * nominal and reading.q_ends_at(name, 1, new)
 
 
 # ============================================================================
 # Data patterns
 # ============================================================================
 
-# A cycle's values by bit. The first cycle sets every bit, and each later
-# cycle is judged against the one before it.
+# A cycle's values by bit, judged against the cycle before
 @dataclass(frozen=True)
 class Pattern:
     name: str
     values: tuple
+    late: bool = False
 
 
-def pattern(name: str, ones: set | str) -> Pattern:
+def pattern(name: str, ones: set | str, late: bool = False) -> Pattern:
     chosen = set(BITS) if ones == "all" else set(ones)
-    return Pattern(name, tuple(int(bit in chosen) for bit in BITS))
+    return Pattern(name, tuple(int(bit in chosen) for bit in BITS), late)
 
 
 PATTERNS = (
     pattern("start",           set()),
     pattern("all_write_1",     "all"),
+    pattern("d4_writes_0",     set(BITS) - {"d4"}),
+    pattern("d4_writes_1",     "all"),
     pattern("all_write_0",     set()),
     pattern("u4_writes_1",     {"u4"}),
     pattern("u4_writes_0",     set()),
-    pattern("all_write_1",     "all"),
-    pattern("d4_writes_0",     set(BITS) - {"d4"}),
-    pattern("d4_writes_1",     "all"),
+    pattern("late_write_1",    "all", late=True),
+    pattern("late_write_0",    set(), late=True),
 )
 
 
-# Figures of one pattern run, each the worst over its cycles and bits
+# A late cycle moves D at the setup lead of its edge, any other at the
+# start of its window.
+def pattern_points(clock: Clock, patterns: tuple, index: int, setup: dict, vdd: float) -> list:
+    steps = []
+    for cycle, item in enumerate(patterns):
+        value = item.values[index]
+        when = clock.rise(cycle) - setup[value] if item.late else clock.window(cycle)[0]
+        steps.append((when, value))
+    return data_points(patterns[0].values[index], steps, vdd)
+
+
+# Worst figures of a pattern run
 @dataclass
 class PatternFigures:
     p_peak: float = math.inf
@@ -390,296 +279,47 @@ class PatternFigures:
     write: float = math.inf
     capture: int = 1
     held_move: float = 0.0
+    late_p_peak: float = math.inf
+    late_overlap: float = 0.0
+    late_write: float = math.inf
+    late_capture: int = 1
     failures: list = field(default_factory=list)
     ck_to_q: dict = field(default_factory=dict)
-    kit_ck_to_q: dict = field(default_factory=dict)
 
 
-# The least, greatest and pass of each row over cycles and bits. A write
-# whose P or Q never crosses mid-rail leads by -W, so the row fails.
+# A write whose P or Q never crosses mid-rail counts as -W.
 def judge_patterns(reading: Reading, patterns: tuple, width: float) -> PatternFigures:
     found = PatternFigures()
     vdd = reading.vdd
     for cycle in range(1, len(patterns)):
         before, now = patterns[cycle - 1].values, patterns[cycle].values
-        label = patterns[cycle].name
+        item = patterns[cycle]
+        peak, overlap, write, capture = math.inf, 0.0, math.inf, 1
         for index, bit in enumerate(BITS):
-            found.p_peak = min(found.p_peak, reading.peak(f"v(p_{bit})", cycle) / vdd)
-            found.overlap = max(found.overlap, reading.same_side(bit, cycle))
+            peak = min(peak, reading.peak(f"v(p_{bit})", cycle) / vdd)
+            overlap = max(overlap, reading.same_side(bit, cycle) / width)
             new, old = now[index], before[index]
-            end = reading.q_end(bit, cycle)
             if new != old:
                 lead = reading.write_lead(bit, cycle, new)
-                found.write = min(found.write, -width if lead is None else lead)
-                if not (end > (1 - MOVED) * vdd if new else end < MOVED * vdd):
-                    found.capture = 0
-                    found.failures.append(f"{label}: {bit} ends at {end:.3f} V, not at {new}")
+                write = min(write, -1.0 if lead is None else lead / width)
+                if not reading.q_ends_at(bit, cycle, new):
+                    capture = 0
+                    found.failures.append(f"{item.name}: {bit} ends at {reading.q_end(bit, cycle):.3f} V, not at {new}")
                 delay = reading.ck_to_q(bit, cycle, new)
-                if delay is not None and label.startswith("all_write"):
-                    key = "rise" if new else "fall"
-                    found.ck_to_q[key] = max(found.ck_to_q.get(key, 0.0), delay)
+                if delay is not None and item.name.startswith("all_write"):
+                    found.ck_to_q[EDGES[new]] = max(found.ck_to_q.get(EDGES[new], 0.0), delay)
             else:
                 move = reading.q_move(bit, cycle)
                 found.held_move = max(found.held_move, move / vdd)
                 if move > MOVED * vdd:
-                    found.capture = 0
-                    found.failures.append(f"{label}: holding {bit} moves {move / vdd:.3f} of VDD")
-        for index, kit in enumerate(KITS):
-            new, old = now[index], before[index]
-            if new != old and label.startswith("all_write"):
-                delay = reading.ck_to_q(kit, cycle, new)
-                if delay is None:
-                    raise BenchError(f"{label}: the kit flop {kit} does not take {new}")
-                key = "rise" if new else "fall"
-                found.kit_ck_to_q[key] = max(found.kit_ck_to_q.get(key, 0.0), delay)
-    found.write /= width
-    found.overlap /= width
+                    capture = 0
+                    found.failures.append(f"{item.name}: holding {bit} moves {move / vdd:.3f} of VDD")
+        found.p_peak, found.overlap = min(found.p_peak, peak), max(found.overlap, overlap)
+        found.write, found.capture = min(found.write, write), min(found.capture, capture)
+        if item.late:
+            found.late_p_peak, found.late_overlap = min(found.late_p_peak, peak), max(found.late_overlap, overlap)
+            found.late_write, found.late_capture = min(found.late_write, write), min(found.late_capture, capture)
     return found
-
-
-# ============================================================================
-# Searches
-# ============================================================================
-
-class SearchFault(BenchError):
-    pass
-
-
-# Edges between a failing and a passing value of one knob for several
-# searches at once, each round one deck. The first round tries both ends of
-# each bracket and points between them. Every round keeps the last failing
-# point on the way to the passing end and the first point past it, so a point
-# that passes below a failing one (the bits sit at different places on the
-# spine) cannot shorten the result.
-def lockstep(trial, brackets: dict, resolution: float = RESOLUTION, width: int = ROUND, rounds: int = 12) -> dict:
-    if resolution <= 0 or width < 3:
-        raise SearchFault("a search needs a resolution above zero and at least three points a round")
-    brackets = dict(brackets)
-    first = True
-    for _ in range(rounds):
-        open_ = [name for name, (failing, passing) in brackets.items() if first or abs(passing - failing) > resolution]
-        if not open_:
-            return {name: passing for name, (failing, passing) in brackets.items()}
-        points = {}
-        for name, (failing, passing) in brackets.items():
-            if name not in open_:
-                points[name] = [passing] * width
-            elif first:
-                points[name] = [failing + (passing - failing) * index / (width - 1) for index in range(width)]
-            else:
-                points[name] = [failing + (passing - failing) * index / (width + 1) for index in range(1, width + 1)]
-        outcomes = trial(points)
-        for name in open_:
-            failing, passing = brackets[name]
-            result = outcomes.get(name)
-            if result is None or len(result) != width:
-                raise SearchFault(f"the trial gave no {width} outcomes for {name}")
-            if first and (result[0] or not result[-1]):
-                raise SearchFault(f"{name} is not bracketed: {failing:.4g} {'passes' if result[0] else 'fails'} "
-                                  f"and {passing:.4g} {'passes' if result[-1] else 'fails'}")
-            tried = points[name]
-            last_fail = max((index for index, passed in enumerate(result) if not passed), default=-1)
-            new_failing = tried[last_fail] if last_fail >= 0 else failing
-            new_passing = tried[last_fail + 1] if last_fail + 1 < width else passing
-            brackets[name] = (new_failing, new_passing)
-        first = False
-    if any(abs(passing - failing) > resolution for failing, passing in brackets.values()):
-        raise SearchFault(f"no edge within {resolution:.3g} after {rounds} rounds")
-    return {name: passing for name, (failing, passing) in brackets.items()}
-
-
-# ============================================================================
-# Bench
-# ============================================================================
-
-EDGES = {1: "rise", 0: "fall"}
-
-# Spans of the searches in seconds, failing end first: setup as D's lead
-# before CK, hold as the lag after CK at which D returns, D to Q as D's
-# arrival after CK. The column's latch is open while P is high, so its D may
-# arrive after CK.
-SPANS = {
-    "setup": {"column": (-0.75e-9, 0.35e-9), "kit": (-0.20e-9, 0.70e-9)},
-    "hold":  {"column": (-0.40e-9, 0.70e-9), "kit": (-0.42e-9, 0.68e-9)},
-}
-DQ_ARRIVALS = {"column": (-0.40e-9, 0.80e-9), "kit": (-0.70e-9, 0.0)}
-DQ_ROUNDS   = 3
-LATE_DATA   = 0.45e-9    # early data settles this long before the CK rise under test
-
-
-@dataclass
-class Column:
-    setting: object
-    generator: Macro
-    bit: Macro
-    width: float
-    kit_netlist: Path
-    bit_netlist: Path
-
-    def __post_init__(self):
-        self.vdd = self.setting.corner.vdd
-        self.spine = spine_lines(spine_runs(self.generator, self.bit))
-        self.count = 0
-        self.numbers = itertools.count(1)
-
-    def run(self, name: str, plan: Plan, bits: tuple = BITS) -> Reading:
-        title = f"column {name} at {self.setting.corner.name}"
-        self.count += 1
-        try:
-            waves = run_deck(self.setting, name, deck(self.setting, title, plan.text(), (self.bit_netlist, self.kit_netlist)))
-        except WaveError as error:
-            raise BenchError(f"{name}: {error}") from None
-        reading = Reading(waves, self.vdd, plan.clock)
-        reading.check_stimulus(bits)
-        return reading
-
-    # -------------------------------------------------------------- patterns
-
-    def patterns(self, slow: bool) -> tuple:
-        clock = slow_clock(len(PATTERNS)) if slow else Clock(cycles=len(PATTERNS))
-        plan = Plan(self.vdd, clock, self.spine)
-        for index, (bit, kit) in enumerate(zip(BITS, KITS)):
-            values = [item.values[index] for item in PATTERNS]
-            plan.bit(bit, cycle_points(clock, values, self.vdd))
-            plan.kit_flop(kit, cycle_points(clock, values, self.vdd))
-        reading = self.run("patterns_slow" if slow else "patterns", plan)
-        return judge_patterns(reading, PATTERNS, self.width), reading
-
-    # ---------------------------------------------------------------- energy
-
-    # Half the bits start at 1. After two settling cycles each bit's D
-    # changes once in four cycles, two bits a cycle, which is 25% activity.
-    def energy(self) -> dict:
-        settle, measured = 2, 4
-        clock = Clock(cycles=settle + measured)
-        plan = Plan(self.vdd, clock, self.spine)
-        for index, (bit, kit) in enumerate(zip(BITS, KITS)):
-            start = int(bit[0] == "d")
-            flips = settle + int(bit[1:]) - 1
-            values = [start if cycle < flips else 1 - start for cycle in range(clock.cycles)]
-            plan.bit(bit, cycle_points(clock, values, self.vdd))
-            plan.kit_flop(kit, cycle_points(clock, values, self.vdd))
-        reading = self.run("energy", plan)
-        start = clock.window(settle)[0] - EDGE
-        stop = start + measured * clock.period
-        clock_charge = {"column": 0.0, "kit": 0.0}
-        for cycle in range(settle, settle + measured):
-            rise = clock.rise(cycle) - EDGE
-            clock_charge["column"] += reading.charge("vck", rise, clock.fall(cycle) - EDGE)
-            clock_charge["kit"] += reading.charge("vckk", rise, clock.fall(cycle) - EDGE)
-        for name in BITS + KITS:
-            switched = reading.waves.crossings(f"v(q_{name})", reading.half, "either", start, stop)
-            if len(switched) != 1:
-                raise BenchError(f"energy: Q of {name} switched {len(switched)} times in the window, not once")
-        bits = len(BITS) * measured
-        generator = reading.charge("vgen", start, stop) * self.vdd
-        column = (generator + reading.charge("vbit", start, stop) * self.vdd + clock_charge["column"] * self.vdd) / bits
-        kit = (reading.charge("vkit", start, stop) * self.vdd + clock_charge["kit"] * self.vdd) / bits
-        return {"energy": column, "kit_energy": kit, "generator_energy": generator / measured,
-                "clock_charge": clock_charge["column"] / measured, "kit_clock_charge": clock_charge["kit"] / measured}
-
-    # -------------------------------------------------------------- searches
-
-    # One deck a round: each bit and each kit flop takes its own point. The
-    # first cycle stores `old`, and the second tries the points.
-    def constraint_trial(self, kind: str, new: int, nominal: dict):
-        def trial(points: dict) -> dict:
-            clock = trial_clock()
-            plan = Plan(self.vdd, clock, self.spine)
-            rise = clock.rise(1)
-            column = spread(points["column"], len(BITS))
-            kit = spread(points["kit"], len(KITS))
-            for name, value in list(zip(BITS, column)) + list(zip(KITS, kit)):
-                steps = stimulus(kind, rise, value, new)
-                data = data_points(1 - new, steps, self.vdd)
-                (plan.bit if name in BITS else plan.kit_flop)(name, data)
-            reading = self.run(f"{kind}_{EDGES[new]}_{next(self.numbers):03d}", plan)
-            outcomes = {}
-            for side, names, values in (("column", BITS, column), ("kit", KITS, kit)):
-                passed = [taken(reading, name, new, nominal[name]) for name in names]
-                outcomes[side] = gather(points[side], values, passed)
-            return outcomes
-        return trial
-
-    def constraint(self, kind: str, new: int, nominal: dict) -> dict:
-        return lockstep(self.constraint_trial(kind, new, nominal), SPANS[kind])
-
-    # D arrivals about CK in a few sweeps, each centred on the best arrival so
-    # far. Bits whose D changes while P is high load it, and the column's P
-    # can then sag below what any bit needs, so a sweep may take no arrival at
-    # all; the least delay over every sweep stands, with the count taken.
-    def least_dq(self, new: int) -> dict:
-        spans = dict(DQ_ARRIVALS)
-        best, taken = {}, {side: [] for side in spans}
-        for sweep in range(DQ_ROUNDS):
-            clock = trial_clock()
-            plan = Plan(self.vdd, clock, self.spine)
-            rise = clock.rise(1)
-            arrivals = {side: even(*spans[side], len(BITS)) for side in spans}
-            for name, arrival in zip(BITS, arrivals["column"]):
-                plan.bit(name, data_points(1 - new, [(rise + arrival, new)], self.vdd))
-            for name, arrival in zip(KITS, arrivals["kit"]):
-                plan.kit_flop(name, data_points(1 - new, [(rise + arrival, new)], self.vdd))
-            reading = self.run(f"dq_{EDGES[new]}_{sweep + 1}", plan)
-            for names, side in ((BITS, "column"), (KITS, "kit")):
-                delays = {}
-                for name, arrival in zip(names, arrivals[side]):
-                    data = reading.crossing(f"v(d_{name})", EDGES[new], 0.0)
-                    output = reading.crossing(f"v(q_{name})", EDGES[new], rise - clock.low / 2)
-                    end = reading.q_end(name, 1)
-                    kept = end > (1 - MOVED) * self.vdd if new else end < MOVED * self.vdd
-                    if data is not None and output is not None and kept and output > data:
-                        delays[arrival] = output - data
-                taken[side].append(len(delays))
-                if delays:
-                    arrival = min(delays, key=delays.get)
-                    if delays[arrival] < best.get(side, (math.inf, None))[0]:
-                        best[side] = (delays[arrival], arrival)
-                step = (spans[side][1] - spans[side][0]) / (len(BITS) - 1)
-                if side in best:
-                    spans[side] = (best[side][1] - step, best[side][1] + step)
-        for side in spans:
-            if side not in best:
-                raise BenchError(f"D to Q: no {side} arrival was taken in {DQ_ROUNDS} sweeps")
-        return {side: best[side][0] for side in spans} | {f"{side}_taken": taken[side] for side in spans}
-
-
-# Trial points spread over the instances; a round with fewer points than
-# instances repeats the last, so every bit on the spine stays driven.
-def spread(points: list, count: int) -> list:
-    if not points or len(points) > count:
-        raise SearchFault(f"{len(points)} trial points for {count} instances")
-    return list(points) + [points[-1]] * (count - len(points))
-
-
-def gather(points: list, values: list, passed: list) -> list:
-    outcome = {}
-    for value, ok in zip(values, passed):
-        outcome[value] = outcome.get(value, True) and ok
-    return [outcome[value] for value in points]
-
-
-def even(start: float, stop: float, count: int) -> list:
-    step = (stop - start) / (count - 1)
-    return [start + index * step for index in range(count)]
-
-
-# Setup: D takes `new` at `value` before CK. Hold: D takes `new` well before
-# CK and returns to the old value `value` after it.
-def stimulus(kind: str, rise: float, value: float, new: int) -> list:
-    if kind == "setup":
-        return [(rise - value, new)]
-    if kind == "hold":
-        return [(rise - LATE_DATA, new), (rise + value, 1 - new)]
-    raise SearchFault(f"no search called {kind}")
-
-
-# Q took `new` within GROWTH times its nominal CK to Q and ends there
-def taken(reading: Reading, name: str, new: int, nominal: float) -> bool:
-    delay = reading.ck_to_q(name, 1, new)
-    end = reading.q_end(name, 1)
-    ends = end > (1 - MOVED) * reading.vdd if new else end < MOVED * reading.vdd
-    return delay is not None and delay <= GROWTH * nominal and ends
 
 
 # ============================================================================
@@ -691,13 +331,13 @@ KIT_PLAIN = "sg13g2_dfrbp_1"
 DELAY     = "sg13g2_dlygate4sd1_1"
 
 
-# Nine rows at the column pitch, each closed by two slice_tap cells, over eight bits
+# Nine rows with their taps, over eight bits
 def column_area(generator: Macro, bit: Macro, tap: Macro) -> float:
     pitch = max(generator.width, bit.width)
     return 9 * (pitch + 2 * tap.width) * bit.height / len(BITS)
 
 
-# The least value of the delay tables of one arc of a cell in a Liberty file
+# Least delay of a Liberty arc
 def least_delay(path: Path, cell: str, pin: str, related: str) -> float:
     text = read_text(path)
     body = group(text, rf"cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", f"{path}: cell {cell}")
@@ -721,7 +361,7 @@ def least_delay(path: Path, cell: str, pin: str, related: str) -> float:
     return min(values) * 1e-9
 
 
-# The text between the braces of the first group whose head matches
+# Body of a Liberty group
 def group(text: str, head: str, what: str) -> str:
     start = re.search(head + r"\s*\{", text)
     if not start:
@@ -735,9 +375,7 @@ def group(text: str, head: str, what: str) -> str:
     return text[start.end():index - 1]
 
 
-# Kit delay cells that an input fed straight from the kit's plain flop needs
-# so that it changes no earlier than the column's hold after CK, each counted
-# at its least delay in the kit's Liberty, as the flop's CK to Q is
+# Kit delay cells after the kit's plain flop
 def hold_fix(hold: float, clock_to_q: float, delay: float) -> int:
     if delay <= 0:
         raise BenchError("a delay cell of no delay fixes no hold")
@@ -745,16 +383,246 @@ def hold_fix(hold: float, clock_to_q: float, delay: float) -> int:
 
 
 # ============================================================================
+# Searches
+# ============================================================================
+
+# Data of one trial point
+def stimulus(kind: str, rise: float, value: float, new: int) -> list:
+    if kind == "setup":
+        return [(rise - value, new)]
+    if kind == "hold":
+        return [(rise - LATE_DATA, new), (rise + value, 1 - new)]
+    raise BenchError(f"no search called {kind}")
+
+
+def frange(start: float, stop: float, step: float) -> list:
+    count = int(round((stop - start) / step))
+    return [start + index * step for index in range(count + 1)]
+
+
+# Least D to Q over taken trials
+def least(trials: dict, what: str) -> tuple:
+    taken = {point: delay for point, delay in trials.items() if delay is not None}
+    if not taken:
+        raise BenchError(f"{what}: no D arrival was taken")
+    point = min(taken, key=taken.get)
+    return taken[point], point
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+@dataclass
+class Column:
+    setting: object
+    generator: Macro
+    bit: Macro
+    width: float
+    kit_netlist: Path
+    bit_netlist: Path
+
+    def __post_init__(self):
+        self.vdd = self.setting.corner.vdd
+        self.spine = spine_lines(spine_runs(self.generator, self.bit))
+        self.slots = threading.BoundedSemaphore(max(1, self.setting.workers))
+        self.lock = threading.Lock()
+        self.count = 0
+        self.dq_trials = {1: {}, 0: {}}
+
+    # One worker slot a deck
+    def run(self, name: str, plan: Plan, kit: bool = False) -> Reading:
+        title = f"column {name} at {self.setting.corner.name}"
+        includes = (self.kit_netlist,) if kit else (self.bit_netlist,)
+        with self.lock:
+            self.count += 1
+        with self.slots:
+            try:
+                waves = run_deck(self.setting, name, deck(self.setting, title, plan.text(), includes))
+            except WaveError as error:
+                raise BenchError(f"{name}: {error}") from None
+        reading = Reading(waves, self.vdd, plan.clock)
+        reading.check_stimulus(() if kit else BITS)
+        return reading
+
+    def column_plan(self, clock: Clock) -> Plan:
+        return Plan(self.vdd, clock, self.spine)
+
+    def kit_plan(self, clock: Clock) -> Plan:
+        return Plan(self.vdd, clock)
+
+    # -------------------------------------------------------------- patterns
+
+    def patterns(self, slow: bool, setup: dict) -> PatternFigures:
+        clock = slow_clock(len(PATTERNS)) if slow else Clock(cycles=len(PATTERNS))
+        plan = self.column_plan(clock)
+        for index, bit in enumerate(BITS):
+            plan.bit(bit, pattern_points(clock, PATTERNS, index, setup, self.vdd))
+        reading = self.run("patterns_slow" if slow else "patterns", plan)
+        return judge_patterns(reading, PATTERNS, self.width)
+
+    # ---------------------------------------------------------------- energy
+
+    # 25% activity, two bits a cycle
+    def energy(self, kit: bool) -> dict:
+        settle, measured = 2, 4
+        clock = Clock(cycles=settle + measured)
+        plan = self.kit_plan(clock) if kit else self.column_plan(clock)
+        names = KITS if kit else BITS
+        for name, bit in zip(names, BITS):
+            start = int(bit[0] == "d")
+            flips = settle + int(bit[1:]) - 1
+            values = [start if cycle < flips else 1 - start for cycle in range(clock.cycles)]
+            steps = [(clock.window(cycle)[0], value) for cycle, value in enumerate(values)]
+            (plan.kit_flop if kit else plan.bit)(name, data_points(values[0], steps, self.vdd))
+        reading = self.run("energy_kit" if kit else "energy", plan, kit)
+        start = clock.window(settle)[0] - EDGE
+        stop = start + measured * clock.period
+        clock_charge = sum(reading.charge("vck", clock.rise(cycle) - EDGE, clock.fall(cycle) - EDGE)
+                           for cycle in range(settle, settle + measured))
+        for name in names:
+            switched = reading.waves.crossings(f"v(q_{name})", reading.half, "either", start, stop)
+            if len(switched) != 1:
+                raise BenchError(f"energy: Q of {name} switched {len(switched)} times in the window, not once")
+        supplies = ("vkit",) if kit else ("vgen", "vbit")
+        drawn = {source: reading.charge(source, start, stop) * self.vdd for source in supplies}
+        return energy_sum(drawn, clock_charge * self.vdd, len(names) * measured, measured)
+
+    # ------------------------------------------------------------- searches
+
+    # One deck a point, all eight bits at it
+    def column_trial(self, kind: str, new: int, points: list) -> list:
+        clock = trial_clock()
+        rise = clock.rise(1)
+
+        def one(value: float) -> Reading:
+            plan = self.column_plan(clock)
+            for name in BITS:
+                plan.bit(name, data_points(1 - new, stimulus(kind, rise, value, new), self.vdd))
+            label = f"{kind}_{EDGES[new]}_{value * 1e12:+.3f}ps"
+            return self.run(label, plan)
+
+        if len(points) == 1:
+            return [one(points[0])]
+        with ThreadPoolExecutor(max_workers=len(points)) as pool:
+            return list(pool.map(one, points))
+
+    # Nothing ties the kit's flops to each other, so each flop of a deck may
+    # take a point of its own, unlike the column's bits on one spine.
+    def kit_trial(self, kind: str, new: int, points: list, tag: str) -> Reading:
+        clock = trial_clock()
+        rise = clock.rise(1)
+        plan = self.kit_plan(clock)
+        for index, value in enumerate(points):
+            plan.kit_flop(f"k{index}", data_points(1 - new, stimulus(kind, rise, value, new), self.vdd))
+        return self.run(f"kit_{kind}_{EDGES[new]}_{tag}", plan, kit=True)
+
+    # The passing end of the span gives each instance its nominal CK to Q,
+    # so the growth is judged against a deck of the same kind.
+    def search(self, kind: str, new: int, side: str) -> dict:
+        failing, passing = SPANS[kind][side]
+        counter = itertools.count(1)
+        state = {}
+
+        def judge(reading: Reading, names: tuple, nominal: dict) -> bool:
+            return all(taken(reading, name, new, nominal[name]) for name in names)
+
+        def column_outcomes(points: list) -> list:
+            readings = self.column_trial(kind, new, points)
+            if "nominal" not in state:
+                state["nominal"] = self.nominal(readings[points.index(passing)], BITS, new, f"{kind} {EDGES[new]}")
+            outcomes = []
+            for value, reading in zip(points, readings):
+                if kind == "setup":
+                    self.record_dq(new, value, reading)
+                outcomes.append(judge(reading, BITS, state["nominal"]))
+            return outcomes
+
+        def kit_outcomes(points: list) -> list:
+            reading = self.kit_trial(kind, new, points, f"{next(counter):02d}")
+            names = tuple(f"k{index}" for index in range(len(points)))
+            if "nominal" not in state:
+                nominal = self.nominal(reading, (names[points.index(passing)],), new, f"kit {kind} {EDGES[new]}")
+                state["nominal"] = list(nominal.values())[0]
+            return [taken(reading, name, new, state["nominal"]) for name in names]
+
+        trial = column_outcomes if side == "column" else kit_outcomes
+        width = 1 if side == "column" else KIT_POINTS
+        try:
+            found = edge(trial, failing, passing, RESOLUTION, width)
+        except SearchError as error:
+            raise BenchError(f"{side} {kind} {EDGES[new]}: {error}") from None
+        return {"value": found, "nominal": state["nominal"]}
+
+    def nominal(self, reading: Reading, names: tuple, new: int, what: str) -> dict:
+        found = {}
+        for name in names:
+            delay = reading.ck_to_q(name, 1, new)
+            if delay is None or not reading.q_ends_at(name, 1, new):
+                raise BenchError(f"{what}: {name} does not take {new} at the passing end of the span")
+            found[name] = delay
+        return found
+
+    # Slowest bit of a trial
+    def record_dq(self, new: int, lead: float, reading: Reading):
+        delays = [reading.d_to_q(name, 1, new) for name in BITS]
+        with self.lock:
+            self.dq_trials[new][lead] = None if None in delays else max(delays)
+
+    # ------------------------------------------------------------------ D to Q
+
+    # Goes on while the last lead is the least
+    def least_dq(self, new: int, setup: float) -> dict:
+        leads = [setup + DQ_STEP * index for index in range(1, DQ_LEADS + 1)]
+        for _ in range(DQ_MORE + 1):
+            tried = [lead for lead in leads if lead not in self.dq_trials[new]]
+            for lead, reading in zip(tried, self.column_trial("setup", new, tried)):
+                self.record_dq(new, lead, reading)
+            sweep = {lead: self.dq_trials[new][lead] for lead in leads}
+            if all(delay is None for delay in sweep.values()):
+                raise BenchError(f"column D to Q {EDGES[new]}: no lead of the sweep from "
+                                 f"{leads[0] * 1e12:.1f} ps was taken")
+            delay, lead = least(self.dq_trials[new], f"column D to Q {EDGES[new]}")
+            if lead < leads[-1]:
+                return {"value": delay, "lead": lead, "taken": sum(value is not None for value in self.dq_trials[new].values())}
+            leads = [leads[-1] + DQ_STEP * index for index in range(1, DQ_LEADS + 1)]
+        raise BenchError(f"column D to Q {EDGES[new]}: still falling at a lead of {leads[0] * 1e12:.1f} ps")
+
+    def kit_dq_sweep(self, new: int, leads: list, tag: str) -> dict:
+        reading = self.kit_trial("setup", new, leads, tag)
+        return {lead: reading.d_to_q(f"k{index}", 1, new) for index, lead in enumerate(leads)}
+
+    def kit_least_dq(self, new: int, setup: float) -> dict:
+        low, high, step = KIT_DQ_COARSE
+        coarse = self.kit_dq_sweep(new, frange(setup + low, setup + high, step), "dq_coarse")
+        _, best = least(coarse, f"kit D to Q {EDGES[new]}, coarse sweep")
+        reach, step = KIT_DQ_FINE
+        fine = self.kit_dq_sweep(new, frange(best - reach, best + reach, step), "dq_fine")
+        delay, lead = least(fine, f"kit D to Q {EDGES[new]}, fine sweep")
+        return {"value": delay, "lead": lead}
+
+
+# Energy a bit
+def energy_sum(drawn: dict, clock_energy: float, bit_cycles: int, cycles: int) -> dict:
+    if bit_cycles <= 0 or cycles <= 0:
+        raise BenchError("an energy window holds no bit cycle")
+    found = {"energy": (sum(drawn.values()) + clock_energy) / bit_cycles, "clock_charge": clock_energy / cycles}
+    if "vgen" in drawn:
+        found["generator_energy"] = drawn["vgen"] / cycles
+    return found
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
-# The skew corners take the pulse width of the corner of their supply and
-# temperature, since pgen_1's delay loop and the bit are sized at those.
+# The skew corners take the pulse width of their supply's corner, where
+# pgen_1's delay loop and the bit were sized.
 SAME_SUPPLY = {"sf_1p20V_25C": "typ_1p20V_25C", "fs_1p20V_25C": "typ_1p20V_25C",
                "sf_1p08V_125C": "slow_1p08V_125C", "fs_1p08V_125C": "slow_1p08V_125C"}
 
 
-# The kit's Liberty of a corner's supply and temperature
+# Kit Liberty of a corner
 def liberty_corner(corner: Corner) -> str:
     names = {(1.20, 25.0): "typ_1p20V_25C", (1.08, 125.0): "slow_1p08V_125C", (1.32, -40.0): "fast_1p32V_m40C"}
     key = (round(corner.vdd, 2), round(corner.temp, 1))
@@ -769,12 +637,16 @@ def corner_width(name: str) -> float:
 
 ROWS = ("patterns", "slow", "energy", "dq", "setup", "hold")
 
+# Rows that a row needs first
+NEEDS = {"patterns": {"setup"}, "slow": {"setup"}, "dq": {"setup"}}
+
 
 def lef_area(path: Path, name: str) -> float:
-    macro = read_macro(path, name, ())
+    macro = read_macro(path, name, row=False)
     return macro.width * macro.height
 
 
+# Views and netlists, before any run
 def load_column(setting, bit_netlist: Path, lef_folder: Path) -> Column:
     check_ports(setting.netlist, GENERATOR, GENERATOR_PORTS)
     if not Path(bit_netlist).is_file():
@@ -789,102 +661,103 @@ def load_column(setting, bit_netlist: Path, lef_folder: Path) -> Column:
     return Column(setting, generator, bit, corner_width(setting.corner.name), kit_netlist, Path(bit_netlist))
 
 
+def run_phase(tasks: dict, found: dict):
+    if not tasks:
+        return
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        found.update({name: future.result() for name, future in futures.items()})
+
+
 def measure(setting, rows, bit_netlist: Path = NETLISTS / f"{BIT}.spice", lef_folder: Path = LEF_FOLDER) -> list:
     column = load_column(setting, bit_netlist, lef_folder)
-    found = {"area": column_area(column.generator, column.bit, read_macro(lef_folder / f"{TAP}.lef", TAP, ())),
+    found = {"area": column_area(column.generator, column.bit, read_macro(lef_folder / f"{TAP}.lef", TAP)),
              "kit_area": lef_area(kit_root() / KIT_LEF, KIT_FLOP)}
-
-    def phase(tasks: dict):
-        if not tasks:
-            return
-        with ThreadPoolExecutor(max_workers=setting.workers) as pool:
-            futures = {name: pool.submit(task) for name, task in tasks.items()}
-            found.update({name: future.result() for name, future in futures.items()})
+    wanted = set(rows).union(*(NEEDS.get(row, set()) for row in rows))
+    ratios = bool({"dq", "energy"} & wanted)
 
     first = {}
-    if {"patterns", "setup", "hold"} & set(rows):
-        first["patterns"] = lambda: column.patterns(False)
-    if "slow" in rows:
-        first["slow"] = lambda: column.patterns(True)
-    if "energy" in rows:
-        first["energy"] = column.energy
-    phase(first)
+    for kind in ("setup", "hold"):
+        if kind in wanted:
+            for new, name in EDGES.items():
+                first[f"{kind}_{name}"] = lambda kind=kind, new=new: column.search(kind, new, "column")
+                if kind == "hold" or ratios:
+                    first[f"kit_{kind}_{name}"] = lambda kind=kind, new=new: column.search(kind, new, "kit")
+    if "energy" in wanted:
+        first["energy"] = lambda: column.energy(False)
+        first["kit_energy"] = lambda: column.energy(True)
+    run_phase(first, found)
 
     second = {}
-    if "dq" in rows:
-        for new, name in EDGES.items():
-            second[f"dq_{name}"] = lambda new=new: column.least_dq(new)
-    if {"setup", "hold"} & set(rows):
-        nominal = nominal_delays(found["patterns"][1])
-        for kind in ("setup", "hold"):
-            if kind in rows:
-                for new, name in EDGES.items():
-                    second[f"{kind}_{name}"] = lambda kind=kind, new=new: column.constraint(kind, new, nominal[new])
-    phase(second)
-    return summary(column, found, rows)
+    if "setup" in wanted:
+        setup = {new: found[f"setup_{name}"]["value"] for new, name in EDGES.items()}
+        if "patterns" in wanted:
+            second["patterns"] = lambda: column.patterns(False, setup)
+        if "slow" in wanted:
+            second["slow"] = lambda: column.patterns(True, setup)
+        if "dq" in wanted:
+            for new, name in EDGES.items():
+                second[f"dq_{name}"] = lambda new=new: column.least_dq(new, setup[new])
+                second[f"kit_dq_{name}"] = lambda new=new, name=name: column.kit_least_dq(
+                    new, found[f"kit_setup_{name}"]["value"])
+    run_phase(second, found)
+    return summary(column, found, wanted)
 
 
-# Each bit's and each kit flop's CK to Q with early data, from the writes of
-# all bits in the pattern run, as the nominal of the searches
-def nominal_delays(reading: Reading) -> dict:
-    nominal = {1: {}, 0: {}}
-    cycles = {1: PATTERNS.index(pattern("all_write_1", "all")), 0: 2}
-    for new, cycle in cycles.items():
-        for name in BITS + KITS:
-            delay = reading.ck_to_q(name, cycle, new)
-            if delay is None:
-                raise BenchError(f"{name} did not take {new} in the pattern run, so it has no nominal CK to Q")
-            nominal[new][name] = delay
-    return nominal
+def edge_figure(found: dict, edge_name: str, what: str) -> float:
+    if edge_name not in found:
+        raise BenchError(f"no bit took {1 if edge_name == 'rise' else 0} in the all_write cycles, so {what} "
+                         f"has no {edge_name} figure; P or Pb may not reach the bits")
+    return found[edge_name]
 
 
 def summary(column: Column, found: dict, rows) -> list:
-    width = column.width
-    lines = [figure("pulse_width_w", width * 1e12)]
-    judged = [found[name][0] for name in ("patterns", "slow") if name in found]
+    lines = [figure("pulse_width_w", column.width * 1e12)]
+    judged = {tag: found[name] for name, tag in (("patterns", "fast_edge"), ("slow", "slow_edge")) if name in found}
     if judged:
-        lines += [figure("column_p_peak", min(item.p_peak for item in judged)),
-                  figure("column_overlap", max(item.overlap for item in judged)),
-                  figure("column_write", min(item.write for item in judged)),
-                  figure("column_capture", float(min(item.capture for item in judged))),
-                  figure("column_held_move", max(item.held_move for item in judged))]
-        for name in ("patterns", "slow"):
-            if name in found:
-                item, tag = found[name][0], "fast_edge" if name == "patterns" else "slow_edge"
-                lines += [figure(f"p_peak_{tag}", item.p_peak), figure(f"overlap_{tag}", item.overlap),
-                          figure(f"write_{tag}", item.write), figure(f"capture_{tag}", float(item.capture))]
-                for failure in item.failures[:8]:
-                    print(f"column: {tag}: {failure}", file=sys.stderr)
+        items = judged.values()
+        lines += [figure("column_p_peak", min(item.p_peak for item in items)),
+                  figure("column_overlap", max(item.overlap for item in items)),
+                  figure("column_write", min(item.write for item in items)),
+                  figure("column_capture", float(min(item.capture for item in items))),
+                  figure("column_held_move", max(item.held_move for item in items))]
+        for tag, item in judged.items():
+            lines += [figure(f"p_peak_{tag}", item.p_peak), figure(f"overlap_{tag}", item.overlap),
+                      figure(f"write_{tag}", item.write), figure(f"capture_{tag}", float(item.capture)),
+                      figure(f"late_p_peak_{tag}", item.late_p_peak), figure(f"late_overlap_{tag}", item.late_overlap),
+                      figure(f"late_write_{tag}", item.late_write), figure(f"late_capture_{tag}", float(item.late_capture))]
+            for failure in item.failures[:8]:
+                print(f"column: {tag}: {failure}", file=sys.stderr)
     if "patterns" in found:
-        item = found["patterns"][0]
-        for edge in ("rise", "fall"):
-            lines += [figure(f"ck_to_q_{edge}", item.ck_to_q[edge] * 1e12),
-                      figure(f"kit_ck_to_q_{edge}", item.kit_ck_to_q[edge] * 1e12)]
-        lines.append(figure("ck_to_q", max(item.ck_to_q.values()) * 1e12))
+        item = found["patterns"]
+        delays = {name: edge_figure(item.ck_to_q, name, "CK to Q") for name in ("rise", "fall")}
+        lines += [figure(f"ck_to_q_{name}", delay * 1e12) for name, delay in delays.items()]
+        lines.append(figure("ck_to_q", max(delays.values()) * 1e12))
     if "energy" in found:
-        energy = found["energy"]
-        lines += [figure("energy", energy["energy"] * 1e15), figure("kit_energy", energy["kit_energy"] * 1e15),
-                  figure("energy_ratio", energy["energy"] / energy["kit_energy"]),
+        energy, kit = found["energy"], found["kit_energy"]
+        lines += [figure("energy", energy["energy"] * 1e15), figure("kit_energy", kit["energy"] * 1e15),
+                  figure("energy_ratio", energy["energy"] / kit["energy"]),
                   figure("generator_energy", energy["generator_energy"] * 1e15),
                   figure("clock_charge", energy["clock_charge"] * 1e15),
-                  figure("kit_clock_charge", energy["kit_clock_charge"] * 1e15)]
+                  figure("kit_clock_charge", kit["clock_charge"] * 1e15)]
     if "dq_rise" in found:
         ratios = []
-        for edge in ("rise", "fall"):
-            best = found[f"dq_{edge}"]
-            ratios.append(best["column"] / best["kit"])
-            lines += [figure(f"dq_{edge}", best["column"] * 1e12), figure(f"kit_dq_{edge}", best["kit"] * 1e12),
-                      figure(f"dq_ratio_{edge}", ratios[-1])]
-            lines += [figure(f"dq_{edge}_taken_{index + 1}", float(count)) for index, count in enumerate(best["column_taken"])]
+        for name in ("rise", "fall"):
+            column_dq, kit_dq = found[f"dq_{name}"], found[f"kit_dq_{name}"]
+            ratios.append(column_dq["value"] / kit_dq["value"])
+            lines += [figure(f"dq_{name}", column_dq["value"] * 1e12), figure(f"kit_dq_{name}", kit_dq["value"] * 1e12),
+                      figure(f"dq_{name}_lead", column_dq["lead"] * 1e12), figure(f"dq_{name}_taken", float(column_dq["taken"])),
+                      figure(f"dq_ratio_{name}", ratios[-1])]
         lines.append(figure("dq_ratio", max(ratios)))
         if "energy" in found:
-            lines.append(figure("pdp_ratio", max(ratios) * found["energy"]["energy"] / found["energy"]["kit_energy"]))
+            lines.append(figure("pdp_ratio", max(ratios) * found["energy"]["energy"] / found["kit_energy"]["energy"]))
     for kind in ("setup", "hold"):
-        if f"{kind}_rise" in found:
-            for edge in ("rise", "fall"):
-                lines += [figure(f"{kind}_{edge}", found[f"{kind}_{edge}"]["column"] * 1e12),
-                          figure(f"kit_{kind}_{edge}", found[f"{kind}_{edge}"]["kit"] * 1e12)]
-            worse = max(found[f"{kind}_{edge}"]["column"] for edge in ("rise", "fall"))
+        if f"{kind}_rise" in found and kind in rows:
+            for name in ("rise", "fall"):
+                lines.append(figure(f"{kind}_{name}", found[f"{kind}_{name}"]["value"] * 1e12))
+                if f"kit_{kind}_{name}" in found:
+                    lines.append(figure(f"kit_{kind}_{name}", found[f"kit_{kind}_{name}"]["value"] * 1e12))
+            worse = max(found[f"{kind}_{name}"]["value"] for name in ("rise", "fall"))
             lines.append(figure("hold_after_ck" if kind == "hold" else "setup", worse * 1e12))
     lines += [figure("area", found["area"]), figure("kit_area", found["kit_area"]),
               figure("area_ratio", found["area"] / found["kit_area"])]
@@ -892,7 +765,7 @@ def summary(column: Column, found: dict, rows) -> list:
         liberty = kit_root() / KIT_LIBERTY / f"sg13g2_stdcell_{liberty_corner(column.setting.corner)}.lib"
         clock_to_q = least_delay(liberty, KIT_PLAIN, "Q", "CLK")
         delay = least_delay(liberty, DELAY, "X", "A")
-        hold = max(found[f"hold_{edge}"]["column"] for edge in ("rise", "fall"))
+        hold = max(found[f"hold_{name}"]["value"] for name in ("rise", "fall"))
         lines += [figure("kit_least_ck_to_q", clock_to_q * 1e12), figure("delay_cell", delay * 1e12),
                   figure("hold_fix", float(hold_fix(hold, clock_to_q, delay)))]
     lines.append(figure("runs", float(column.count)))
@@ -900,7 +773,8 @@ def summary(column: Column, found: dict, rows) -> list:
 
 
 def arguments(argv):
-    parser = bench_parser(f"{GENERATOR} and eight {BIT} as a register column beside {KIT_FLOP}.", ROWS)
+    parser = bench_parser(f"{GENERATOR} and eight {BIT} as a register column beside {KIT_FLOP}.", ROWS,
+                          "; patterns, slow and dq run the setup searches too")
     parser.add_argument("--bit-netlist", default=str(NETLISTS / f"{BIT}.spice"), help=f"extracted {BIT}")
     return bench_options(parser, argv, ROWS)
 

@@ -29,7 +29,8 @@ The make targets are listed below. `make` is the main job and `make check` the t
 | `make` | builds the generators and every view under build/, the GDS and LEF of each cell and the site LEF |
 | `make extracted` | runs `signoff extract` for each cell with devices and writes build/extracted/CELL.spice, which the benches read |
 | `make views` | copies the built LEF into lef/, the committed views |
-| `make check` | runs the unit tests (ctest, then pytest after `make extracted`) and then `signoff run signoff/ombre.toml` whole |
+| `make check` | runs the unit tests (ctest, then pytest after `make extracted`), then `signoff run signoff/ombre.toml` whole, and then `make listed` |
+| `make listed` | holds the figure of each listed miss in signoff's last run to the one recorded in tests/cases/column/listed.toml |
 | `make pending` | prints the open items of signoff/pending |
 | `make clean` | removes build/ except the virtual environment build/venv |
 
@@ -43,7 +44,7 @@ The make targets are listed below. `make` is the main job and `make check` the t
 
 GNU nproc counts only as many cores as OMP_NUM_THREADS names, and CI sets that to 1 for ngspice. The core count of `JOBS` is therefore taken with OMP_NUM_THREADS unset, and `make -j3` or `make JOBS=3` holds the CMake build to three jobs.
 
-Each bench runs by hand on the extracted netlist at one corner, with `make extracted` first. CORNER is a name of the corner table in Section 1, and DIR a folder for the run's decks and logs. The commands are listed below.
+Each bench runs by hand on the extracted netlist at one corner, with `make extracted` first. CORNER is typ_1p20V_25C, slow_1p08V_125C or fast_1p32V_m40C, the corners that benches/pulse_widths.toml gives a pulse width. The column bench also takes the four skew corners of Section 1, each at the pulse width of the corner with its supply and temperature. DIR is a folder for the run's decks and logs. The commands are listed below.
 
 | Bench | Command |
 |---|---|
@@ -54,7 +55,7 @@ Each bench runs by hand on the extracted netlist at one corner, with `make extra
 | seconds of one transient | `python3 benches/budget/measure.py --netlist build/extracted/plsdff_1.spice --corner CORNER --runs N` |
 | capacitance of the decap cells | `python3 benches/decap/capacitance.py --corner CORNER` |
 
-The benches of the three cells and the column also take `--workers N`, which runs N ngspice processes at once with one thread each, and `--rows`, which picks some of their rows. Without `--corner`, such a bench reads the corner, netlist and folder that signoff gives it.
+The benches of the three cells and the column also take `--workers N`, which runs N ngspice processes at once with one thread each, and `--rows`, which picks some of their rows. The pgen_1 and column benches read the extracted plsdff_1 from build/extracted/plsdff_1.spice, or from the file that `--bit-netlist PATH` names. Without `--corner`, such a bench reads the corner, netlist and folder that signoff gives it.
 
 ## 3 Tools
 
