@@ -119,6 +119,14 @@ def test_edge_from_above(width):
     assert 9.5 <= found < 10.0
 
 
+# 1.024 ns halved nine times is 2 ps, give or take the last digits.
+def test_span_of_two_to_the_ninth_resolutions_takes_nine_rounds():
+    trial, calls = counting(0.1234e-9)
+    found = edge(trial, -0.674e-9, 0.350e-9, 2e-12)
+    assert 0.1234e-9 <= found <= 0.1234e-9 + 2e-12
+    assert len(calls) == 1 + 9
+
+
 def test_edge_just_past_the_resolution():
     trial, calls = counting(10.0)
     assert edge(trial, 9.0, 10.0, 1.0) == 10.0

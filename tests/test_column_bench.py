@@ -150,8 +150,20 @@ def test_slow_edge_is_the_liberty_limit():
 def test_trial_leaves_room_before_early_data():
     clock = bench.trial_clock()
     assert clock.rise(0) + 390 * PS + 243 * PS + 150 * PS < clock.rise(1) - bench.LATE_DATA
-    assert clock.rise(1) - max(bench.SPANS["setup"]["column"]) > clock.rise(0) + 0.75 * NS
-    assert clock.window(1)[1] - clock.rise(1) > max(bench.SPANS["hold"]["column"]) + 0.25 * NS
+    leads = [span[1] for (kind, _), span in bench.COLUMN_SPANS.items() if kind == "setup"]
+    assert clock.rise(1) - max(leads) > clock.rise(0) + 0.75 * NS
+    lags = [span[1] for (kind, _), span in bench.COLUMN_SPANS.items() if kind == "hold"]
+    assert clock.window(1)[1] - clock.rise(1) > max(lags) + 0.25 * NS
+    assert clock.window(1)[1] - clock.rise(1) > -bench.WIDEST["setup"] + 0.25 * NS
+
+
+# Bisection over 2^k resolutions ends on the resolution, widened or not.
+@pytest.mark.parametrize("key", list(bench.COLUMN_SPANS))
+def test_column_spans_are_powers_of_two_resolutions(key):
+    failing, passing = bench.COLUMN_SPANS[key]
+    for width in (passing - failing, passing - bench.WIDEST[key[0]]):
+        steps = width / bench.RESOLUTION
+        assert abs(steps - 2 ** round(__import__("math").log2(steps))) < 1e-6
 
 
 # ============================================================================
@@ -409,8 +421,8 @@ def test_setup_and_hold_stimulus():
         bench.stimulus("recovery", 2 * NS, 0.1 * NS, 0)
 
 
-# A stand-in column whose decks are judged by a function of the trial point
-# alone, with every deck's text kept
+# A stand-in column whose decks pass from a given lead of D, or lag of its
+# return, with every deck's text kept
 class Decks:
     def __init__(self, edge_value: float, kit_edge: float = 0.1 * NS, taking: bool = True):
         self.edge_value, self.kit_edge, self.taking = edge_value, kit_edge, taking
@@ -427,7 +439,8 @@ class Decks:
                 data = list(zip(values[::2], values[1::2]))
                 middle = [(left + right) / 2 for (left, low), (right, high) in zip(data, data[1:]) if low != high]
                 edge = self.kit_edge if kit else self.edge_value
-                passed = rise - middle[0] >= edge
+                value = middle[1] - rise if len(middle) > 1 else rise - middle[0]
+                passed = value >= edge
                 delays[words[0][3:]] = 300 * PS if passed else (400 * PS if self.taking else None)
         return FakeReading(delays, plan.clock)
 
@@ -465,6 +478,23 @@ def test_each_column_deck_holds_all_eight_at_one_point(monkeypatch):
     for name, text in decks.texts:
         sources = [line.split(None, 3)[3] for line in text.splitlines() if line.startswith("vd_")]
         assert len(sources) == 8 and len(set(sources)) == 1, name
+
+
+# The hold's failing end at 188 ps passes an edge at 100 ps, so it moves
+# out to -324 ps, and the search still ends within the resolution.
+def test_failing_end_that_passes_moves_out(monkeypatch):
+    decks = Decks(-0.1 * NS)
+    column = stand_in_column(monkeypatch, decks)
+    found = column.search("hold", 1, "column")
+    assert found["value"] == pytest.approx(-0.1 * NS, abs=bench.RESOLUTION)
+    assert found["decks"] == 3 + 9
+    assert found["decks"] == len(decks.texts)
+
+
+def test_failing_end_that_passes_at_the_widest_stops_the_bench(monkeypatch):
+    column = stand_in_column(monkeypatch, Decks(-0.5 * NS))
+    with pytest.raises(BenchError, match="column hold rise: the search is not bracketed: -3.24e-10 passes"):
+        column.search("hold", 1, "column")
 
 
 def test_passing_end_sets_the_nominal(monkeypatch):

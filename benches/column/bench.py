@@ -55,10 +55,13 @@ KIT_POINTS   = 3         # kit flops a search deck, each at a point of its own
 
 # Search spans, failing end first
 # The column's latch is open while P is high, so its D may change after CK.
-SPANS = {
-    "setup": {"column": (-0.75e-9, 0.35e-9), "kit": (-0.20e-9, 0.70e-9)},
-    "hold":  {"column": (-0.40e-9, 0.70e-9), "kit": (-0.42e-9, 0.68e-9)},
-}
+# Each column span is 2^k resolutions wide, so bisection ends on the
+# resolution, and a failing end that passes moves out by the span's width
+# as far as the widest end.
+COLUMN_SPANS = {("setup", 1): (-0.162e-9, 0.350e-9), ("setup", 0): (-0.674e-9, 0.350e-9),
+                ("hold", 1):  (0.188e-9, 0.700e-9),  ("hold", 0):  (0.188e-9, 0.700e-9)}
+WIDEST       = {"setup": -0.674e-9, "hold": -0.324e-9}
+KIT_SPANS    = {"setup": (-0.20e-9, 0.70e-9), "hold": (-0.42e-9, 0.68e-9)}
 LATE_DATA = 0.45e-9      # early data of a hold trial settles this long before CK
 
 # D-to-Q sweep above the setup lead
@@ -520,12 +523,8 @@ class Column:
     # The passing end of the span gives each instance its nominal CK to Q,
     # so the growth is judged against a deck of the same kind.
     def search(self, kind: str, new: int, side: str) -> dict:
-        failing, passing = SPANS[kind][side]
         counter = itertools.count(1)
-        state = {}
-
-        def judge(reading: Reading, names: tuple, nominal: dict) -> bool:
-            return all(taken(reading, name, new, nominal[name]) for name in names)
+        state, memo = {}, {}
 
         def column_outcomes(points: list) -> list:
             readings = self.column_trial(kind, new, points)
@@ -535,7 +534,7 @@ class Column:
             for value, reading in zip(points, readings):
                 if kind == "setup":
                     self.record_dq(new, value, reading)
-                outcomes.append(judge(reading, BITS, state["nominal"]))
+                outcomes.append(all(taken(reading, name, new, state["nominal"][name]) for name in BITS))
             return outcomes
 
         def kit_outcomes(points: list) -> list:
@@ -546,13 +545,24 @@ class Column:
                 state["nominal"] = list(nominal.values())[0]
             return [taken(reading, name, new, state["nominal"]) for name in names]
 
-        trial = column_outcomes if side == "column" else kit_outcomes
-        width = 1 if side == "column" else KIT_POINTS
+        # Each point runs once
+        def trial(points: list) -> list:
+            fresh = [point for point in points if point not in memo]
+            if fresh:
+                memo.update(zip(fresh, (column_outcomes if side == "column" else kit_outcomes)(fresh)))
+            return [memo[point] for point in points]
+
+        if side == "column":
+            failing, passing = COLUMN_SPANS[(kind, new)]
+            while trial([failing, passing])[0] and failing > WIDEST[kind]:
+                failing = max(failing - (passing - failing), WIDEST[kind])
+        else:
+            failing, passing = KIT_SPANS[kind]
         try:
-            found = edge(trial, failing, passing, RESOLUTION, width)
+            found = edge(trial, failing, passing, RESOLUTION, 1 if side == "column" else KIT_POINTS)
         except SearchError as error:
             raise BenchError(f"{side} {kind} {EDGES[new]}: {error}") from None
-        return {"value": found, "nominal": state["nominal"]}
+        return {"value": found, "nominal": state["nominal"], "decks": len(memo) if side == "column" else next(counter) - 1}
 
     def nominal(self, reading: Reading, names: tuple, new: int, what: str) -> dict:
         found = {}

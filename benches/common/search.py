@@ -11,6 +11,15 @@ class SearchError(Exception):
 # The failing end may lie above or below the passing one, and the passing
 # end is returned. Each round tries `width` points at once, so that the
 # caller can run them side by side.
+# Halving a span of 2^k resolutions leaves rounding in the last digits, so a
+# bracket a part in 10^9 past the resolution counts as within it.
+ROUNDING = 1e-9
+
+
+def within(failing: float, passing: float, resolution: float) -> bool:
+    return abs(passing - failing) <= resolution * (1 + ROUNDING)
+
+
 def edge(trial, failing: float, passing: float, resolution: float, width: int = 1, rounds: int = 40) -> float:
     if resolution <= 0:
         raise SearchError("the resolution must be above zero")
@@ -28,7 +37,7 @@ def edge(trial, failing: float, passing: float, resolution: float, width: int = 
 
     # Narrow by rounds
     for _ in range(rounds):
-        if abs(passing - failing) <= resolution:
+        if within(failing, passing, resolution):
             return passing
         step = (passing - failing) / (width + 1)
         points = [failing + step * index for index in range(1, width + 1)]
@@ -42,6 +51,6 @@ def edge(trial, failing: float, passing: float, resolution: float, width: int = 
             failing = points[first - 1]
         if first < len(points):
             passing = points[first]
-    if abs(passing - failing) <= resolution:
+    if within(failing, passing, resolution):
         return passing
     raise SearchError(f"no edge within {resolution:.6g} after {rounds} rounds")
