@@ -36,12 +36,17 @@ all: $(GDS) $(LEF)
 # One build for all programs keeps two CMake runs off one tree under make -j.
 # A copy of the project, as signoff makes for a fault, carries a cache that
 # names the original folder; such a cache is dropped so the copy builds itself.
-$(PROGRAMS) $(CMAKE_DIR)/geom_tests &: FORCE
+# The views need no unit tests, so a fault's copy builds only the generators.
+$(PROGRAMS) &: FORCE
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
 	    ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	    rm -rf $(CMAKE_DIR); fi
 	@[ -f $(CMAKE_DIR)/CMakeCache.txt ] || cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	MAKEFLAGS= cmake --build $(CMAKE_DIR) -j $(JOBS)
+	MAKEFLAGS= cmake --build $(CMAKE_DIR) -j $(JOBS) --target $(notdir $(PROGRAMS))
+
+# The unit tests build after the generators, so the two CMake runs never share the tree.
+$(CMAKE_DIR)/geom_tests: $(PROGRAMS) FORCE
+	MAKEFLAGS= cmake --build $(CMAKE_DIR) -j $(JOBS) --target geom_tests
 
 # ============================================================================
 # Layout and abstracts

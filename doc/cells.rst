@@ -857,45 +857,60 @@ lines that they come from.
 ------------
 
 CK, D and SI ramp linearly from rail to rail in 30 ps, SI holds the complement
-of D, SE is low, and each Q carries 5 fF. pgen_1, the bits and the kit's flops
-each have a supply of their own, and CK reaches pgen_1 and the kit's flops
-from two sources of one waveform, so each side's clock charge stands apart.
-The kit's flops hold RESET_B high and SCE low. Each row of the pulse and the
-capture also runs with CK ramping from rail to rail in 0.75 ns, which is 0.45
-ns from 20% to 80% and the slowest CK transition that the registers' Liberty
-will allow. pgen_1's single_pulse row (Section 3.5) uses the same edge.
+of D, SE is low, and each Q carries 5 fF. pgen_1 and the bits draw from two
+supplies of their own. The kit's flops run in decks of their own, with the
+same stimulus, loads and measures, since the kit cell never changes and
+nothing ties one kit flop to another. The kit's flops hold RESET_B high and SCE
+low. Each row of the pulse and the capture also runs with CK ramping from rail
+to rail in 0.75 ns, which is 0.45 ns from 20% to 80% and the slowest CK
+transition that the registers' Liberty will allow. pgen_1's single_pulse row
+(Section 3.5) uses the same edge.
 
-One pattern run takes eight CK cycles of 2 ns, or of 3.5 ns on the slow edge.
+One pattern run takes nine CK cycles of 2 ns, or of 3.5 ns on the slow edge.
 The cycles and what each bit does in them are listed below. A bit writes when
-its D differs from the cycle before, and holds otherwise.
+its D differs from the cycle before, and holds otherwise. D changes at the
+start of a cycle's window, half a low time before CK rises, except in the two
+late cycles, where all eight D change at the column's measured setup of their
+edge at that corner.
 
 =====  ============  ===============================================
 Cycle  Pattern       Bits
 =====  ============  ===============================================
 0      start         every bit stores 0
 1      all_write_1   all eight write 1
-2      all_write_0   all eight write 0
-3      u4_writes_1   the far bit of the upper branch writes 1, seven hold 0
-4      u4_writes_0   it writes 0 again, seven hold 0
-5      all_write_1   all eight write 1
-6      d4_writes_0   the far bit of the lower branch writes 0, seven hold 1
-7      d4_writes_1   it writes 1 again, seven hold 1
+2      d4_writes_0   the far bit of the lower branch writes 0, seven hold 1
+3      d4_writes_1   it writes 1 again, seven hold 1
+4      all_write_0   all eight write 0
+5      u4_writes_1   the far bit of the upper branch writes 1, seven hold 0
+6      u4_writes_0   it writes 0 again, seven hold 0
+7      late_write_1  all eight write 1, D rising at the setup lead
+8      late_write_0  all eight write 0, D falling at the setup lead
 =====  ============  ===============================================
 
-The searches work bit-parallel. Each search deck stores the old value in a
-first cycle, and in the second each bit and each kit flop takes a point of its
-own. A round of a search tries eight points, keeps the last failing point on
-the way to the passing end and the point after it, and stops within 2 ps.
-Bits whose D changes while P is high load P, so a passing point below a
-failing one is possible, and the rule then keeps the later edge. The D to Q
-figure comes from three sweeps of eight D arrivals, each centred on the best
-arrival so far.
+Every deck of a column search puts all eight bits at the point under test,
+because bits whose D changes while P is high load P, and a deck whose bits
+sat at different points read D to Q 39% short and hold 15 ps early. A trial
+deck stores the old value on a first CK edge at 0.2 ns and tries the point on
+a second edge 1.3 ns later. The passing end of each span, with D changing
+long before CK, gives each bit its nominal CK to Q in a deck of the same kind.
+Each search bisects its span to 2 ps. The column's spans are 512 or 1024 ps,
+2^8 or 2^9 times the resolution, and a failing end that passes moves out by
+the span's width, as far as 674 ps after CK for setup and 324 ps before it for
+hold. A span whose ends are not one failing and one passing stops the bench.
+The kit's searches put three flops, each at a point of its own, in a deck.
+
+The column's D to Q at a lead is that of its slowest bit, where every bit took
+the new value. The least D to Q of an edge is the least over the setup
+search's decks and a sweep of two more leads 8 ps apart above the setup lead,
+which goes on while its last lead is the least. A sweep that takes no lead
+stops the bench. The kit's least D to Q comes from a sweep of nine leads
+10 ps apart about its setup lead and a sweep of 2 ps steps about the least.
 
 8.3 Rows
 --------
 
 Each row below is a ``[[spec]]`` row of the bench ``column`` at tt and ss.
-Every pulse and capture row takes its worst over the eight bits, the seven
+Every pulse and capture row takes its worst over the eight bits, the eight
 judged cycles and both CK edges. Each ratio counts the column and
 sg13g2_sdfrbp_1 the same way.
 
@@ -928,24 +943,29 @@ column_hold_fix        kit delay cells that an input fed straight from          
                        sg13g2_dfrbp_1 needs to meet column_hold_after_ck
 =====================  ========================================================  ================
 
+The bench also prints the pulse and capture figures of each CK edge alone, and
+those of the two late cycles alone, under the names late_p_peak,
+late_overlap, late_write and late_capture.
+
 The energy run holds half the bits at 1 and half at 0 for two cycles, and then
 changes each bit's D once in four cycles, two bits a cycle, which is 25% data
 activity. The energy a bit over those four cycles counts the supplies of
 pgen_1 and the bits, and the charge that CK's source delivers into pgen_1's CK
 pin on each rising edge times VDD, divided by 32 bit cycles. sg13g2_sdfrbp_1
-counts its own supply and its CK pins' charge the same way. Both sides keep
-their Q loads' CV squared.
+counts its own supply and its CK pins' charge the same way, in a deck of eight
+kit flops with the same data. Both sides keep their Q loads' CV squared.
 
-The hold bounds are the first column's own figures from this bench, so that a
-later design cannot buy area with a wider pulse. column_hold_fix counts
+The hold bounds are the first column's figures as first set, so that a later
+design cannot buy area with a wider pulse. column_hold_fix counts
 sg13g2_dlygate4sd1_1 cells at their least delay in the kit's Liberty of the
 corner, against the least CK to Q of sg13g2_dfrbp_1 in the same file, and
 rounds up.
 
 The same pulse and capture rows and bounds run at the skew corners sf and fs
 at 1.20 V and 25 C and at 1.08 V and 125 C, and at ff, in
-tests/test_column_runs.py, a binding test of the project's own in CI. The skew
-corners take the W of tt or ss, the corner of their supply and temperature.
+tests/test_column_runs.py, a binding test of the project's own in CI. Each
+of those corners searches its own setup for the late cycles. The skew corners
+take the W of tt or ss, the corner of their supply and temperature.
 
 8.4 Results
 -----------

@@ -484,12 +484,96 @@ pending list, where the first column's figures stand.
 |     |          | signoff runs only tt and ss.     | ``plan:row:column/own_corners``                  |
 +-----+----------+----------------------------------+--------------------------------------------------+
 
-The bench found one more hazard of the shared pulse. In the second and third
-D-to-Q sweeps for a rising D at tt, every bit's D rose between 300 ps before
-and 50 ps after P rose, and no bit took its new value, although the first
-sweep took the same arrivals while only two bits changed near the pulse. The
-same held at ss. The likely path is the bits' pass gates, whose gates P
-drives, so that D moving under an open latch pulls down a P that is already
-short of VDD. A register's setup and hold keep a legal input out of that
-window, but no row of the column judges a stage whose bits all change inside
-it, and the D-to-Q figures rest on the first sweep for a rising D.
+The bench then found one more hazard of the shared pulse. With every bit's D
+rising near P's rise, no bit took the new value, while the same arrivals passed
+when only a few bits changed. Section 10 takes it up, because the searches of
+the first column bench mixed such decks.
+
+10 Findings at the column bench
+===============================
+
+The design review of the architecture, Section 5, ran the column bench beside
+an independent bench and tried its code with bad inputs and mutants of copies.
+The table below names the case or run that covers each of its findings. The
+cases are those of tests/test_column_bench.py unless another file is named.
+
++-----+----------+----------------------------------+----------------------------------------------------------+
+| No. | Severity | Failing case                     | Covered by                                               |
++=====+==========+==================================+==========================================================+
+| 32  | serious  | The least rising D to Q read     | Every column search deck puts all eight bits at one      |
+|     |          | 258.5 ps at tt from a deck where | point, as                                                |
+|     |          | four bits wrote early. With all  | test_each_column_deck_holds_all_eight_at_one_point       |
+|     |          | eight changing together it is    | holds. A deck's D to Q is its slowest bit's, as          |
+|     |          | about 423 ps, 1.06 of            | test_trial_takes_its_slowest_bit holds. A search that is |
+|     |          | sg13g2_sdfrbp_1.                 | not bracketed, a passing end that takes nothing and a    |
+|     |          |                                  | D-to-Q sweep that takes no lead each stop the bench, as  |
+|     |          |                                  | test_unbracketed_search_stops_the_bench,                 |
+|     |          |                                  | test_passing_end_that_takes_nothing_stops_the_bench and  |
+|     |          |                                  | test_sweep_that_takes_nothing_stops_the_bench hold.      |
+|     |          |                                  | ``ombre:spec:column_dq_ratio``                           |
++-----+----------+----------------------------------+----------------------------------------------------------+
+| 33  | serious  | Hold after CK read 333.3 ps at   | As 32. The bounds stay at 333.3 ps and 542.9 ps, and the |
+|     |          | tt from a deck where five bits   | present column's figures stand in the pending list.      |
+|     |          | had returned, and the first      | ``ombre:spec:column_hold_after_ck_tt``,                  |
+|     |          | bounds came from that figure.    | ``ombre:spec:column_hold_after_ck_ss``                   |
++-----+----------+----------------------------------+----------------------------------------------------------+
+| 34  | serious  | The pulse and capture rows       | Two pattern cycles change all eight D at the column's    |
+|     |          | judged only data that settled    | measured setup of each edge, on both CK edges, at tt and |
+|     |          | before CK.                       | ss in signoff and at the own corners in                  |
+|     |          |                                  | tests/test_column_runs.py.                               |
+|     |          |                                  | test_late_data_changes_at_the_setup_lead,                |
+|     |          |                                  | test_late_cycles_have_figures_of_their_own and           |
+|     |          |                                  | test_late_write_and_capture_are_judged hold the cycles.  |
++-----+----------+----------------------------------+----------------------------------------------------------+
+| 35  | moderate | Every column row was a listed    | Each listed figure is recorded in                        |
+|     |          | miss and the own corners were    | tests/cases/column/listed.toml. tests/after_signoff.py   |
+|     |          | strict xfails, so a slow CK edge | holds signoff's tt and ss figures to it after every      |
+|     |          | of 30 ps, an inverted energy     | whole run, and test_own_corners_hold_their_record holds  |
+|     |          | ratio, a missing generator       | the own corners. Each mutant fails a case of its own:    |
+|     |          | energy, swapped P and Pb and     | test_slow_edge_is_the_liberty_limit,                     |
+|     |          | spine sections off by a factor   | test_summary_ratios_by_hand,                             |
+|     |          | of 2 all passed.                 | test_column_energy_counts_generator_and_bits,            |
+|     |          |                                  | test_bit_nodes_follow_the_ports and                      |
+|     |          |                                  | test_deck_spine_sums_to_the_hand_figures.                |
++-----+----------+----------------------------------+----------------------------------------------------------+
+| 36  | moderate | A run whose waves stopped at 97  | Every bench's runs go through benches/common/spice.py,   |
+|     |          | to 99.5% of its stop time was    | which refuses waves that stop short of the deck's .tran  |
+|     |          | read as whole.                   | stop and names the deck. tests/test_bench_common.py      |
+|     |          |                                  | holds it with test_waves_short_of_the_stop_fail and      |
+|     |          |                                  | test_deck_without_one_stop_fails.                        |
++-----+----------+----------------------------------+----------------------------------------------------------+
+| 37  | serious  | CI took at least 74 minutes on   | The CI budget, Section 5, gives the two-core run and     |
+|     |          | two cores.                       | each line's figure. ``plan:budget:own_benches``,         |
+|     |          |                                  | ``plan:budget:signoff``                                  |
++-----+----------+----------------------------------+----------------------------------------------------------+
+
+11 Faults of the column bench
+=============================
+
+The same review found the faults of the bench's code below. The table names
+the case that fails when each comes back.
+
++------------------------------------------+------------------------------------------------------------+
+| Fault                                    | Case that fails when it comes back                         |
++==========================================+============================================================+
+| With P and Pb swapped, ``summary()``     | test_summary_without_a_rising_write_says_so                |
+| stopped with ``KeyError: 'rise'``.       |                                                            |
++------------------------------------------+------------------------------------------------------------+
+| ``taken()``, the column's energy sum,    | test_taken_within_a_tenth_of_nominal at 1.09 and 1.11,     |
+| the D-to-Q choice and SLOW_EDGE had no   | test_energy_sums_every_supply_and_the_clock,               |
+| case of their own.                       | test_least_takes_the_least_taken_trial in both orders and  |
+|                                          | test_slow_edge_is_the_liberty_limit                        |
++------------------------------------------+------------------------------------------------------------+
+| The deck's node order and its summed     | test_bit_nodes_follow_the_ports,                           |
+| spine R and C were compared with         | test_kit_flop_nodes_follow_the_ports and                   |
+| nothing.                                 | test_deck_spine_sums_to_the_hand_figures                   |
++------------------------------------------+------------------------------------------------------------+
+| A P pin off its spine track or at y =    | tests/test_spine.py: test_bad_lef_is_refused, and          |
+| -1e6 um gave a spine of 13.92 Ohm or     | test_bad_lef_stops_the_bench_before_any_run for plsdff_1   |
+| 676,936 Ohm, and a SIZE of nan was       | and slice_tap                                              |
+| refused only after every run.            |                                                            |
++------------------------------------------+------------------------------------------------------------+
+| The spine values per um stood in two     | tests/test_spine.py: test_template_follows_the_header and  |
+| benches, and pgen_1 kept the 4.80 um jog | test_branch_against_the_hand_numbers, and the branch cases |
+| as a number.                             | of tests/test_pgen_1_bench.py                              |
++------------------------------------------+------------------------------------------------------------+

@@ -143,18 +143,47 @@ def test_slow_edge_is_the_liberty_limit():
     assert clock.ramp == bench.SLOW_EDGE
     assert 0.6 * clock.ramp == pytest.approx(0.45 * NS)
     assert clock.high > clock.ramp and clock.low > clock.ramp
+    assert clock.high - clock.ramp / 2 >= 0.5 * NS + clock.ramp / 2
 
 
-# The first pulse of a trial ends at ss, 390 ps after CK and 243 ps long,
-# well before early data moves.
-def test_trial_leaves_room_before_early_data():
+# At ss P falls 633 ps after CK and Q settles by about 0.7 ns, inside the
+# window of each pattern cycle; D moves 0.35 ns before CK, long before setup.
+def test_pattern_cycles_hold_the_slow_corner():
+    clock = bench.pattern_clock(3)
+    assert clock.window(1)[1] - clock.rise(1) >= 1.0 * NS
+    assert clock.rise(1) - clock.window(1)[0] >= 0.35 * NS - 1e-15
+
+
+# A kit trial's earliest data moves 0.3 ns after its first edge, past the
+# kit flop's hold. A column trial starts from its old value, and its one edge
+# comes after the earliest data and leaves room for the latest.
+def test_trials_leave_room_for_their_data():
     clock = bench.trial_clock()
-    assert clock.rise(0) + 390 * PS + 243 * PS + 150 * PS < clock.rise(1) - bench.LATE_DATA
+    assert clock.rise(1) - max(max(bench.KIT_SPANS["setup"]), bench.LATE_DATA) >= clock.rise(0) + 0.3 * NS
+    clock = bench.column_trial_clock()
+    assert clock.cycles == 1
     leads = [span[1] for (kind, _), span in bench.COLUMN_SPANS.items() if kind == "setup"]
-    assert clock.rise(1) - max(leads) > clock.rise(0) + 0.75 * NS
+    assert clock.rise(0) - max(max(leads), bench.LATE_DATA) > 2 * bench.EDGE
     lags = [span[1] for (kind, _), span in bench.COLUMN_SPANS.items() if kind == "hold"]
-    assert clock.window(1)[1] - clock.rise(1) > max(lags) + 0.25 * NS
-    assert clock.window(1)[1] - clock.rise(1) > -bench.WIDEST["setup"] + 0.25 * NS
+    assert clock.window(0)[1] - clock.rise(0) > max(lags) + 0.25 * NS
+    assert clock.window(0)[1] - clock.rise(0) > -bench.WIDEST["setup"] + 0.25 * NS
+
+
+# n1 holds the complement of the stored value, n2 and Q the value.
+@pytest.mark.parametrize("value, n1", [(0, VDD), (1, 0.0)])
+def test_store_sets_the_latch_nodes(value, n1):
+    deck = plan([])
+    deck.store("d2", value)
+    assert deck.lines[-1] == f".ic v(xd2.n1)={n1:g} v(xd2.n2)={VDD - n1:g} v(q_d2)={VDD - n1:g}"
+
+
+def test_bit_netlist_names_its_latch_nodes(tmp_path):
+    bench.check_nodes(ROOT / "build" / "extracted" / "plsdff_1.spice", "plsdff_1", bench.STORAGE)
+    netlist = tmp_path / "bit.spice"
+    netlist.write_text(".subckt plsdff_1 D SI SE P Pb Q VDD VSS\nX1 n1 P n0 VSS sg13_lv_nmos\n.ends\n"
+                       "X2 n2 a b c d\n")
+    with pytest.raises(BenchError, match="plsdff_1 has no node n2"):
+        bench.check_nodes(netlist, "plsdff_1", bench.STORAGE)
 
 
 # Bisection over 2^k resolutions ends on the resolution, widened or not.
@@ -335,7 +364,7 @@ def test_late_write_and_capture_are_judged():
 # D of a late cycle changes at the setup lead of its edge before CK, any
 # other at the start of its cycle's window.
 def test_late_data_changes_at_the_setup_lead():
-    clock = bench.Clock(cycles=len(bench.PATTERNS))
+    clock = bench.pattern_clock(len(bench.PATTERNS))
     setup = {1: 11.6 * PS, 0: -182.8 * PS}
     points = bench.pattern_points(clock, bench.PATTERNS, 0, setup, VDD)
     late = [index for index, item in enumerate(bench.PATTERNS) if item.late]
@@ -404,6 +433,10 @@ def trial_reading(q_late=None, q_ends=None):
     return Synthetic(TRIAL, q_late=q_late, q_ends=q_ends, clock=bench.trial_clock()).reading()
 
 
+def test_trial_cycle_is_the_last():
+    assert trial_reading().trial == 1
+
+
 # CK to Q of every bit is 300 ps in the synthetic trial.
 @pytest.mark.parametrize("share, passes", [(1.09, True), (1.11, False)])
 def test_taken_within_a_tenth_of_nominal(share, passes):
@@ -430,7 +463,7 @@ class Decks:
 
     def run(self, name, plan, kit=False):
         self.texts.append((name, plan.text()))
-        rise = plan.clock.rise(1)
+        rise = plan.clock.rise(plan.clock.cycles - 1)
         delays = {}
         for line in plan.lines:
             words = line.split()
@@ -448,6 +481,7 @@ class Decks:
 class FakeReading:
     def __init__(self, delays, clock):
         self.delays, self.clock, self.vdd = delays, clock, VDD
+        self.trial = clock.cycles - 1
 
     def ck_to_q(self, name, cycle, new):
         return self.delays[name]
@@ -542,6 +576,8 @@ def test_least_of_nothing_stops_the_bench():
 
 
 class Delays:
+    trial = 0
+
     def __init__(self, by_bit):
         self.by_bit = by_bit
 

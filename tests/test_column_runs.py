@@ -46,15 +46,16 @@ def column(corner: str, slots):
 # Second ways at tt, on decks of their own
 # ============================================================================
 
-# All eight D rise LEAD before the second CK edge, with ngspice's own
+# All eight D rise LEAD before CK in a trial deck, with ngspice's own
 # measures on the same run
 def measured_run(chosen):
-    clock = bench.trial_clock()
+    clock = bench.column_trial_clock()
     plan = chosen.column_plan(clock)
-    rise = clock.rise(1)
+    rise = clock.rise(0)
     for bit in bench.BITS:
         plan.bit(bit, bench.data_points(0, [(rise - LEAD, 1)], chosen.vdd))
-    start, stop = clock.window(1)
+        plan.store(bit, 0)
+    start, stop = clock.window(0)
     for bit in bench.BITS:
         plan.lines += [f".meas tran peak_{bit} MAX v(p_{bit}) FROM={start:g} TO={stop:g}",
                        f".meas tran prise_{bit} WHEN v(p_{bit})='vdd/2' RISE=1 FROM={start:g}",
@@ -62,7 +63,7 @@ def measured_run(chosen):
                        f".meas tran pbfall_{bit} WHEN v(pb_{bit})='vdd/2' FALL=1 FROM={start:g}",
                        f".meas tran pbrise_{bit} WHEN v(pb_{bit})='vdd/2' RISE=1 FROM={start:g}",
                        f".meas tran dq_{bit} TRIG v(d_{bit}) VAL='vdd/2' RISE=1 TARG v(q_{bit}) VAL='vdd/2' RISE=1",
-                       f".meas tran ckq_{bit} TRIG v(ck) VAL='vdd/2' RISE=2 TARG v(q_{bit}) VAL='vdd/2' RISE=1"]
+                       f".meas tran ckq_{bit} TRIG v(ck) VAL='vdd/2' RISE=1 TARG v(q_{bit}) VAL='vdd/2' RISE=1"]
     plan.lines.append(f".meas tran drawn INTEG i(vgen) FROM={start:g} TO={stop:g}")
     text = spice.deck(chosen.setting, "column with measures", plan.text(), (chosen.bit_netlist,))
     folder = spice.execute(chosen.setting, "measured", text)
@@ -70,6 +71,16 @@ def measured_run(chosen):
     for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", (folder / "ngspice.log").read_text(), re.M):
         found[match[1].lower()] = float(match[2])
     return found, bench.Reading(Waves.read(folder / "waves.txt"), chosen.vdd, clock)
+
+
+# The same point after a first CK cycle that stores the old value, in place
+# of the trial deck's .ic
+def stored_run(chosen):
+    clock = bench.trial_clock()
+    plan = chosen.column_plan(clock)
+    for bit in bench.BITS:
+        plan.bit(bit, bench.data_points(0, [(clock.rise(1) - LEAD, 1)], chosen.vdd))
+    return chosen.run("stored", plan)
 
 
 # One kit flop on the 30 ps edge with 5 fF, the stimulus of the kit's decks
@@ -83,25 +94,26 @@ def kit_run(chosen):
 @pytest.fixture(scope="module")
 def typical():
     chosen = column("typ_1p20V_25C", threading.BoundedSemaphore(CORES))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         measured = pool.submit(measured_run, chosen)
+        stored = pool.submit(stored_run, chosen)
         kit = pool.submit(kit_run, chosen)
-        return chosen, measured.result(), kit.result()
+        return chosen, measured.result(), kit.result(), stored.result()
 
 
 @pytest.mark.parametrize("bit", bench.BITS)
 def test_peak_and_overlap_by_meas(typical, bit):
-    _, (found, reading), _ = typical
-    assert found[f"peak_{bit}"] == pytest.approx(reading.peak(f"v(p_{bit})", 1), abs=0.002)
+    _, (found, reading), _, _ = typical
+    assert found[f"peak_{bit}"] == pytest.approx(reading.peak(f"v(p_{bit})", 0), abs=0.002)
     same_side = abs(found[f"pbfall_{bit}"] - found[f"prise_{bit}"]) + abs(found[f"pbrise_{bit}"] - found[f"pfall_{bit}"])
-    assert same_side == pytest.approx(reading.same_side(bit, 1), abs=1 * PS)
+    assert same_side == pytest.approx(reading.same_side(bit, 0), abs=1 * PS)
 
 
 # A trial's D to Q is that of its slowest bit.
 def test_d_to_q_and_ck_to_q_by_meas(typical):
-    chosen, (found, reading), _ = typical
+    chosen, (found, reading), _, _ = typical
     for bit in bench.BITS:
-        assert found[f"ckq_{bit}"] == pytest.approx(reading.ck_to_q(bit, 1, 1), abs=0.5 * PS)
+        assert found[f"ckq_{bit}"] == pytest.approx(reading.ck_to_q(bit, 0, 1), abs=0.5 * PS)
     chosen.dq_trials[1].clear()
     chosen.record_dq(1, LEAD, reading)
     assert chosen.dq_trials[1][LEAD] == pytest.approx(max(found[f"dq_{bit}"] for bit in bench.BITS), abs=0.5 * PS)
@@ -124,7 +136,7 @@ def table(text: str, cell: str, kind: str) -> tuple:
 # A 30 ps ramp from rail to rail is 18 ps from 20% to 80%, nearest the
 # Liberty's 18.6 ps; the Liberty's nearest load is 1 fF against the bench's 5.
 def test_kit_ck_to_q_beside_its_liberty(typical, kit):
-    _, _, reading = typical
+    _, _, reading, _ = typical
     transitions, loads, values = table((kit / LIBERTY).read_text(), "sg13g2_sdfrbp_1", "cell_rise")
     row = min(range(len(transitions)), key=lambda index: abs(transitions[index] - 0.6 * EDGE * 1e9))
     column_index = min(range(len(loads)), key=lambda index: abs(loads[index] - LOAD_PF))
@@ -132,11 +144,20 @@ def test_kit_ck_to_q_beside_its_liberty(typical, kit):
     assert reading.ck_to_q("k1", 1, 1) == pytest.approx(values[row][column_index] * 1e-9, rel=0.10)
 
 
+# A trial deck's .ic gives the same CK to Q and peak of P as a first cycle
+# that stores the old value, within a tenth of the search's resolution.
+def test_stored_value_by_ic_matches_a_stored_cycle(typical):
+    _, (_, reading), _, stored = typical
+    for bit in bench.BITS:
+        assert reading.ck_to_q(bit, 0, 1) == pytest.approx(stored.ck_to_q(bit, 1, 1), abs=0.1 * bench.RESOLUTION)
+        assert reading.peak(f"v(p_{bit})", 0) == pytest.approx(stored.peak(f"v(p_{bit})", 1), abs=0.002)
+
+
 # The hand figure counts every gate at its full oxide capacitance, so the
 # run, with all eight bits writing 1, must lie under it and within a factor of two.
 def test_generator_energy_under_the_hand_estimate(typical):
-    chosen, (found, reading), _ = typical
-    start, stop = reading.clock.window(1)
+    chosen, (found, reading), _, _ = typical
+    start, stop = reading.clock.window(0)
     energy = reading.charge("vgen", start, min(stop, reading.waves.end)) * chosen.vdd
     assert energy == pytest.approx(-found["drawn"] * chosen.vdd, rel=1e-3)
     assert 0.5 * HAND_ENERGY < energy < HAND_ENERGY

@@ -196,3 +196,25 @@ def test_check_holds_the_listed_figures_after_signoff(tree):
     held = [index for index, line in enumerate(lines) if "-m pytest -q tests/after_signoff.py" in line]
     assert len(runs) == 1 and len(held) == 1
     assert runs[0] < held[0]
+
+
+# ============================================================================
+# What each target builds
+# ============================================================================
+
+def builds(lines) -> list:
+    return [line for line in lines if "cmake --build" in line]
+
+
+# A fault's copy runs make all, which needs the generators and not the unit tests.
+def test_views_build_the_generators_alone(tree):
+    lines = builds(dry_run(tree, "all"))
+    assert len(lines) == 1
+    assert "--target" in lines[0] and "geom_tests" not in lines[0]
+    assert set(lines[0].split("--target")[1].split()) == {path.name for path in (tree / "cells").iterdir()} | {"ombre_site"}
+
+
+def test_unit_tests_build_after_the_generators(tree):
+    lines = builds(dry_run(tree, "-j4", "unit"))
+    assert len(lines) == 2
+    assert "geom_tests" not in lines[0] and lines[1].endswith("--target geom_tests")

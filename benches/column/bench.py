@@ -18,7 +18,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent / "common"))
 
 from spice import (OWN_CORNERS, BenchError, Corner, bench_main, bench_options, bench_parser, bench_setting,  # noqa: E402
-                   charge, check_ports, deck, figure, kit_root, pulse_width, pwl, run_deck, step_points,
+                   cards, charge, check_ports, deck, figure, kit_root, pulse_width, pwl, run_deck, step_points,
                    transient)
 from clock import Clock                                                   # noqa: E402
 from search import SearchError, edge                                     # noqa: E402
@@ -36,6 +36,8 @@ KIT_LEF         = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.
 KIT_LIBERTY     = Path("libs.ref") / "sg13g2_stdcell" / "lib"
 NETLISTS        = ROOT / "build" / "extracted"
 LEF_FOLDER      = ROOT / "lef"
+
+STORAGE         = ("n1", "n2")
 
 KITS  = tuple(f"k{index}" for index in range(1, len(BITS) + 1))
 EDGES = {1: "rise", 0: "fall"}
@@ -74,16 +76,27 @@ KIT_DQ_COARSE = (-20e-12, 60e-12, 10e-12)
 KIT_DQ_FINE   = (10e-12, 2e-12)
 
 
-# Slow CK edge
+# Pattern cycles on the 30 ps edge. P falls and Q settles within 0.7 ns of
+# CK at ss.
+def pattern_clock(cycles: int) -> Clock:
+    return Clock(high=0.7e-9, low=0.7e-9, cycles=cycles)
+
+
+# Slow CK edge, flat for 0.5 ns after each ramp
 def slow_clock(cycles: int) -> Clock:
-    settle = SLOW_EDGE + 1.0e-9
+    settle = SLOW_EDGE + 0.5e-9
     return Clock(ramp=SLOW_EDGE, high=settle, low=settle, first=SLOW_EDGE / 2 + 0.6e-9, cycles=cycles)
 
 
-# A short first cycle stores the old value. Its pulse must end before early
-# data moves, which at ss is about 0.65 ns after CK.
+# Kit trial: a short first cycle stores the old value.
 def trial_clock() -> Clock:
     return Clock(high=0.65e-9, low=0.65e-9, first=0.2e-9, cycles=2)
+
+
+# Column trial: each bit starts from the old value by .ic, so one CK edge
+# serves, late enough for early data to move after the run starts.
+def column_trial_clock() -> Clock:
+    return Clock(high=0.65e-9, low=0.65e-9, first=0.55e-9, cycles=1)
 
 
 def data_points(initial: int, steps: list, vdd: float) -> list:
@@ -118,6 +131,11 @@ class Plan:
                        f"x{name} {' '.join(ports[port] for port in BIT_PORTS)} {BIT}",
                        f"cq_{name} q_{name} 0 {LOAD:g}"]
         self.probes += [f"v(d_{name})", f"v(p_{name})", f"v(pb_{name})", f"v(q_{name})"]
+
+    # Old value on the latch nodes n1 and n2 and on Q
+    def store(self, name: str, value: int):
+        n1 = (1 - value) * self.vdd
+        self.lines.append(f".ic v(x{name}.n1)={n1:g} v(x{name}.n2)={self.vdd - n1:g} v(q_{name})={self.vdd - n1:g}")
 
     # Kit flop, reset off, scan off
     def kit_flop(self, name: str, data: list):
@@ -156,6 +174,11 @@ class Reading:
         for bit in bits:
             if not self.waves.crossings(f"v(p_{bit})", self.half, "rise"):
                 raise BenchError(f"P never rises at {bit}; the run did not reach the bits")
+
+    # The last cycle of a trial deck is the one under test.
+    @property
+    def trial(self) -> int:
+        return self.clock.cycles - 1
 
     def ck_rise(self, cycle: int) -> float:
         start, stop = self.clock.window(cycle)
@@ -229,8 +252,8 @@ class Reading:
 
 # Taken within the growth
 def taken(reading: Reading, name: str, new: int, nominal: float) -> bool:
-    delay = reading.ck_to_q(name, 1, new)
-    return delay is not None and delay <= GROWTH * nominal and reading.q_ends_at(name, 1, new)
+    delay = reading.ck_to_q(name, reading.trial, new)
+    return delay is not None and delay <= GROWTH * nominal and reading.q_ends_at(name, reading.trial, new)
 
 
 # ============================================================================
@@ -457,7 +480,7 @@ class Column:
     # -------------------------------------------------------------- patterns
 
     def patterns(self, slow: bool, setup: dict) -> PatternFigures:
-        clock = slow_clock(len(PATTERNS)) if slow else Clock(cycles=len(PATTERNS))
+        clock = slow_clock(len(PATTERNS)) if slow else pattern_clock(len(PATTERNS))
         plan = self.column_plan(clock)
         for index, bit in enumerate(BITS):
             plan.bit(bit, pattern_points(clock, PATTERNS, index, setup, self.vdd))
@@ -495,13 +518,14 @@ class Column:
 
     # One deck a point, all eight bits at it
     def column_trial(self, kind: str, new: int, points: list) -> list:
-        clock = trial_clock()
-        rise = clock.rise(1)
+        clock = column_trial_clock()
+        rise = clock.rise(clock.cycles - 1)
 
         def one(value: float) -> Reading:
             plan = self.column_plan(clock)
             for name in BITS:
                 plan.bit(name, data_points(1 - new, stimulus(kind, rise, value, new), self.vdd))
+                plan.store(name, 1 - new)
             label = f"{kind}_{EDGES[new]}_{value * 1e12:+.3f}ps"
             return self.run(label, plan)
 
@@ -567,15 +591,15 @@ class Column:
     def nominal(self, reading: Reading, names: tuple, new: int, what: str) -> dict:
         found = {}
         for name in names:
-            delay = reading.ck_to_q(name, 1, new)
-            if delay is None or not reading.q_ends_at(name, 1, new):
+            delay = reading.ck_to_q(name, reading.trial, new)
+            if delay is None or not reading.q_ends_at(name, reading.trial, new):
                 raise BenchError(f"{what}: {name} does not take {new} at the passing end of the span")
             found[name] = delay
         return found
 
     # Slowest bit of a trial
     def record_dq(self, new: int, lead: float, reading: Reading):
-        delays = [reading.d_to_q(name, 1, new) for name in BITS]
+        delays = [reading.d_to_q(name, reading.trial, new) for name in BITS]
         with self.lock:
             self.dq_trials[new][lead] = None if None in delays else max(delays)
 
@@ -600,7 +624,7 @@ class Column:
 
     def kit_dq_sweep(self, new: int, leads: list, tag: str) -> dict:
         reading = self.kit_trial("setup", new, leads, tag)
-        return {lead: reading.d_to_q(f"k{index}", 1, new) for index, lead in enumerate(leads)}
+        return {lead: reading.d_to_q(f"k{index}", reading.trial, new) for index, lead in enumerate(leads)}
 
     def kit_least_dq(self, new: int, setup: float) -> dict:
         low, high, step = KIT_DQ_COARSE
@@ -656,12 +680,29 @@ def lef_area(path: Path, name: str) -> float:
     return macro.width * macro.height
 
 
+# Nodes that a deck's .ic names inside a subcircuit
+def check_nodes(netlist: Path, cell: str, nodes: tuple):
+    found, inside = set(), False
+    for card in cards(read_text(netlist)):
+        words = card.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            found.update(word.lower() for word in words[1:])
+    missing = [node for node in nodes if node.lower() not in found]
+    if missing:
+        raise BenchError(f"{netlist}: {cell} has no node {' '.join(missing)}")
+
+
 # Views and netlists, before any run
 def load_column(setting, bit_netlist: Path, lef_folder: Path) -> Column:
     check_ports(setting.netlist, GENERATOR, GENERATOR_PORTS)
     if not Path(bit_netlist).is_file():
         raise BenchError(f"the netlist {bit_netlist} is missing; run make extracted")
     check_ports(bit_netlist, BIT, BIT_PORTS)
+    check_nodes(bit_netlist, BIT, STORAGE)
     kit_netlist = kit_root() / KIT_NETLIST
     if not kit_netlist.is_file():
         raise BenchError(f"the kit's netlist {kit_netlist} is missing")

@@ -22,25 +22,25 @@ column_hold_after_ck_ss = 2.0     # ps
 # signoff's corners
 [typ_1p20V_25C]
 column_p_peak           = 0.7034
-column_overlap          = 0.431
+column_overlap          = 0.4306
 column_write            = -1
 column_capture          = 0
-column_dq_ratio         = 1.059
+column_dq_ratio         = 1.06
 column_energy_ratio     = 1.696
-column_pdp_ratio        = 1.796
+column_pdp_ratio        = 1.797
 column_area_ratio       = 1.684
-column_hold_after_ck_tt = 349.8
+column_hold_after_ck_tt = 350
 
 [slow_1p08V_125C]
-column_p_peak           = 0.7314
-column_overlap          = 0.3772
-column_write            = -0.3043
+column_p_peak           = 0.7316
+column_overlap          = 0.377
+column_write            = -0.3001
 column_capture          = 1
 column_dq_ratio         = 1.072
 column_energy_ratio     = 1.73
 column_pdp_ratio        = 1.855
 column_area_ratio       = 1.684
-column_hold_after_ck_ss = 564.6
+column_hold_after_ck_ss = 566
 
 # Own corners of tests/test_column_runs.py
 [sf_1p20V_25C]
