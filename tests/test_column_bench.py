@@ -143,7 +143,7 @@ def test_slow_edge_is_the_liberty_limit():
     assert clock.ramp == bench.SLOW_EDGE
     assert 0.6 * clock.ramp == pytest.approx(0.45 * NS)
     assert clock.high > clock.ramp and clock.low > clock.ramp
-    assert clock.high - clock.ramp / 2 >= 0.5 * NS + clock.ramp / 2
+    assert clock.high - clock.ramp == pytest.approx(1.0 * NS)
 
 
 # At ss P falls 633 ps after CK and Q settles by about 0.7 ns, inside the

@@ -82,9 +82,11 @@ def pattern_clock(cycles: int) -> Clock:
     return Clock(high=0.7e-9, low=0.7e-9, cycles=cycles)
 
 
-# Slow CK edge, flat for 0.5 ns after each ramp
+# Slow CK edge, flat for 1 ns after each ramp. A flat time of 0.5 ns let the
+# bits at tt finish a write of 1 about 0.5 ns after P fell, which the longer
+# high time does not, so the shorter cycle is not used.
 def slow_clock(cycles: int) -> Clock:
-    settle = SLOW_EDGE + 0.5e-9
+    settle = SLOW_EDGE + 1.0e-9
     return Clock(ramp=SLOW_EDGE, high=settle, low=settle, first=SLOW_EDGE / 2 + 0.6e-9, cycles=cycles)
 
 
