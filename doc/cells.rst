@@ -476,8 +476,8 @@ pgen_1_keeper  ``--rows keeper``   keeper_pre, keeper_rises, idd_hold
 
 The figures below come from one run at each corner of ``python3
 benches/pgen_1/bench.py --corner CORNER --netlist build/extracted/pgen_1.spice
---folder /tmp/dsheet/pgen_1_CORNER --workers 4``, with W of Section 2.5 and
-the spine of Section 3.5.
+--folder DIR --workers 4`` on the sources of commit b3578f3, with W of Section
+2.5 and the spine of Section 3.5.
 
 ============================  =====================  ======================
 Row                           tt                     ss
@@ -660,7 +660,8 @@ it.
 --------
 
 The bench benches/msdff_1/bench.py runs msdff_1, sg13g2_sdfrbp_1 and
-sg13g2_dfrbp_1 in the same decks, each on its own supply. The kit's cells come
+sg13g2_dfrbp_1 in decks of the same kind, each flop in decks of its own and on
+its own supply. The kit's cells come
 from its SPICE netlist with RESET_B held high, and the unselected scan input of
 each scan flop holds the complement of D. signoff runs it at tt and ss as the
 bench ``msdff_1`` with ``--flops msdff_1,sg13g2_dfrbp_1 --beside-rows timing``.

@@ -46,7 +46,7 @@ SIMULATOR_TIMES = {
 }
 TEMPERATURE = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
-# A doubled delay or a delay to the wrong edge lies far outside this agreement.
+# Limits of a run
 DELAY_AGREEMENT       = 0.15
 Q_FINAL_HIGH          = 0.9
 TEMPERATURE_TOLERANCE = 0.01
@@ -214,7 +214,8 @@ def run_once(ngspice, deck, log, environment):
         except OSError as error:
             raise BenchError(f"ngspice cannot start: {error}") from None
 
-        # Reap with wait4 so the child's own CPU time comes back with its status.
+        # Reap with wait4, which returns the child's own CPU time with its
+        # status.
         _, status, usage = os.wait4(process.pid, 0)
         wall = time.perf_counter() - start
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -341,7 +342,7 @@ def main(argv=None):
     argv    = sys.argv[1:] if argv is None else argv
     options = arguments(argv)
 
-    # Drop an earlier report first, so a failed run leaves no figures behind.
+    # Drop a stale report
     if options.out:
         Path(options.out).unlink(missing_ok=True)
 

@@ -2,7 +2,7 @@ plsdff_1 budget transient at @CORNER@
 * ----------------------------------------------------------------------------
 * plsdff_1_tran.sp     one extracted plsdff_1 transient at a corner
 * ----------------------------------------------------------------------------
-* measure.py fills the fields between @ signs and runs the copy in build/budget/
+* Template for measure.py
 
 * ============================================================================
 * Models and cell
@@ -16,20 +16,20 @@ plsdff_1 budget transient at @CORNER@
 * ============================================================================
 * Stimulus
 * ============================================================================
-* supplies
+* Supply rails
 vdd  vdd  0  {vdd}
 vss  vss  0  0
 
-* pulse clock, 200 ps wide at 50 %, rising at 0.21 1.21 2.21 3.21 ns
+* Pulse clock, 200 ps wide
 vp   p    0  pulse(0      {vdd}  0.2n  20p  20p  180p  1n)
 vpb  pb   0  pulse({vdd}  0      0.2n  20p  20p  180p  1n)
 
-* data, 400 ps ahead of each pulse; the first pulse writes the initial 0
+* Data, first pulse writes 0
 vd   d    0  pwl(0     0      0.8n   0      0.82n  {vdd}
 +                1.8n  {vdd}  1.82n  0
 +                2.8n  0      2.82n  {vdd})
 
-* functional mode
+* Functional mode, no scan
 vsi  si   0  0
 vse  se   0  0
 
@@ -38,8 +38,8 @@ vse  se   0  0
 * ============================================================================
 x1   d  si  se  p  pb  q  vdd  vss  plsdff_1
 
-* Load Q with two kit sg13g2_inv_1 inputs (2.9 fF each) so its edges look
-* like a real fan-out.
+* Load Q with two sg13g2_inv_1 inputs of 2.9 fF each, so its edges look like
+* a real fan-out.
 cq   q    0  5.8f
 
 * ============================================================================
@@ -47,13 +47,13 @@ cq   q    0  5.8f
 * ============================================================================
 .tran 2p 4n
 
-* Q delays from P at 50 %
+* Q delays at 50 %
 .meas tran q_rise_delay TRIG v(p) VAL='vdd/2' RISE=2
 +                       TARG v(q) VAL='vdd/2' RISE=1 TD=1n
 .meas tran q_fall_delay TRIG v(p) VAL='vdd/2' RISE=3
 +                       TARG v(q) VAL='vdd/2' FALL=1 TD=2n
 
-* Cross-check: launch times and Q at 20 % and 80 %, edge direction unstated
+* Cross-check crossings, any direction
 .meas tran p_launch_rise WHEN v(p)='vdd/2'     RISE=2
 .meas tran p_launch_fall WHEN v(p)='vdd/2'     RISE=3
 .meas tran q_rise_20     WHEN v(q)='0.2*vdd'   CROSS=1 TD=1n
@@ -61,13 +61,14 @@ cq   q    0  5.8f
 .meas tran q_fall_20     WHEN v(q)='0.2*vdd'   CROSS=1 TD=2n
 .meas tran q_fall_80     WHEN v(q)='0.8*vdd'   CROSS=1 TD=2n
 
-* end state
+* Final Q level
 .meas tran q_final FIND v(q) AT=3.99n
 
 * ============================================================================
 * Control
 * ============================================================================
-* Run without -b: in batch mode ngspice runs the .tran again after this block.
+* Run ngspice without -b, since in batch mode it runs the .tran again after
+* this block.
 .control
 set num_threads=1
 run

@@ -37,8 +37,7 @@ class Corner:
     temp: float
 
 
-# The fast and skew corners are the project's own, since signoff runs only
-# tt and ss. The skew corners keep the supply and temperature of tt or ss.
+# Bench corners beyond signoff
 OWN_CORNERS = {
     "typ_1p20V_25C":   Corner("typ_1p20V_25C", "tt", 1.20, 25.0),
     "slow_1p08V_125C": Corner("slow_1p08V_125C", "ss", 1.08, 125.0),
@@ -71,7 +70,7 @@ def own_header(corner: Corner) -> str:
 # Cell inputs
 # ============================================================================
 
-# Pulse width W of a corner
+# Pulse width of a corner
 def pulse_width(corner: str, table_path: Path = WIDTHS) -> float:
     try:
         with open(table_path, "rb") as file:
@@ -86,7 +85,7 @@ def pulse_width(corner: str, table_path: Path = WIDTHS) -> float:
     return value * 1e-12
 
 
-# Cards of a netlist, continuation lines joined and comment lines dropped
+# Netlist cards, continuations joined
 def cards(text: str) -> list:
     found = []
     for line in text.splitlines():
@@ -100,7 +99,7 @@ def cards(text: str) -> list:
     return found
 
 
-# SPICE names are case-insensitive, and a subcircuit's parameters follow its ports.
+# Subcircuit port order
 def check_ports(netlist: Path, cell: str, ports: list):
     try:
         text = Path(netlist).read_text(errors="replace")
@@ -123,14 +122,13 @@ def check_ports(netlist: Path, cell: str, ports: list):
 @dataclass
 class Setting:
     corner: Corner
-    header: str        # model, temperature and vdd lines
-    netlist: Path      # the cells, flat and extracted
-    folder: Path       # where the decks and their output go
+    header: str        # model, temp and vdd cards
+    netlist: Path      # flat extracted cells
+    folder: Path       # decks and ngspice output
     workers: int = 1
 
 
-# Under signoff the command reads the corner, header, netlist and folder that
-# signoff gives; its corner names are the kit's Liberty names.
+# Setting given by signoff
 def from_signoff(environment=None, workers: int = 1) -> Setting:
     environment = os.environ if environment is None else environment
     needed = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
@@ -180,7 +178,7 @@ def pwl(points: list) -> str:
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-# Steps by 50% crossing and new level, ramps of `edge` rail to rail
+# Steps centred on 50% crossings
 def step_points(initial: int, steps: list, vdd: float, edge: float) -> list:
     points = [(0.0, initial * vdd)]
     level = initial
@@ -224,7 +222,7 @@ def bench_setting(options) -> Setting:
     return from_signoff(workers=options.workers)
 
 
-# Figures, or the error and status 1
+# Print figures or error
 def bench_main(work, errors: tuple = (BenchError,)) -> int:
     try:
         lines = work()
@@ -239,7 +237,7 @@ def bench_main(work, errors: tuple = (BenchError,)) -> int:
 # Decks and runs
 # ============================================================================
 
-# Stop time as the .tran card gives it, to six digits
+# Stop time as written
 def written_stop(stop: float) -> float:
     return float(f"{stop:g}")
 
@@ -267,8 +265,8 @@ def deck(setting: Setting, title: str, body: str, includes: tuple = ()) -> str:
             ".end\n")
 
 
-# ngspice ends a transient that fails its time step with status 0, and wrdata
-# then writes the part that ran, so these lines fail the run.
+# Fail the run on these log lines. ngspice exits 0 when a transient fails its
+# time step, and wrdata still writes the part that ran.
 FATAL_LINES = ("fatal", "timestep too small", "simulation(s) aborted")
 
 
@@ -283,8 +281,7 @@ def failure_line(log: str, may_fail: tuple = ()) -> str | None:
     return None
 
 
-# Each deck runs alone in its own folder, with the kit's .spiceinit beside it
-# and one thread, and leaves its log there.
+# Run one deck alone
 def execute(setting: Setting, name: str, text: str, may_fail: tuple = ()) -> Path:
     spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
@@ -314,7 +311,7 @@ def execute(setting: Setting, name: str, text: str, may_fail: tuple = ()) -> Pat
     return folder
 
 
-# Stop time of the deck's .tran card
+# Stop of the .tran card
 def deck_stop(text: str) -> float:
     cards = [line.split() for line in text.splitlines() if line.strip().lower().startswith(".tran")]
     if len(cards) != 1:
@@ -327,8 +324,8 @@ def deck_stop(text: str) -> float:
         raise BenchError(f"the .tran stop {cards[0][2]} is not a number") from None
 
 
-# ngspice can exit 0 with waves that stop short of the transient's end, and
-# every figure read from them would look whole, so such a run fails.
+# Refuse waves that stop short of the .tran stop. ngspice can exit 0 after a
+# partial run, and every figure read from it would look whole.
 def run_deck(setting: Setting, name: str, text: str) -> Waves:
     stop = deck_stop(text)
     folder = execute(setting, name, text)
@@ -354,8 +351,8 @@ def run_all(setting: Setting, decks: dict) -> dict:
 # Figures
 # ============================================================================
 
-# ngspice's current of a source is positive into its plus node, so the
-# charge drawn from a supply is the negative of its integral.
+# Negate the integral, since ngspice counts a source's current positive into
+# its plus node.
 def charge(waves, current: str, start: float, stop: float) -> float:
     if stop <= start:
         raise BenchError(f"the window for {current} ends before it starts")

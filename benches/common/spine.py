@@ -14,22 +14,22 @@ from spice import BenchError
 # Slice template
 # ============================================================================
 
-# The template of geom/include/ombre/slice.hpp, in um. tests/test_spine.py
-# holds these equal to the header.
+# Change these only with geom/include/ombre/slice.hpp, since
+# tests/test_spine.py holds them equal. Values in um.
 SITE_WIDTH = 0.48
 ROW_HEIGHT = 3.84
 TRACKS     = (0.36, 0.77, 1.34, 1.75, 2.16, 2.70, 3.11, 3.52)
 ACCESS     = 0.20
 
-# Pb on the left spine track of a cell, P on the right
+# Spine track of each pin
 SPINE_PINS = {"Pb": "left", "P": "right"}
 
 # ============================================================================
 # Metal2
 # ============================================================================
 
-# The kit's Magic extraction file ihp-sg13g2-extract.tech, style ngspice,
-# typical variant, in milliohm a square, aF/um2 and aF/um
+# Kit file ihp-sg13g2-extract.tech, style ngspice, typical variant, which
+# gives milliohm a square, aF/um2 and aF/um
 EXTRACTION    = "ihp-sg13g2-extract.tech"
 SPINE_WIDTH   = 0.26                # um
 SHEET         = 0.088               # resist (allm2)/metal2
@@ -37,15 +37,15 @@ AREA_CAP      = 18.180e-18          # defaultareacap allm2 metal2
 FRINGE_CAP    = 34.798e-18          # defaultperimeter allm2 metal2
 OVER_M1_AREA  = 67.225e-18          # defaultoverlap allm2 metal2 allm1 metal1
 OVER_M1_SIDE  = 49.543e-18          # defaultsideoverlap allm2 metal2 allm1 metal1
-RAIL_SHARE    = 0.44 / ROW_HEIGHT   # the rails' share of a vertical run
-SECTION       = ROW_HEIGHT / 2      # longest RC section, two a row
+RAIL_SHARE    = 0.44 / ROW_HEIGHT   # rail share of vertical runs
+SECTION       = ROW_HEIGHT / 2      # longest RC section
 
 OHM_PER_UM    = SHEET / SPINE_WIDTH
 FIELD_PER_UM  = AREA_CAP * SPINE_WIDTH + 2 * FRINGE_CAP
 RAIL_PER_UM   = OVER_M1_AREA * SPINE_WIDTH + 2 * OVER_M1_SIDE
 ACROSS_PER_UM = (1 - RAIL_SHARE) * FIELD_PER_UM + RAIL_SHARE * RAIL_PER_UM
 
-# Four bit rows above the generator's row and four below
+# Four bit rows each side
 BITS = ("u1", "u2", "u3", "u4", "d1", "d2", "d3", "d4")
 
 
@@ -88,7 +88,7 @@ def on_grid(value: float, step: float) -> bool:
     return abs(value / step - round(value / step)) < 1e-6
 
 
-# A row cell is whole sites wide and one row high.
+# Row cell size
 def check_size(path: Path, macro: Macro):
     if macro.width <= 0 or not on_grid(macro.width, SITE_WIDTH):
         raise BenchError(f"{path}: {macro.name} is {macro.width:g} um wide, not whole sites of {SITE_WIDTH:g} um")
@@ -96,7 +96,7 @@ def check_size(path: Path, macro: Macro):
         raise BenchError(f"{path}: {macro.name} is {macro.height:g} um high, not the row's {ROW_HEIGHT:g} um")
 
 
-# A spine pin's access square sits on its spine track and on a Metal2 track.
+# Spine pin placement
 def check_spine_pin(path: Path, macro: Macro, pin: str):
     where = macro.pins[pin]
     track = SITE_WIDTH if SPINE_PINS[pin] == "left" else macro.width - SITE_WIDTH
@@ -106,8 +106,7 @@ def check_spine_pin(path: Path, macro: Macro, pin: str):
         raise BenchError(f"{path}: {macro.name}/{pin} is at y = {where.y:g} um, on no Metal2 track of the template")
 
 
-# SIZE and the access square of each named pin, the 0.20 um RECT on a track.
-# A kit cell is no OmbreSite row cell, so only its SIZE is read.
+# Macro size and access squares
 def read_macro(path: Path, name: str, pins: tuple = (), row: bool = True) -> Macro:
     text = read_text(path)
     block = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
@@ -143,7 +142,7 @@ def read_macro(path: Path, name: str, pins: tuple = (), row: bool = True) -> Mac
 # Runs
 # ============================================================================
 
-# y of a bit's pin in row k, the generator's row being 0. Odd rows are flipped.
+# Pin height in row k
 def pin_height(row: int, local: float) -> float:
     return row * ROW_HEIGHT + (ROW_HEIGHT - local if row % 2 else local)
 
@@ -152,8 +151,7 @@ def bit_row(bit: str) -> int:
     return int(bit[1:]) * (1 if bit[0] == "u" else -1)
 
 
-# A run of spine from one node to another, over the rails when it runs up or
-# down the rows, else over the field
+# Spine run between nodes
 @dataclass(frozen=True)
 class Run:
     start: str
@@ -162,10 +160,9 @@ class Run:
     across: bool = True
 
 
-# Pb runs on the left spine track straight past every bit. P leaves the
-# generator on the right spine track of the column and jogs in the first bit
-# row of each branch, at that bit's P pin, across the padding to the bit's
-# own P track.
+# P jogs once a branch, in the first bit row at that bit's P pin, across the
+# padding from the column's right spine track to the bit's own P track. Pb runs
+# straight past every bit on the left spine track.
 def spine_runs(generator: Macro, bit: Macro) -> list:
     runs = []
     for side in ("u", "d"):
@@ -191,7 +188,7 @@ def per_um(run: Run) -> float:
     return ACROSS_PER_UM if run.across else FIELD_PER_UM
 
 
-# Each run becomes equal pi sections no longer than SECTION.
+# Pi sections of each run
 def spine_lines(runs: list) -> list:
     lines = [f"* spine: {SPINE_WIDTH:g} um Metal2, {OHM_PER_UM:.4g} ohm/um from resist (allm2)/metal2 of {EXTRACTION}",
              f"* {FIELD_PER_UM * 1e18:.4g} aF/um over the field from defaultareacap and defaultperimeter allm2 metal2",
@@ -211,7 +208,7 @@ def spine_lines(runs: list) -> list:
     return lines
 
 
-# Resistance and capacitance of each net's runs, summed
+# R and C per net
 def spine_totals(runs: list) -> dict:
     totals = {}
     for run in runs:
@@ -221,10 +218,8 @@ def spine_totals(runs: list) -> dict:
     return totals
 
 
-# Resistance and capacitance from the generator's pin to the far bit of one
-# branch, for a model that lumps the branch's bits there. The runs are picked
-# by the names of their ends, so a side that no run has is refused rather than
-# summed to nothing.
+# Refuse a side other than u or d, since runs are picked by the names of their
+# ends and an unknown side would sum to nothing.
 def branch_totals(generator: Macro, bit: Macro, side: str) -> dict:
     if side not in ("u", "d"):
         raise BenchError(f"the spine has no branch '{side}', only u and d")

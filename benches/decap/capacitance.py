@@ -18,15 +18,14 @@ from spice import BenchError, check_ports, deck, execute, figure, kit_root, own 
 
 CELLS     = ("slice_cap_4", "slice_tap")
 PORTS     = ["VDD", "VSS"]
-AGREEMENT = 0.20         # hand and ngspice may differ by this share of the hand figure
-FREQUENCY = 1e6          # Hz, far below any RC corner of a cell this small
+AGREEMENT = 0.20         # share of the hand figure
+FREQUENCY = 1e6          # Hz, below any RC corner
 
 # ============================================================================
 # Hand figure
 # ============================================================================
 
-# Oxide thickness toxo of sg13_lv_nmos and sg13_lv_pmos, from the kit's
-# libs.tech/ngspice/models/sg13g2_moslv_parm.lib
+# toxo from the kit's libs.tech/ngspice/models/sg13g2_moslv_parm.lib
 EPSILON_OX = 3.9 * 8.8541878e-12     # F/m
 TOXO       = {"sg13_lv_nmos": 2.2404e-9, "sg13_lv_pmos": 1.9704e-9}
 
@@ -39,8 +38,7 @@ def oxide_capacitance(model: str) -> float:
     return EPSILON_OX / TOXO[model]
 
 
-# Gate area times the oxide capacitance of each device whose gate sits on
-# one rail while its drain, source and body sit on the other.
+# Decap from gate area
 def hand_capacitance(schematic: Path, cell: str) -> float:
     try:
         text = Path(schematic).read_text()
@@ -73,8 +71,7 @@ def hand_capacitance(schematic: Path, cell: str) -> float:
 # Simulated figure
 # ============================================================================
 
-# Small-signal capacitance between the rails at VDD, from the imaginary part
-# of the supply current at one low frequency
+# Rail capacitance by AC
 def ac_deck(setting, cell: str) -> str:
     return deck(setting, f"{cell} decap at {setting.corner.name}",
                 f"vdd vdd 0 dc {setting.corner.vdd:g} ac 1\n"
