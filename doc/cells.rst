@@ -199,8 +199,8 @@ the bound of the race row.
 
 The figures below come from one run at each corner of ``python3
 benches/plsdff_1/bench.py --corner CORNER --netlist
-build/extracted/plsdff_1.spice --folder /tmp/dsheet/plsdff_1_CORNER --workers
-3``, on the netlist build/extracted/plsdff_1.spice of the 43-finger layout.
+build/extracted/plsdff_1.spice --folder DIR --workers 2`` on the sources of
+commit 6d4ed01, on the netlist of the 43-finger layout.
 
 ===============  ========  ========  ========
 Row              tt        ss        ff
@@ -710,8 +710,9 @@ code.
 
 The figures below come from one run at each corner of ``python3
 benches/msdff_1/bench.py --corner CORNER --netlist
-build/extracted/msdff_1.spice --folder /tmp/dsheet/msdff_1_CORNER --flops
-msdff_1,sg13g2_sdfrbp_1,sg13g2_dfrbp_1,plsdff_1 --workers 3``.
+build/extracted/msdff_1.spice --folder DIR --flops
+msdff_1,sg13g2_sdfrbp_1,sg13g2_dfrbp_1,plsdff_1 --workers 2`` on the sources
+of commit 6d4ed01.
 
 ==================  =========  =========
 Row                 tt         ss
@@ -736,8 +737,8 @@ not yet drive as plsdff_1 does. signoff/pending lists the miss.
 4.7 Comparison
 --------------
 
-The option ``--flops`` of the run of Section 4.6 adds plsdff_1 to the same
-decks. It takes an ideal P of width W (Section 2.5) about each CK rise, and Pb
+The option ``--flops`` of the run of Section 4.6 adds plsdff_1 in decks of the
+same kind. It takes an ideal P of width W (Section 2.5) about each CK rise, and Pb
 its exact complement, so its delays run from P's rise and its energy leaves
 out the shared pgen_1. The four flops of those runs are compared below. Each
 figure is the larger of its two edges, and D to Q the least.
@@ -973,86 +974,104 @@ take the W of tt or ss, the corner of their supply and temperature.
 
 The figures below come from one run at each corner of ``python3
 benches/column/bench.py --corner CORNER --netlist build/extracted/pgen_1.spice
---folder /tmp/col/CORNER --workers 3`` on the present layout, with W of
-Section 2.5. The columns headed Review repeat the figures of the independent
-review bench that the design review of the architecture, Section 4, reports.
-That bench used the same spine values and stimulus with W at 130 ps and its
-own searches, so the two agree to within the spread of their methods.
+--folder DIR --workers 2`` on the sources of commit 6d4ed01, with W of Section
+2.5. The columns headed First bench give the figures of the same command at
+commit e578dd7, whose searches put the bits of one deck at different points.
+Where a cell holds two figures, the first is for the 30 ps CK edge or for a
+rising Q, and the second for the 0.75 ns edge or a falling Q. Times are in ps.
 
-========================================  =================  ===============  =================  ===============
-Figure                                    Column, tt         Review, tt       Column, ss         Review, ss
-========================================  =================  ===============  =================  ===============
-column_p_peak, 30 ps and 0.75 ns CK edge  0.744, 0.708       0.743            0.772, 0.753       0.77
-column_overlap, both edges, of W          0.174, 0.277       0.18             0.116, 0.161
-column_write, both edges, of W            -0.052, -1         -0.073           0.006, -0.208      -0.020
-column_capture, both edges                1, 0               1, 0             1, 1
-CK to Q, rise and fall                    384.1, 344.2 ps    390.6, 348.1 ps  624.1, 567.5 ps    633.1, 568.9 ps
-Least D to Q, rise and fall               258.5, 199.3 ps    290.9, 203.8 ps  376.6, 316.1 ps    432.6, 322.2 ps
-Setup, rise and fall                      -121.4, -179.6 ps                   -278.6, -307.7 ps
-Hold after CK, rise and fall              333.3, 329.5 ps    356.6 ps         542.9, 540.9 ps    571.2 ps
-Energy a bit at 25% activity              59.64 fJ           59.6 fJ          48.26 fJ           48.3 fJ
-pgen_1's energy a cycle                   374.5 fJ                            302.8 fJ
-Area a bit, taps included                 116.1 um2          116.1 um2        116.1 um2          116.1 um2
-column_hold_fix                           2                  1                2                  2
-========================================  =================  ===============  =================  ===============
+=============================  ==============  ==============  ===============  ===============
+Figure                         tt              ss              First bench, tt  First bench, ss
+=============================  ==============  ==============  ===============  ===============
+column_p_peak, both edges      0.706, 0.703    0.731, 0.745    0.744, 0.708     0.772, 0.753
+column_overlap, both edges     0.430, 0.399    0.377, 0.324    0.174, 0.277     0.116, 0.161
+column_write, both edges       -0.333, -1      -0.305, -0.208  -0.052, -1       0.006, -0.208
+column_capture, both edges     1, 0            1, 1            1, 0             1, 1
+CK to Q                        382.3, 346.1    620.5, 572.3    384.1, 344.2     624.1, 567.5
+Least D to Q                   423.4, 197.2    693.5, 314.9    258.5, 199.3     376.6, 316.1
+Setup                          12, -182        20, -312        -121.4, -179.6   -278.6, -307.7
+Hold after CK                  350, 330        566, 542        333.3, 329.5     542.9, 540.9
+Energy a bit at 25% activity   59.64 fJ        48.26 fJ        59.64 fJ         48.26 fJ
+pgen_1's energy a cycle        374.5 fJ        302.8 fJ        374.5 fJ         302.8 fJ
+Area a bit, taps included      116.1 um2       116.1 um2       116.1 um2        116.1 um2
+column_hold_fix                2               2               2                2
+=============================  ==============  ==============  ===============  ===============
 
-The kit's sg13g2_sdfrbp_1 in the same runs gave the figures below, and the
-ratios of the column to it.
+The kit's sg13g2_sdfrbp_1 gave the figures below in the decks of its own of the
+same runs, and the ratios of the column to it.
 
 ========================  ================  =================  ============  ============
 Figure                    sdfrbp_1, tt      sdfrbp_1, ss       Ratio, tt     Ratio, ss
 ========================  ================  =================  ============  ============
-CK to Q, rise and fall    195.3, 172.4 ps   304.7, 273.3 ps
-Least D to Q, rise, fall  399.8, 395.8 ps   647.3, 634.2 ps    0.647, 0.504  0.582, 0.498
-Setup, rise and fall      185.7, 207.9 ps   312.7, 336.5 ps
-Hold, rise and fall       -99.9, -101.8 ps  -146.5, -127.1 ps
+Least D to Q              399.7, 395.6      647.3, 634.1       1.059, 0.498  1.071, 0.497
+Setup                     185.0, 207.8      313.3, 337.0
+Hold after CK             -101.0, -102.0    -146.1, -128.9
 Energy a bit              35.17 fJ          27.90 fJ           1.696         1.730
 Area                      68.95 um2         68.95 um2          1.684         1.684
-Power-delay product                                            1.097         1.006
+Power-delay product                                            1.796         1.853
 ========================  ================  =================  ============  ============
 
-The first column meets column_capture at tt on the 30 ps edge alone, and
-misses every ratio bound, the peak of P and the write at both corners. On the
-0.75 ns CK edge at tt no bit writes a 1, while P still rises once. Each miss
-stands in the pending list with its figure. column_hold_fix counts the
-sg13g2_dlygate4sd1_1 at its least delay, 115.1 ps at tt and 180.5 ps at ss,
-against 172.3 ps and 269.9 ps of CK to Q of sg13g2_dfrbp_1. The review counted
-one cell at tt, which its delay at a larger load covers. The rising D-to-Q
-figures rest on the first of three sweeps, because the later two took no
-arrival, as the design review table "ombre-pulse review of the plan", Section
-9, sets out.
+With all eight bits at one point in every deck, the least rising D to Q is
+423.4 ps at tt and 693.5 ps at ss, 1.059 and 1.071 of sdfrbp_1, where the
+first bench read 0.647 and 0.582 from decks in which a few bits wrote early.
+Hold after CK is 350 ps at tt, and setup for a rising D moves from 121 ps
+after CK to 12 ps before it, because all eight rising D sag P together. The
+design review of the architecture, Section 5, gives the same figures from its
+deciding runs. The first hold bounds, 333.3 ps and 542.9 ps, came from mixed
+decks, so the column now misses them by 16.7 ps and 23.1 ps. The falling
+write is easy on the shared pulse, and a falling D may still arrive 182 ps
+after CK at tt.
 
-The same pulse and capture rows at the project's own corners came from one
-run of tests/test_column_runs.py, which prints them to
-build/benches/column/own_corners.txt. Every corner misses at least one row, so
-each stands in the test as a listed miss.
+The late cycles set the column's least peak of P, its greatest overlap and
+its worst write at both corners on the 30 ps edge. With all eight D rising at
+the setup lead, 12 ps before CK at tt, P peaks at 0.706 of VDD. The review's
+figure of 0.62 came from all eight D rising 10 ps after CK, which is past the
+setup lead and is not a legal input, so the bench does not judge it. With all
+eight D falling at their setup lead on the 30 ps edge at tt, P overshoots to
+1.026 of VDD and every row of that cycle holds. On the 0.75 ns edge at tt no
+bit takes the 1 of all_write_1, and each takes it on the next pulse. A run of
+the same command at commit 855aafc, whose slow CK stayed high for 1.25 ns in
+place of 1.75 ns, saw the bits at tt take that 1 about 0.5 ns after P fell.
+Whether a weak write completes therefore depends on CK's high time as well as
+its edge, and the bench keeps the longer high time of the first bench.
 
-===============  =============  ==============  ==============  ==============
-Corner           column_p_peak  column_overlap  column_write    column_capture
-===============  =============  ==============  ==============  ==============
-sf, 1.20 V 25 C  0.782, 0.745   0.146, 0.133    0.126, -0.195   1, 1
-fs, 1.20 V 25 C  0.708, 0.675   0.361, 0.458    -0.270, -1      1, 0
-sf, 1.08 V 125C  0.776, 0.747   0.142, 0.119    0.101, -0.074   1, 1
-fs, 1.08 V 125C  0.702, 0.681   0.291, 0.328    -0.187, -1.191  1, 1
-ff, 1.32 V -40C  0.718, 0.631   0.208, 0.459    -0.120, -1      1, 0
-===============  =============  ==============  ==============  ==============
+Every figure of the column that misses its bound stands in the pending list,
+and tests/cases/column/listed.toml records it. The same pulse and capture rows
+at the project's own corners came from one run at commit 6d4ed01 of
+``build/venv/bin/python -m pytest -q tests/test_column_runs.py``, which writes
+them to build/benches/column/own_corners.txt. Every corner misses at least one
+row, so each stands in the test as a listed miss.
 
-Each pair gives the 30 ps CK edge first and the 0.75 ns edge second.
+===============  =============  =============  ==============  ===============  ==============
+Corner           Setup          column_p_peak  column_overlap  column_write     column_capture
+===============  =============  =============  ==============  ===============  ==============
+sf, 1.20 V 25 C  -8, -202       0.725, 0.739   0.321, 0.375    -0.202, -0.195   1, 1
+fs, 1.20 V 25 C  28, -166       0.685, 0.669   0.546, 0.571    -0.534, -1       1, 0
+sf, 1.08 V 125C  -6, -270       0.717, 0.740   0.252, 0.374    -0.164, -0.074   1, 1
+fs, 1.08 V 125C  40, -226       0.677, 0.677   0.437, 0.418    -0.395, -1.191   1, 1
+ff, 1.32 V -40C  14, -122       0.688, 0.626   0.432, 0.587    -0.341, -1       1, 0
+===============  =============  =============  ==============  ===============  ==============
 
 8.5 Second ways
 ---------------
 
 Each kind of figure that signoff does not simulate again is compared once with
 a second way, as the table below shows. The runs are those of
-tests/test_column_runs.py at tt, and the area is held by
-tests/test_column_bench.py.
+tests/test_column_runs.py at tt, each a deck of its own that signoff does not
+run, and the area and the ratios are held by tests/test_column_bench.py.
 
-==================  ============================================================  ====================
-Figure              Second way                                                    Tolerance
-==================  ============================================================  ====================
-sdfrbp_1's CK to Q  the kit's typ Liberty at 18.6 ps and 1 fF, its nearest point  10%
-P's peak            ``.meas MAX`` of P at u1, u4 and d4 on the same run           2 mV
-overlap             P's and Pb's 50% crossings by ``.meas WHEN`` on that run      1 ps
-pgen_1's energy     the hand estimate of Section 3.7, 514 fJ                      between half and all
-area a bit          the LEF sizes by hand, 9 x (23.04 + 2 x 1.92) x 3.84 / 8      0.01 um2
-==================  ============================================================  ====================
+===================  ============================================================  ====================
+Figure               Second way                                                    Tolerance
+===================  ============================================================  ====================
+sdfrbp_1's CK to Q   the kit's typ Liberty at 18.6 ps and 1 fF, its nearest point  10%
+P's peak             ``.meas MAX`` of P at every bit on a trial deck with all      2 mV
+                     eight D rising 40 ps before CK
+overlap              P's and Pb's 50% crossings by ``.meas WHEN`` on that run      1 ps
+CK to Q, D to Q      ``.meas TRIG TARG`` of each bit on that run, D to Q the       0.5 ps
+                     slowest bit's
+old value by .ic     the same point after a first CK cycle that stores it          0.2 ps, 2 mV
+pgen_1's energy      ``.meas INTEG`` of its supply, and the hand estimate of       0.1%, between half
+                     Section 3.7, 514 fJ                                           and all
+area a bit           the LEF sizes by hand, 9 x (23.04 + 2 x 1.92) x 3.84 / 8      0.01 um2
+ratios               summary() on figures given by hand                            0.1%
+===================  ============================================================  ====================

@@ -55,7 +55,7 @@ Each bench runs by hand on the extracted netlist at one corner, with `make extra
 | seconds of one transient | `python3 benches/budget/measure.py --netlist build/extracted/plsdff_1.spice --corner CORNER --runs N` |
 | capacitance of the decap cells | `python3 benches/decap/capacitance.py --corner CORNER` |
 
-The benches of the three cells and the column also take `--workers N`, which runs N ngspice processes at once with one thread each, and `--rows`, which picks some of their rows. The pgen_1 and column benches read the extracted plsdff_1 from build/extracted/plsdff_1.spice, or from the file that `--bit-netlist PATH` names. Without `--corner`, such a bench reads the corner, netlist and folder that signoff gives it.
+The benches of the three cells and the column also take `--workers N`, which runs N ngspice processes at once with one thread each, and `--rows`, which picks some of their rows. The pgen_1 and column benches read the extracted plsdff_1 from build/extracted/plsdff_1.spice, or from the file that `--bit-netlist PATH` names. The pgen_1 bench reads the spine's pin places from lef/, or from the folder that `--lef-folder DIR` names. The msdff_1 bench picks its flops with `--flops`, and `--beside-rows` picks the rows of every flop but msdff_1, as signoff's run of it does. Without `--corner`, such a bench reads the corner, netlist and folder that signoff gives it.
 
 ## 3 Tools
 
