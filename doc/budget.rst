@@ -46,9 +46,11 @@ the seconds of one run on its first extracted cell. The run is one ngspice
 transient on the extracted plsdff_1 with the kit's .spiceinit and cornerMOSlv,
 one thread, a 4 ns window and a 2 ps step. The figures below were measured on
 the 43-finger plsdff_1 on the 8-core development machine, five runs a corner,
-by ``python3 benches/budget/measure.py --netlist build/extracted/plsdff_1.spice
---corner both --runs 5``. The bench then named its corners tt and ss. It now
-takes the Liberty names, and without ``--corner`` it runs both signoff corners.
+by the earlier form of ``python3 benches/budget/measure.py --netlist
+build/extracted/plsdff_1.spice --runs 5``, which then took ``--corner both``
+and named its corners tt and ss. The script now takes the Liberty names of the
+corners, runs both signoff corners when ``--corner`` is left out, and refuses
+``both``.
 
 =================  ================  =====================  =====================
 Corner             Median wall time  Median transient time  P to Q, rise and fall
@@ -62,76 +64,94 @@ either corner. The P to Q delays show that the run exercised the cell, and each
 agrees with the midpoint of Q's 20% and 80% crossings. This bench holds SI low,
 so its fall delay is the faster case of the bit's own rows.
 
+A deck of pgen_1, eight plsdff_1 and their spine costs more. A two-cycle
+trial deck of the column bench at tt, 2.475 ns long with all eight D rising
+11.6 ps before CK, took 10.5 s on one thread, about 3 s of it in reading the
+netlist and the models before the transient started. The same deck with 1 ps,
+2 ps, 5 ps, 10 ps and 20 ps as its largest step read the worst bit's CK to Q
+as 419.4, 419.2, 418.2, 416.0 and 410.1 ps, so the benches keep 5 ps. These
+runs were made by hand on the 8-core machine.
+
 3 Own benches
 =============
 
-The times of the own benches below were measured on the 8-core development
-machine while the pulse width W was 130 ps at tt and 205 ps at ss. They have
-not been measured again since W was raised.
+The runs tests of the own benches were timed one by one on two cores with
+``taskset -c 4,5`` on the 8-core machine, at commit 7199f71. The column's runs
+test was timed on four cores at commit 6d4ed01, while other runs shared the
+machine. The table below gives each.
 
-The bench of plsdff_1 made 28 runs at tt in 48 s on two workers, 86 s of
-processor time. Its run at ff for the race row alone made 11 runs in 24 s. The
-tests of tests/test_plsdff_1_runs.py, which run the whole bench at tt, the race
-at ff and the second ways, took 100 s.
+=============================  ======  ================  =================
+Test                           Wall    Processor time    Runs
+=============================  ======  ================  =================
+tests/test_plsdff_1_runs.py    114 s   175 s             the bench at tt, the race at ff
+tests/test_pgen_1_runs.py      72 s    92 s              pulse and energy at tt, slow at ff
+tests/test_msdff_1_runs.py     130 s   211 s             signoff's command at tt
+tests/test_column_runs.py      361 s   1,276 s           five own corners, second ways
+=============================  ======  ================  =================
 
-The bench of pgen_1 makes four runs at each corner. Each was run alone with
-``--rows`` and one worker, all eight at once, and took the times below, the
-start of Python included.
+The own benches therefore take about 1,750 s of processor time, 14.6 minutes
+on two cores, against the 4 minutes of their line. The column's own corners are
+most of it: at each of the five corners the test searches both setups, with 10
+or 11 decks a search and 7.4 s a deck at tt, and runs both pattern runs.
+
+The column bench makes 79 runs a corner at tt and at ss. Each of the four
+column searches takes 10 or 11 decks of all eight bits, the D-to-Q sweeps add
+two to four more for each edge, and the kit's flops take 24 search decks of
+three flops and four sweep decks in decks of their own. With the pattern runs
+on both edges and the two energy runs, one corner took 592 s of processor time
+at tt and 602 s at ss on two cores each, at commit 6d4ed01. The first column
+bench took 1,073 s at tt for 21 runs, most of them with eight kit flops in the
+same deck.
+
+signoff runs the bench of pgen_1 as four benches, one a run, so that a fault
+on one row simulates only the run that the row reads. Each run alone took the
+times below on one worker while other runs shared the machine.
 
 ======================================  ======  ======
 Run                                     tt      ss
 ======================================  ======  ======
-pulse, three CK cycles                  16.2 s  19.6 s
-slow, single pulse, 0.75 ns CK edges    27.7 s  29.6 s
-energy, three CK cycles at a 2 ps step  33.4 s  35.1 s
-keeper, CK high for 1 ms                42.1 s  44.4 s
+pulse, three CK cycles                  21.8 s  19.3 s
+slow, single pulse, 0.75 ns CK edges    32.4 s  35.5 s
+energy, three CK cycles at a 2 ps step  36.5 s  49.1 s
+keeper, CK high for 1 ms                61.1 s  62.8 s
 ======================================  ======  ======
 
-That is 119 s and 129 s of processor time a corner. The tests of
-tests/test_pgen_1_runs.py, which run pulse and energy at tt and slow at ff,
-took 64 s.
-
-The bench of msdff_1 made 93 runs at tt on two workers in 180 s, about 31 for
-each of its three cells. Each cell has one timing run, two setup and two hold
-searches, two D-to-Q sweeps and one energy run. The tests of
-tests/test_msdff_1_runs.py, which run msdff_1's rows and sg13g2_dfrbp_1's
-timing at tt and then the second ways, took 94 s. tests/test_decap.py runs one
-AC analysis for each decap cell in under a second.
-
-With the 100 s of plsdff_1 and the 64 s of pgen_1, the own benches of CI take
-258 s, above the 4 minutes of their line. The pending list holds the overrun
-under ``plan:budget:own_benches``.
-
-The column bench of the datasheet "ombre-pulse leaf cells", Section 8, makes
-21 runs a corner: two pattern runs, one energy run, six D-to-Q sweeps and
-twelve rounds of the setup and hold searches. Its runs at tt took the times
-below on the 8-core machine while other runs shared it, 1,073 s in all.
-
-=====================================  =======  ======
-Run                                    Count    Each
-=====================================  =======  ======
-patterns, eight 2 ns cycles            1        116 s
-patterns, eight 3.5 ns cycles          1        175 s
-energy, six 2 ns cycles                1        91 s
-D to Q, setup and hold, two cycles     18       33 to 51 s
-=====================================  =======  ======
-
-signoff runs it at tt and ss, about 36 minutes of processor time, 18 minutes
-on two cores. tests/test_column_runs.py runs the pattern and energy runs and
-one run with measures at tt, and both pattern runs at five own corners, 1,492 s
-of processor time, 12.4 minutes on two cores. Both lie far past their lines,
-as the pending list says under ``plan:budget:own_benches`` and
-``plan:budget:signoff``.
+The bench of msdff_1 as signoff runs it measures every row of msdff_1 and only
+the timing of sg13g2_dfrbp_1, 31 runs a corner, 150 s of processor time at tt
+and 138 s at ss while other runs shared the machine. With all four flops of
+the datasheet's comparison it made 90 runs a corner, 405 s and 431 s.
 
 4 Sign-off
 ==========
 
-``signoff run signoff/ombre.toml`` took 349 s whole with plsdff_1 and pgen_1,
-252 s of it in the faults check with its eight faults. With msdff_1 added it
-took 754 s whole, 389 s of it in the faults check, while other runs shared the
-machine. With the column bench added it took 1,055 s whole on the 8-core
-machine while other runs shared it, 88 minutes of processor time, 639 s of it
-in the spec check and 415 s in the faults check. On two cores that is about 44
-minutes against the 20 of its line. The release's full configuration, with its
-Liberty and the routed block, has not been timed yet, and the pending list
-holds the overrun under ``plan:budget:signoff``.
+The run of Section 5 gives the checks of ``signoff run signoff/ombre.toml`` on
+two cores. The spec check took 1,370 s and ran beside drc, abutment and logic,
+which took 77 s, 110 s and 259 s. The faults check took 413 s after it. Each
+fault's copy builds the generators alone, and a fault on a pgen_1 row runs only
+the bench of that row. The fault of plsdff_1's logic simulates plsdff_1 alone.
+signoff run whole took 29.7 minutes against the 20 of its line, and the
+pending list holds the overrun under ``plan:budget:signoff``.
+
+5 CI on two cores
+=================
+
+``env -i PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk
+HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` was run on a fresh
+clone of commit 7199f71 on the 8-core machine, and ended green in 2,760 s,
+46.0 minutes, with 5,217 s of processor time. The steps took the times below.
+
+=================================================  =========
+Step                                               Wall time
+=================================================  =========
+Installation, C++ build, views, ctest, extraction  1.5 min
+pytest, the own benches included                   14.8 min
+``signoff run`` whole, faults included             29.7 min
+Listed misses against their record, pending list   0.1 min
+Total                                              46.0 min
+=================================================  =========
+
+The same run on commit 11b2cee, before the column's trials started from .ic
+and before the fault copies built the generators alone, took 3,407 s, 56.8
+minutes. The lines of own benches and of signoff stay over their budgets, as
+the pending list says, while the whole fits the 60 minutes with 14 to spare.
+Liberty, tiling and the routed block are not in it yet.

@@ -19,29 +19,28 @@ The geometry core, the row-cell compiler and the seven leaf cells that the
 README, Section 4, lists are built. Each is drawn by its own generator on the
 slice template of the architecture of ombre-pulse, Section 3.
 
-The table below gives the state of the sign-off checks for those cells as the
-whole run with msdff_1 added left them, the run that the CI budget, Section 4,
-times. The routed block and the Liberty come with later issues. The pulse
-widths have been raised since that run. The own benches, run by hand at the
-new widths with the commands of the datasheet "ombre-pulse leaf cells", met
-every bound of the spec rows, and no whole run of ``signoff run`` has been made
-at the new widths.
+The table below gives the state of the sign-off checks as the whole run of
+the CI budget, Section 5, left them, on a fresh clone of commit 7199f71 with
+no ../shared beside it. That run ended SIGNOFF OPEN, and every item that
+failed stands in the pending list.
 
-===========================  =====  ========================================
-Check of ``signoff run``     State  Held by
-===========================  =====  ========================================
-lock, drc, abutment, lvs     pass   the seven drawn cells
-pex, lef, original, rebuilt  pass   the seven drawn cells and their LEF
-logic                        pass   plsdff_1 against its Verilog latch model,
-                                    msdff_1 against its Verilog flop model,
-                                    pgen_1 by its bench rows
-faults                       pass   the two D and SI swaps of plsdff_1 and the
-                                    six entries of pgen_1's three faults
-spec                         pass   the rows of plsdff_1, pgen_1 and msdff_1 at tt
-                                    and ss
-routed                       open   ``ombre:routed``
-liberty, arcs                open   ``ombre:liberty``, ``ombre:arcs``
-===========================  =====  ========================================
+===========================  ==========  ========================================
+Check of ``signoff run``     State       Held by
+===========================  ==========  ========================================
+drc, abutment, lvs           pass        the seven drawn cells
+pex, lef, original, rebuilt  pass        the seven drawn cells and their LEF
+logic                        pass        plsdff_1 against its Verilog latch model,
+                                         msdff_1 against its Verilog flop model,
+                                         pgen_1 by its bench rows
+faults                       pass        the two D and SI swaps of plsdff_1 and the
+                                         six entries of pgen_1's three faults
+spec                         open        18 of 28 rows pass. The rows of plsdff_1,
+                                         pgen_1 and msdff_1 pass at tt and ss, and
+                                         ten rows of the column are listed
+lock                         N/A         no ../shared beside the clone
+routed                       open        ``ombre:routed``
+liberty, arcs                open        ``ombre:liberty``, ``ombre:arcs``
+===========================  ==========  ========================================
 
 2 Findings of the design review
 ===============================

@@ -118,7 +118,7 @@ Metal2 of other nets keeps 0.82 um from each side so that the tiler's 0.26 um sp
 
 ## 6 Open items
 
-signoff/pending holds every figure not met yet and every cell, block, row and fault of the specification not built yet, each with its reason. CI prints it, and no release is cut while it holds a row. The review table "ombre-pulse review of the plan" names the test or run that covers each finding of the design review and each fault of a landing.
+signoff/pending holds every figure not met yet and every cell, block, row and fault of the specification not built yet, each with its reason. CI prints it, and no release is cut while it holds a row. tests/cases/column/listed.toml records the figure of each listed miss of the column at each corner, and a run whose figure falls behind its record by more than its method's spread fails CI. The review table "ombre-pulse review of the plan" names the test or run that covers each finding of the design review and each fault of a landing.
 
 ## 7 Repository
 
