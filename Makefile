@@ -87,7 +87,8 @@ tests: unit pytest
 signoff: all
 	signoff run signoff/ombre.toml
 
-# The listed misses at tt and ss against the figures of the signoff run above
+# After the signoff run above, its listed misses against their record, and
+# its setup and hold at tt run again
 listed:
 	$(PYTHON) -m pytest -q tests/after_signoff.py
 

@@ -1058,7 +1058,9 @@ ff, 1.32 V -40C  14, -122       0.688, 0.626   0.432, 0.587    -0.341, -1       
 Each kind of figure that signoff does not simulate again is compared once with
 a second way, as the table below shows. The runs are those of
 tests/test_column_runs.py at tt, each a deck of its own that signoff does not
-run, and the area and the ratios are held by tests/test_column_bench.py.
+run, and the area and the ratios are held by tests/test_column_bench.py. The
+setup and the hold after CK are run again by tests/after_signoff.py, after
+signoff, at the figures that signoff's run printed.
 
 ===================  ============================================================  ====================
 Figure               Second way                                                    Tolerance
@@ -1072,6 +1074,8 @@ CK to Q, D to Q      ``.meas TRIG TARG`` of each bit on that run, D to Q the    
 old value by .ic     the same point after a first CK cycle that stores it          0.2 ps, 2 mV
 pgen_1's energy      ``.meas INTEG`` of its supply, and the hand estimate of       0.1%, between half
                      Section 3.7, 514 fJ                                           and all
+setup, hold at tt    a trial deck of each edge at signoff's figure and 2 ps        passes at it, fails
+                     short of it, read by ``.meas`` against a nominal deck         short of it
 area a bit           the LEF sizes by hand, 9 x (23.04 + 2 x 1.92) x 3.84 / 8      0.01 um2
 ratios               summary() on figures given by hand                            0.1%
 ===================  ============================================================  ====================

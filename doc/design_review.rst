@@ -511,10 +511,13 @@ cases are those of tests/test_column_bench.py unless another file is named.
 |     |          |                                  | test_sweep_that_takes_nothing_stops_the_bench hold.      |
 |     |          |                                  | ``ombre:spec:column_dq_ratio``                           |
 +-----+----------+----------------------------------+----------------------------------------------------------+
-| 33  | serious  | Hold after CK read 333.3 ps at   | As 32. The bounds stay at 333.3 ps and 542.9 ps, and the |
-|     |          | tt from a deck where five bits   | present column's figures stand in the pending list.      |
-|     |          | had returned, and the first      | ``ombre:spec:column_hold_after_ck_tt``,                  |
-|     |          | bounds came from that figure.    | ``ombre:spec:column_hold_after_ck_ss``                   |
+| 33  | serious  | Hold after CK read 333.3 ps at   | As 32. tests/after_signoff.py runs the hold and the      |
+|     |          | tt from a deck where five bits   | setup at tt again at signoff's figures, where both edges |
+|     |          | had returned, and the first      | must pass, and 2 ps short of them, where one must fail.  |
+|     |          | bounds came from that figure.    | The bounds stay at 333.3 ps and 542.9 ps, and the        |
+|     |          |                                  | present column's figures stand in the pending list.      |
+|     |          |                                  | ``ombre:spec:column_hold_after_ck_tt``,                  |
+|     |          |                                  | ``ombre:spec:column_hold_after_ck_ss``                   |
 +-----+----------+----------------------------------+----------------------------------------------------------+
 | 34  | serious  | The pulse and capture rows       | Two pattern cycles change all eight D at the column's    |
 |     |          | judged only data that settled    | measured setup of each edge, on both CK edges, at tt and |

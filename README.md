@@ -30,7 +30,7 @@ The make targets are listed below. `make` is the main job and `make check` the t
 | `make extracted` | runs `signoff extract` for each cell with devices and writes build/extracted/CELL.spice, which the benches read |
 | `make views` | copies the built LEF into lef/, the committed views |
 | `make check` | runs the unit tests (ctest, then pytest after `make extracted`), then `signoff run signoff/ombre.toml` whole, and then `make listed` |
-| `make listed` | holds the figure of each listed miss in signoff's last run to the one recorded in tests/cases/column/listed.toml |
+| `make listed` | holds the figure of each listed miss in signoff's last run to the one recorded in tests/cases/column/listed.toml, and runs the column's setup and hold at tt again at the figures of that run |
 | `make pending` | prints the open items of signoff/pending |
 | `make clean` | removes build/ except the virtual environment build/venv |
 
