@@ -12,6 +12,13 @@ PYTHON    ?= $(firstword $(wildcard $(BUILD)/venv/bin/python) python3)
 # OMP_NUM_THREADS is left out because GNU nproc honours it and CI sets it to 1.
 JOBS      ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(shell env -u OMP_NUM_THREADS nproc))
 
+# ccache, where the machine has it, lets each fault's copy of the project reuse
+# the objects of the first build. It hashes paths relative to the build folder,
+# so that copies in other folders share its entries.
+CCACHE    := $(shell command -v ccache 2> /dev/null)
+export CCACHE_BASEDIR   := /
+export CCACHE_NOHASHDIR := true
+
 # Each folder cells/NAME that holds NAME.cpp is one leaf cell.
 CELLS     := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cpp))))
 EXTRACTED := msdff_1 pgen_1 plsdff_1 slice_cap_4 slice_tap
@@ -22,7 +29,7 @@ GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF       := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ombre_site.lef
 NETLISTS  := $(EXTRACTED:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all views extracted unit pytest tests signoff listed check pending clean FORCE
+.PHONY: all views extracted unit pytest tests signoff after-signoff check pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
@@ -41,7 +48,8 @@ $(PROGRAMS) &: FORCE
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
 	    ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	    rm -rf $(CMAKE_DIR); fi
-	@[ -f $(CMAKE_DIR)/CMakeCache.txt ] || cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	@[ -f $(CMAKE_DIR)/CMakeCache.txt ] || cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release \
+	    $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)) > /dev/null
 	MAKEFLAGS= cmake --build $(CMAKE_DIR) -j $(JOBS) --target $(notdir $(PROGRAMS))
 
 # The unit tests build after the generators, so the two CMake runs never share the tree.
@@ -80,17 +88,17 @@ unit: $(CMAKE_DIR)/geom_tests
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
 pytest: all extracted
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not after_signoff" tests
 
 tests: unit pytest
 
 signoff: all
 	signoff run signoff/ombre.toml
 
-# After the signoff run above, its listed misses against their record, and
-# its setup and hold at tt run again
-listed:
-	$(PYTHON) -m pytest -q tests/after_signoff.py
+# The tests that read signoff's last run: its listed misses against their
+# record, its setup and hold at tt run again, and the second ways of its benches
+after-signoff: all extracted
+	$(PYTHON) -m pytest -q -m after_signoff tests
 
 pending:
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
@@ -98,7 +106,7 @@ pending:
 	@grep -v -e '^\s*#' -e '^\s*$$' signoff/pending || echo "(none)"
 
 check: tests signoff
-	$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) listed
+	$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) after-signoff
 
 # The virtual environment stays, since only .ci/run or the README's step makes it.
 clean:

@@ -233,9 +233,10 @@ the pulse.
 ---------------
 
 Each kind of figure is compared once with a second way of getting it, at tt,
-by tests/test_plsdff_1_runs.py. The second ways use a plain deck of one bit
-with its own sources and ngspice's ``.meas``, apart from the bench's decks and
-crossing code. They are listed below with the tolerance that the test allows.
+by tests/test_plsdff_1_runs.py. The test runs after signoff and takes the
+bench's figures from signoff's own run at tt, so no deck of the bench runs
+twice. The second ways use a plain deck of one bit with its own sources and
+ngspice's ``.meas``, apart from the bench's decks and crossing code. They are listed below with the tolerance that the test allows.
 
 +-----------------------+--------------------------------------------------------------+-----------+
 | Figure                | Second way                                                   | Tolerance |
@@ -504,7 +505,8 @@ setup and hold in a register are left to plreg8's rows.
 ---------------
 
 Each kind of printed figure is compared once with a second way at tt by
-tests/test_pgen_1_runs.py, as the table below shows.
+tests/test_pgen_1_runs.py, which runs after signoff on the figures that
+signoff's runs of pulse and energy printed at tt, as the table below shows.
 
 +-------------+----------+------------------------------------+------------------------------------+
 | Figure      | Bench    | Second way                         | Tolerance                          |
@@ -696,8 +698,9 @@ follow ``--rows``. The rows are defined below with their bounds.
 | energy_constant    | the same with D held, the mean of D at 0 and at 1             | printed     |
 +--------------------+---------------------------------------------------------------+-------------+
 
-The bench also checks its own measure. tests/test_msdff_1_runs.py sets the
-CK-to-Q of sg13g2_dfrbp_1 at tt beside the kit's typ Liberty at its nearest
+The bench also checks its own measure. tests/test_msdff_1_runs.py, which runs
+after signoff on the figures of signoff's own run at tt, sets the CK-to-Q of
+sg13g2_dfrbp_1 at tt beside the kit's typ Liberty at its nearest
 index point, a transition of 18.6 ps and a load of 1 fF, and requires the two
 within 10%. The Liberty gives 189.9 ps rising and 172.3 ps falling there. The
 Liberty point carries 1 fF where the bench carries 5 fF, so the bench's rise
@@ -1059,7 +1062,7 @@ Each kind of figure that signoff does not simulate again is compared once with
 a second way, as the table below shows. The runs are those of
 tests/test_column_runs.py at tt, each a deck of its own that signoff does not
 run, and the area and the ratios are held by tests/test_column_bench.py. The
-setup and the hold after CK are run again by tests/after_signoff.py, after
+setup and the hold after CK are run again by tests/test_after_signoff.py, after
 signoff, at the figures that signoff's run printed.
 
 ===================  ============================================================  ====================

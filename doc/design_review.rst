@@ -511,7 +511,7 @@ cases are those of tests/test_column_bench.py unless another file is named.
 |     |          |                                  | test_sweep_that_takes_nothing_stops_the_bench hold.      |
 |     |          |                                  | ``ombre:spec:column_dq_ratio``                           |
 +-----+----------+----------------------------------+----------------------------------------------------------+
-| 33  | serious  | Hold after CK read 333.3 ps at   | As 32. tests/after_signoff.py runs the hold and the      |
+| 33  | serious  | Hold after CK read 333.3 ps at   | As 32. tests/test_after_signoff.py runs the hold and the |
 |     |          | tt from a deck where five bits   | setup at tt again at signoff's figures, where both edges |
 |     |          | had returned, and the first      | must pass, and 2 ps short of them, where one must fail.  |
 |     |          | bounds came from that figure.    | The bounds stay at 333.3 ps and 542.9 ps, and the        |
@@ -528,13 +528,14 @@ cases are those of tests/test_column_bench.py unless another file is named.
 |     |          |                                  | test_late_write_and_capture_are_judged hold the cycles.  |
 +-----+----------+----------------------------------+----------------------------------------------------------+
 | 35  | moderate | Every column row was a listed    | Each listed figure is recorded in                        |
-|     |          | miss and the own corners were    | tests/cases/column/listed.toml. tests/after_signoff.py   |
-|     |          | strict xfails, so a slow CK edge | holds signoff's tt and ss figures to it after every      |
-|     |          | of 30 ps, an inverted energy     | whole run, and test_own_corners_hold_their_record holds  |
-|     |          | ratio, a missing generator       | the own corners. Each mutant fails a case of its own:    |
-|     |          | energy, swapped P and Pb and     | test_slow_edge_is_the_liberty_limit,                     |
-|     |          | spine sections off by a factor   | test_summary_ratios_by_hand,                             |
-|     |          | of 2 all passed.                 | test_column_energy_counts_generator_and_bits,            |
+|     |          | miss and the own corners were    | tests/cases/column/listed.toml.                          |
+|     |          | strict xfails, so a slow CK edge | tests/test_after_signoff.py holds signoff's tt and ss    |
+|     |          | of 30 ps, an inverted energy     | figures to it after every whole run, and                 |
+|     |          | ratio, a missing generator       | test_own_corners_hold_their_record holds the own         |
+|     |          | energy, swapped P and Pb and     | corners. Each mutant fails a case of its own:            |
+|     |          | spine sections off by a factor   | test_slow_edge_is_the_liberty_limit,                     |
+|     |          | of 2 all passed.                 | test_summary_ratios_by_hand,                             |
+|     |          |                                  | test_column_energy_counts_generator_and_bits,            |
 |     |          |                                  | test_bit_nodes_follow_the_ports and                      |
 |     |          |                                  | test_deck_spine_sums_to_the_hand_figures.                |
 +-----+----------+----------------------------------+----------------------------------------------------------+

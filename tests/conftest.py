@@ -14,6 +14,11 @@ from project import BUILD, CASES
 from shapes import ViewError
 
 
+# Tests that read signoff's last run, which make runs after it
+def pytest_configure(config):
+    config.addinivalue_line("markers", "after_signoff: reads the figures of signoff's last run")
+
+
 class Built:
     def __init__(self, folder: Path):
         self.folder = folder

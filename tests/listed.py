@@ -141,3 +141,19 @@ def read_values(path: Path = VALUES) -> dict:
             raise RecordError(f"{path}:{number_}: {words[0]} at {words[1]} is given twice")
         found[(words[1], words[0])] = value
     return found
+
+
+# ============================================================================
+# Trials read by ngspice's measures
+# ============================================================================
+
+# Every bit took `new` within the growth of its nominal CK to Q, by the
+# measures ckq_BIT and end_BIT, and ended within a tenth of its rail
+def measured_taken(found: dict, nominal: dict, new: int, vdd: float, bits: tuple, growth: float) -> bool:
+    for bit in bits:
+        end = found[f"end_{bit}"]
+        if f"ckq_{bit}" not in found or found[f"ckq_{bit}"] > growth * nominal[f"ckq_{bit}"]:
+            return False
+        if not (end > 0.9 * vdd if new else end < 0.1 * vdd):
+            return False
+    return True

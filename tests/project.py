@@ -53,6 +53,51 @@ def signoff_options(bench: str, configuration: Path = CONFIGURATION) -> list:
     return words[2:]
 
 
+# The command that signoff runs for a [[bench]]
+def signoff_command(bench: str, configuration: Path = CONFIGURATION) -> str:
+    try:
+        with open(configuration, "rb") as file:
+            entries = [entry for entry in tomllib.load(file).get("bench", []) if entry.get("name") == bench]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {configuration}: {error}") from None
+    if len(entries) != 1 or not entries[0].get("command"):
+        raise ValueError(f"{configuration} has {len(entries)} benches named {bench} with a command, not one")
+    return entries[0]["command"]
+
+
+# Figures that a bench printed in signoff's last run at a corner, from the
+# log that signoff keeps of each command. signoff empties its folder before
+# every run, so the log is of that run.
+SIGNOFF_RUN = BUILD / "signoff" / "ombre"
+
+
+def signoff_printed(bench: str, corner: str, run: Path = SIGNOFF_RUN, configuration: Path = CONFIGURATION) -> dict:
+    folder = Path(run) / "spec" / bench / corner
+    try:
+        ran = (folder / "command.log.cmd").read_text()
+        lines = (folder / "command.log").read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise ValueError(f"no signoff run of {bench} at {corner} in {folder}: {error.strerror}") from None
+    command = signoff_command(bench, configuration)
+    if command not in ran:
+        raise ValueError(f"{folder} ran '{ran.strip()}', not signoff's command '{command}'")
+    found = {}
+    for number, line in enumerate(lines, 1):
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ValueError(f"{folder / 'command.log'}:{number}: {match[1]} is '{match[2]}', not a number") from None
+        if match[1] in found:
+            raise ValueError(f"{folder / 'command.log'}:{number}: {match[1]} is printed twice")
+        found[match[1]] = value
+    if not found:
+        raise ValueError(f"{folder / 'command.log'} holds no figures")
+    return found
+
+
 # Figures that the [[spec]] rows read of a bench, without the bench's name
 def signoff_figures(bench: str, configuration: Path = CONFIGURATION) -> list:
     with open(configuration, "rb") as file:

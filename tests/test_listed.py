@@ -175,31 +175,25 @@ def test_rows_run_at_their_own_corners():
 # Trials read by ngspice's measures
 # ============================================================================
 
+BITS    = ("u1", "u2", "u3", "u4", "d1", "d2", "d3", "d4")
+NOMINAL = {f"ckq_{bit}": 300e-12 for bit in BITS}
+
+
 def trial_measures(share: float = 1.0, end: float = 1.2, missing: str = "") -> dict:
-    import after_signoff
-    found = {}
-    for bit in after_signoff.bench.BITS:
-        found[f"ckq_{bit}"] = 300e-12 * share
-        found[f"end_{bit}"] = end
+    found = {f"ckq_{bit}": 300e-12 * share for bit in BITS} | {f"end_{bit}": end for bit in BITS}
     found.pop(missing, None)
     return found
 
 
-NOMINAL = {f"ckq_{bit}": 300e-12 for bit in ("u1", "u2", "u3", "u4", "d1", "d2", "d3", "d4")}
-
-
 @pytest.mark.parametrize("share, taken", [(1.09, True), (1.11, False)])
 def test_measured_trial_within_a_tenth_of_nominal(share, taken):
-    import after_signoff
-    assert after_signoff.all_taken(trial_measures(share), NOMINAL, 1, 1.2) == taken
+    assert listed.measured_taken(trial_measures(share), NOMINAL, 1, 1.2, BITS, 1.10) == taken
 
 
 @pytest.mark.parametrize("new, end, taken", [(1, 1.09, True), (1, 1.07, False), (0, 0.11, True), (0, 0.13, False)])
 def test_measured_trial_must_end_at_its_value(new, end, taken):
-    import after_signoff
-    assert after_signoff.all_taken(trial_measures(end=end), NOMINAL, new, 1.2) == taken
+    assert listed.measured_taken(trial_measures(end=end), NOMINAL, new, 1.2, BITS, 1.10) == taken
 
 
 def test_measured_trial_without_a_crossing_is_not_taken():
-    import after_signoff
-    assert not after_signoff.all_taken(trial_measures(missing="ckq_d3"), NOMINAL, 1, 1.2)
+    assert not listed.measured_taken(trial_measures(missing="ckq_d3"), NOMINAL, 1, 1.2, BITS, 1.10)

@@ -189,13 +189,15 @@ def test_clean_keeps_the_virtual_environment(tree):
 # Check
 # ============================================================================
 
-# The listed misses are read from signoff's run, so that run comes first.
-def test_check_holds_the_listed_figures_after_signoff(tree):
+# The tests of signoff's figures read its run, so that run comes first, and
+# pytest leaves them to that step.
+def test_check_runs_the_signoff_tests_after_signoff(tree):
     lines = dry_run(tree, "check")
     runs = [index for index, line in enumerate(lines) if line.startswith("signoff run signoff/ombre.toml")]
-    held = [index for index, line in enumerate(lines) if "-m pytest -q tests/after_signoff.py" in line]
-    assert len(runs) == 1 and len(held) == 1
-    assert runs[0] < held[0]
+    before = [index for index, line in enumerate(lines) if '-m pytest -q -m "not after_signoff" tests' in line]
+    after = [index for index, line in enumerate(lines) if "-m pytest -q -m after_signoff tests" in line]
+    assert len(runs) == 1 and len(before) == 1 and len(after) == 1
+    assert before[0] < runs[0] < after[0]
 
 
 # ============================================================================
@@ -218,3 +220,27 @@ def test_unit_tests_build_after_the_generators(tree):
     lines = builds(dry_run(tree, "-j4", "unit"))
     assert len(lines) == 2
     assert "geom_tests" not in lines[0] and lines[1].endswith("--target geom_tests")
+
+
+# ============================================================================
+# Compiler cache
+# ============================================================================
+
+# The configure command, its continued lines joined
+def configure(lines) -> str:
+    found = [line for line in "\n".join(lines).replace("\\\n", " ").splitlines() if "cmake -S . -B" in line]
+    assert len(found) == 1, lines
+    return found[0]
+
+
+def test_build_goes_through_ccache_where_the_machine_has_it(tree, tmp_path):
+    folder = tmp_path / "cache_stand_in"
+    folder.mkdir()
+    (folder / "ccache").write_text("#!/bin/sh\nexec \"$@\"\n")
+    (folder / "ccache").chmod(0o755)
+    line = configure(dry_run(tree, "build/cmake/ombre_site", path_first=folder))
+    assert f"-DCMAKE_CXX_COMPILER_LAUNCHER={folder / 'ccache'}" in line
+
+
+def test_build_without_ccache_compiles_directly(tree):
+    assert "LAUNCHER" not in configure(dry_run(tree, "CCACHE=", "build/cmake/ombre_site"))

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from project import BUILD, ROOT, figures, load_script, measures, pwl, signoff_options, steps
+from project import BUILD, ROOT, figures, load_script, measures, pwl, signoff_options, signoff_printed, steps
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -40,15 +40,17 @@ CYCLES  = 4
 QUIET   = 200 * PS     # window start before a CK rise
 
 
-# signoff's own command at tt, msdff_1's rows and sg13g2_dfrbp_1's timing.
-# A missing netlist fails here: make pytest extracts it first.
+pytestmark = pytest.mark.after_signoff
+
+
+# signoff's own run of its command at tt, msdff_1's rows and sg13g2_dfrbp_1's
+# timing, so that no deck runs twice. A missing netlist fails here.
 @pytest.fixture(scope="module")
 def typical():
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make pytest"
-    options, rows = bench.arguments(signoff_options("msdff_1"))
+    options, _ = bench.arguments(signoff_options("msdff_1"))
     setting = spice.own("typ_1p20V_25C", NETLIST, FOLDER / "typ_1p20V_25C", workers=options.workers)
-    found = figures(bench.measure(setting, rows, options.flops, options.beside_rows))
-    return setting, found
+    return setting, signoff_printed("msdff_1", "typ_1p20V_25C")
 
 
 # ============================================================================

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from project import BUILD, ROOT, figures, load_script
+from project import BUILD, ROOT, figures, load_script, signoff_printed
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -21,12 +21,13 @@ HAND_CK_TO_P = 238.0    # ps, G7 falling into pn, then G8 rising into the loaded
 HAND_ENERGY  = 514.0    # fJ, VDD squared times every switched capacitance, gates at Cox (L + 2 lov)
 
 
-# A missing netlist fails here: make pytest extracts it first.
+pytestmark = pytest.mark.after_signoff
+
+
+# signoff's own runs of pulse and energy at tt, so that no deck runs twice
 @pytest.fixture(scope="module")
 def typical():
-    assert NETLIST.is_file(), f"{NETLIST} is missing; run make pytest"
-    setting = spice.own("typ_1p20V_25C", NETLIST, FOLDER / "typ_1p20V_25C", workers=2)
-    return figures(bench.measure(setting, bench.BIT_NETLIST, ["pulse", "energy"]))
+    return signoff_printed("pgen_1", "typ_1p20V_25C") | signoff_printed("pgen_1_energy", "typ_1p20V_25C")
 
 
 def test_width_agrees_with_its_crossings(typical):

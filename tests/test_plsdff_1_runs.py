@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from project import BUILD, ROOT, figures, load_script, measures, pwl, steps
+from project import BUILD, ROOT, figures, load_script, measures, pwl, signoff_printed, steps
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 
@@ -32,14 +32,16 @@ def write_figures(folder, found: dict):
     (folder / "figures.txt").write_text("".join(f"{name} = {value}\n" for name, value in found.items()))
 
 
+pytestmark = pytest.mark.after_signoff
+
+
+# signoff's own run of the bench at tt, so that no deck of it runs twice.
 # A missing netlist fails here: make pytest extracts it first.
 @pytest.fixture(scope="module")
 def typical():
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make pytest"
     setting = spice.own(TYPICAL, NETLIST, FOLDER / TYPICAL, workers=2)
-    found = figures(bench.measure(setting, bench.ROWS))
-    write_figures(FOLDER / TYPICAL, found)
-    return setting, found
+    return setting, signoff_printed("plsdff_1", TYPICAL)
 
 
 def test_disturbance_level_is_the_rewrite_bound():

@@ -5,7 +5,8 @@ import tomllib
 
 import pytest
 
-from project import CASES, CELLS, ROOT, MeasureError, leaf_cells, measures, signoff_figures, signoff_options, steps
+from project import (CASES, CELLS, ROOT, MeasureError, leaf_cells, measures, signoff_command, signoff_figures,
+                     signoff_options, signoff_printed, steps)
 
 
 def signoff_cells():
@@ -97,3 +98,52 @@ def test_steps_ramp_about_their_50_percent_times():
     assert [time * 1e12 for time, _ in points] == pytest.approx([0, 485, 515, 885, 915])
     assert [value for _, value in points] == [0.0, 0.0, 1.2, 1.2, 0.0]
     assert steps(1, [(500e-12, 1)], 1.2, 30e-12) == [(0.0, 1.2)]
+
+
+# ============================================================================
+# Figures of signoff's last run
+# ============================================================================
+
+CONFIGURATION = """
+[[bench]]
+name    = "pgen_1_energy"
+command = "python3 benches/pgen_1/bench.py --rows energy"
+"""
+
+
+def signoff_run(tmp_path, log: str, ran: str = "cd /x && bash -c 'python3 benches/pgen_1/bench.py --rows energy'"):
+    (tmp_path / "ombre.toml").write_text(CONFIGURATION)
+    folder = tmp_path / "run" / "spec" / "pgen_1_energy" / "typ_1p20V_25C"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(log)
+    (folder / "command.log.cmd").write_text(ran)
+    return signoff_printed("pgen_1_energy", "typ_1p20V_25C", tmp_path / "run", tmp_path / "ombre.toml")
+
+
+def test_printed_figures_are_read_and_other_lines_passed_over(tmp_path):
+    found = signoff_run(tmp_path, "pulse_width_w = 135\nbench.py: a note\nenergy = 376.9\n")
+    assert found == {"pulse_width_w": 135.0, "energy": 376.9}
+    (tmp_path / "ombre.toml").write_text(CONFIGURATION)
+    assert signoff_command("pgen_1_energy", tmp_path / "ombre.toml") == "python3 benches/pgen_1/bench.py --rows energy"
+
+
+@pytest.mark.parametrize("log, ran, message", [
+    ("energy = 376.9\n", "python3 benches/pgen_1/bench.py --rows pulse", "not signoff's command"),
+    ("energy = high\n", None, "energy is 'high', not a number"),
+    ("energy = 1\nenergy = 2\n", None, "energy is printed twice"),
+    ("bench.py: the run failed\n", None, "holds no figures"),
+])
+def test_wrong_or_garbled_signoff_log_fails(tmp_path, log, ran, message):
+    with pytest.raises(ValueError, match=message):
+        if ran is None:
+            signoff_run(tmp_path, log)
+        else:
+            signoff_run(tmp_path, log, ran)
+
+
+def test_missing_signoff_run_fails(tmp_path):
+    (tmp_path / "ombre.toml").write_text(CONFIGURATION)
+    with pytest.raises(ValueError, match="no signoff run of pgen_1_energy at typ_1p20V_25C"):
+        signoff_printed("pgen_1_energy", "typ_1p20V_25C", tmp_path / "run", tmp_path / "ombre.toml")
+    with pytest.raises(ValueError, match="0 benches named pgen_1"):
+        signoff_command("pgen_1", tmp_path / "ombre.toml")

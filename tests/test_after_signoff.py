@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# after_signoff.py     the column's signoff figures, held and run again
+# test_after_signoff.py     the column's signoff figures, held and run again
 # ----------------------------------------------------------------------------
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches" / "common"))
 import spice     # noqa: E402
 
 bench = load_script(ROOT / "benches" / "column" / "bench.py", "column_bench_after")
+
+pytestmark = pytest.mark.after_signoff
 
 # signoff's corners, whose column figures come from its run alone
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -61,17 +63,6 @@ def measured_trial(chosen, kind: str, new: int, value: float, name: str) -> dict
     return measures(folder / "ngspice.log")
 
 
-# Every bit takes `new` within 10% of its nominal CK to Q and ends there
-def all_taken(found: dict, nominal: dict, new: int, vdd: float) -> bool:
-    for bit in bench.BITS:
-        end = found[f"end_{bit}"]
-        if f"ckq_{bit}" not in found or found[f"ckq_{bit}"] > bench.GROWTH * nominal[f"ckq_{bit}"]:
-            return False
-        if not (end > 0.9 * vdd if new else end < 0.1 * vdd):
-            return False
-    return True
-
-
 @pytest.fixture(scope="module")
 def typical():
     netlist = BUILD / "extracted" / "pgen_1.spice"
@@ -93,7 +84,8 @@ def test_figure_passes_and_a_resolution_short_fails(typical, kind, row):
         futures = {key: pool.submit(measured_trial, typical, kind, new, value, f"{kind}_{key[0]}_{key[1]}")
                    for key, (new, value) in points.items()}
         found = {key: future.result() for key, future in futures.items()}
-    outcomes = {(edge, tag): all_taken(found[(edge, tag)], found[(edge, "nominal")], new, typical.vdd)
+    outcomes = {(edge, tag): listed.measured_taken(found[(edge, tag)], found[(edge, "nominal")], new, typical.vdd,
+                                                   bench.BITS, bench.GROWTH)
                 for new, edge in bench.EDGES.items() for tag in ("at", "short")}
     assert outcomes[("rise", "at")] and outcomes[("fall", "at")], outcomes
     assert not (outcomes[("rise", "short")] and outcomes[("fall", "short")]), outcomes

@@ -29,8 +29,8 @@ The make targets are listed below. `make` is the main job and `make check` the t
 | `make` | builds the generators and every view under build/, the GDS and LEF of each cell and the site LEF |
 | `make extracted` | runs `signoff extract` for each cell with devices and writes build/extracted/CELL.spice, which the benches read |
 | `make views` | copies the built LEF into lef/, the committed views |
-| `make check` | runs the unit tests (ctest, then pytest after `make extracted`), then `signoff run signoff/ombre.toml` whole, and then `make listed` |
-| `make listed` | holds the figure of each listed miss in signoff's last run to the one recorded in tests/cases/column/listed.toml, and runs the column's setup and hold at tt again at the figures of that run |
+| `make check` | runs the unit tests (ctest, then pytest after `make extracted`), then `signoff run signoff/ombre.toml` whole, and then `make after-signoff` |
+| `make after-signoff` | runs the tests marked after_signoff, which read signoff's last run: each listed miss against tests/cases/column/listed.toml, the column's setup and hold at tt again at that run's figures, and the second ways of the cell benches beside the figures that signoff printed |
 | `make pending` | prints the open items of signoff/pending |
 | `make clean` | removes build/ except the virtual environment build/venv |
 
