@@ -170,10 +170,11 @@ are defined below with their bounds.
 |                 | rise and fall                             |                                    |
 +-----------------+-------------------------------------------+------------------------------------+
 | race_margin     | two bits on one pulse, Q of the first on  | at least 0.20                      |
-|                 | SI of the second with SE high, and the    |                                    |
-|                 | largest shift earlier of the first Q, as  |                                    |
-|                 | a share of W, after which the second bit  |                                    |
-|                 | has not taken the new value               |                                    |
+|                 | SI of the second with SE high and the     |                                    |
+|                 | second's D at the value that it keeps,    |                                    |
+|                 | and the largest shift earlier of the      |                                    |
+|                 | first Q, as a share of W, after which the |                                    |
+|                 | second bit has not taken the new value    |                                    |
 +-----------------+-------------------------------------------+------------------------------------+
 | rewrite_disturb | the largest move of a held Q while the    | at most 0.10                       |
 |                 | held value is written again, as a share   |                                    |
@@ -226,8 +227,10 @@ ss and 117 ps at ff. The command was ``python3
 benches/plsdff_1/bench.py --corner CORNER --netlist
 build/extracted/plsdff_1.spice --folder DIR --rows race --workers 3`` in that
 copy, and it gave race margins of 0.2491, 0.2718 and 0.2537 of the wider pulse
-at tt, ss and ff. The race therefore holds its bound over the whole range of
-the pulse.
+at tt, ss and ff. Those runs held the second bit's D at the value that it keeps
+and loaded the first Q with 5 fF beside the second bit's SI. With the second
+bit's D at the new value, or with a first Q lighter than 5 fF, the margin on
+the 1.3 W pulse falls below the bound.
 
 2.8 Second ways
 ---------------
@@ -451,8 +454,10 @@ on Pb and 3.145 fF on P. The rows are defined below with their bounds.
 
 The single-pulse row uses CK edges of 0.75 ns from rail to rail, 0.45 ns from
 20% to 80%, which is the largest CK transition that the Liberty of the
-registers will allow. The keeper run holds CK high for the whole 1 ms, which
-makes it the longest of the bench's runs, as the CI budget, Section 3, gives.
+registers will allow. The column does not yet capture on such an edge from a
+real driver, as Section 8.4 gives, and the pending list holds the miss. The
+keeper run holds CK high for the whole 1 ms, which makes it the longest of the
+bench's runs, as the CI budget, Section 3, gives.
 
 In the hold state every node of pgen_1 sits at a rail, so only leakage flows.
 A node left floating near mid-rail turns on both devices of every gate that it
@@ -868,8 +873,9 @@ same stimulus, loads and measures, since the kit cell never changes and
 nothing ties one kit flop to another. The kit's flops hold RESET_B high and SCE
 low. Each row of the pulse and the capture also runs with CK ramping from rail
 to rail in 0.75 ns, which is 0.45 ns from 20% to 80% and the slowest CK
-transition that the registers' Liberty will allow. pgen_1's single_pulse row
-(Section 3.5) uses the same edge.
+transition that the registers' Liberty will allow. The column does not yet
+capture on such an edge from a real driver, and the pending list holds the
+miss. pgen_1's single_pulse row (Section 3.5) uses the same edge.
 
 One pattern run takes nine CK cycles of 2 ns, or of 3.5 ns on the slow edge.
 The cycles and what each bit does in them are listed below. A bit writes when
@@ -1000,6 +1006,12 @@ Area a bit, taps included      116.1 um2       116.1 um2       116.1 um2        
 column_hold_fix                2               2               2                2
 =============================  ==============  ==============  ===============  ===============
 
+The capture at ss on the 0.75 ns edge holds for a linear ramp only. From a kit
+buffer whose CK rise takes the same 0.45 ns from 20% to 80%, the column fails
+to take all eight 1s of all_write_1 at ss, so on the slowest CK edge that the
+Liberty allows it fails to capture at both corners. The bench drives CK from
+an ideal linear ramp alone and has not run such an edge.
+
 The kit's sg13g2_sdfrbp_1 gave the figures below in the decks of its own of the
 same runs, and the ratios of the column to it.
 
@@ -1054,6 +1066,11 @@ sf, 1.08 V 125C  -6, -270       0.717, 0.740   0.252, 0.374    -0.164, -0.074   
 fs, 1.08 V 125C  40, -226       0.677, 0.677   0.437, 0.418    -0.395, -1.191   1, 1
 ff, 1.32 V -40C  14, -122       0.688, 0.626   0.432, 0.587    -0.341, -1       1, 0
 ===============  =============  =============  ==============  ===============  ==============
+
+The captures on the 0.75 ns edge in this table likewise hold for a linear ramp
+only. From a kit buffer with the same 0.45 ns from 20% to 80%, the column fails
+to take all eight 1s of all_write_1 at sf at both supplies and at fs 1.08 V
+125 C.
 
 8.5 Second ways
 ---------------

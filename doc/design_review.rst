@@ -549,6 +549,12 @@ cases are those of tests/test_column_bench.py unless another file is named.
 |     |          | two cores.                       | each line's figure. ``plan:budget:own_benches``,         |
 |     |          |                                  | ``plan:budget:signoff``                                  |
 +-----+----------+----------------------------------+----------------------------------------------------------+
+| 38  | serious  | After that review, a kit         | Not run by any bench yet.                                |
+|     |          | buffer's CK edge of 0.45 ns from | ``ombre:spec:column_capture``,                           |
+|     |          | 20% to 80% leaves all_write_1    | ``plan:row:column/own_corners``                          |
+|     |          | untaken at ss, at sf and at fs   |                                                          |
+|     |          | 1.08 V 125 C.                    |                                                          |
++-----+----------+----------------------------------+----------------------------------------------------------+
 
 11 Faults of the column bench
 =============================
